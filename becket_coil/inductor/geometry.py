@@ -1,0 +1,320 @@
+import math
+from dataclasses import asdict, dataclass, field
+
+from becket_coil import kit
+
+NM = 1000  # nm per um
+
+
+class GeometryError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class CoilParams:
+    turns: int = 2
+    width: float = 30.0  # W, um
+    spacing: float = 2.0  # S, um
+    inner: float = 210.0  # l_in, um
+    shape: str = "square"
+    link_length: float = 2.0  # rm5 marker along the winding, um
+    ring_width: float = 1.0
+    ring_gap: float = 2.0  # slit that keeps the guard ring from being a shorted turn
+
+
+@dataclass
+class Drawing:
+    params: CoilParams
+    shapes: dict = field(default_factory=dict)  # layer name -> list of polygons in nm
+    labels: list = field(default_factory=list)  # (text, layer, x_nm, y_nm)
+    info: dict = field(default_factory=dict)
+
+    def add(self, layer, polygon):
+        self.shapes.setdefault(layer, []).append(polygon)
+
+
+def rect(x0, y0, x1, y1):
+    return [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
+
+
+def mirror_y(polygon):
+    return [(x, -y) for x, y in reversed(polygon)]
+
+
+def mirror_x(polygon):
+    return [(-x, y) for x, y in reversed(polygon)]
+
+
+def outer_dimension(turns, width, spacing, inner):
+    return inner + 2 * turns * width + 2 * (turns - 1) * spacing
+
+
+def _nm(value, name, step):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise GeometryError(f"{name} must be a number, not {value!r}")
+    if value <= 0:
+        raise GeometryError(f"{name} must be positive, not {value}")
+    nm = round(value * NM)
+    if abs(nm - value * NM) > 1e-6 or nm % step:
+        raise GeometryError(f"{name} = {value} um is not on the {step} nm drawing grid")
+    return nm
+
+
+def _ceil(value, step):
+    return int(math.ceil(value / step - 1e-9)) * step
+
+
+def _via_array(x0, y0, x1, y1, size, space):
+    pitch = size + space
+    columns = (x1 - x0 + space) // pitch
+    rows = (y1 - y0 + space) // pitch
+    if columns < 1 or rows < 1:
+        return []
+    left = x0 + ((x1 - x0) - (columns * pitch - space)) // 2
+    bottom = y0 + ((y1 - y0) - (rows * pitch - space)) // 2
+    left -= left % 5
+    bottom -= bottom % 5
+    return [rect(left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+            for i in range(columns) for j in range(rows)]
+
+
+def check_params(params, kit_name=kit.DEFAULT_KIT):
+    """Every refusal happens here, before anything is drawn or written."""
+    metal = kit.metal_rules(kit_name)
+    ring = kit.ring_rules(kit_name)
+    grid = round(metal.grid * NM)
+    step = 2 * grid  # half widths must land on the grid
+
+    if params.shape != "square":
+        raise GeometryError(f"shape {params.shape!r} is not built; only 'square' is drawn")
+    if isinstance(params.turns, bool) or not isinstance(params.turns, int):
+        raise GeometryError(f"turns must be a whole number, not {params.turns!r}")
+    if params.turns < 1:
+        raise GeometryError(f"turns must be at least 1, not {params.turns}")
+
+    width = _nm(params.width, "width W", step)
+    spacing = _nm(params.spacing, "spacing S", step)
+    inner = _nm(params.inner, "inner length l_in", step)
+    link = _nm(params.link_length, "link length", step)
+    ring_width = _nm(params.ring_width, "ring width", step)
+    ring_gap = _nm(params.ring_gap, "ring gap", step)
+
+    if width < metal.met5_width * NM:
+        raise GeometryError(f"width W = {params.width} um is below the met5 minimum width {metal.met5_width} um (m5.1)")
+    if spacing < metal.met5_space * NM:
+        raise GeometryError(f"spacing S = {params.spacing} um is below the met5 minimum spacing {metal.met5_space} um (m5.2)")
+    if link < metal.met5_width * NM:
+        raise GeometryError(f"link length {params.link_length} um is below the met5 minimum width {metal.met5_width} um")
+
+    stack = max(ring.licon_size + 2 * ring.tap_licon_enclosure,
+                ring.mcon_size + 2 * ring.met1_mcon_enclosure,
+                ring.licon_size + 2 * ring.li_licon_enclosure,
+                ring.psdm_width - 2 * ring.psdm_tap_enclosure)
+    if ring_width < stack * NM - 1e-6:
+        raise GeometryError(f"ring width {params.ring_width} um cannot hold a contacted tap (needs {stack:.3f} um)")
+    gap_needed = max(ring.tap_space, ring.li_space, ring.met1_space,
+                     ring.psdm_space + 2 * ring.psdm_tap_enclosure)
+    if ring_gap < gap_needed * NM - 1e-6:
+        raise GeometryError(f"ring gap {params.ring_gap} um is below {gap_needed:.3f} um, the spacing of the ring's layers")
+
+    crossing = _crossing(width, spacing, metal, grid)
+    needed = max(crossing["half_length"], width // 2 + link, width // 2 + spacing) + width
+    if params.turns == 1:
+        needed = max(width // 2 + link, width // 2 + spacing) + width
+    if inner // 2 < needed:
+        raise GeometryError(
+            f"inner length l_in = {params.inner} um is too small for {params.turns} turns of W = {params.width} um: "
+            f"the crossings, links and leads need l_in of at least {2 * needed / NM:.2f} um")
+    return dict(width=width, spacing=spacing, inner=inner, link=link, ring_width=ring_width,
+                ring_gap=ring_gap, grid=grid, metal=metal, ring=ring, crossing=crossing)
+
+
+def _crossing(width, spacing, metal, grid):
+    pitch = width + spacing
+    # the 45 degree band keeps the full width when its edges are offset by W (sqrt 2 - 1)
+    offset = _ceil(width * (math.sqrt(2) - 1), 2 * grid)
+    upper_corner = (offset - pitch) // 2
+    lower_corner = (-pitch - offset) // 2
+    landing = _ceil(upper_corner + width + math.sqrt(2) * metal.met5_space * NM, grid)
+    pad = max(_ceil(width / 2, grid),
+              _ceil((metal.via4_size + 2 * metal.via4_met5_enclosure) * NM, grid))
+    return dict(pitch=pitch, offset=offset, upper_corner=upper_corner, lower_corner=lower_corner,
+                landing=landing, pad=pad, half_length=landing + pad)
+
+
+def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
+    size = check_params(params, kit_name)
+    turns = params.turns
+    width, spacing, inner = size["width"], size["spacing"], size["inner"]
+    metal, ring = size["metal"], size["ring"]
+    cross = size["crossing"]
+    half = width // 2
+    pitch = width + spacing
+    odm = outer_dimension(turns, width, spacing, inner)
+    centre = [inner // 2 + half + (turns - 1 - k) * pitch for k in range(turns)]
+    middle = turns - 1
+    middle_side = 1 if middle % 2 == 0 else -1  # +1 top, -1 bottom
+    gap = half + spacing  # half opening of turn 0 between the port leads
+    window = cross["half_length"]
+    drawing = Drawing(params)
+
+    # WINDING
+    windows = []
+    crossings = []
+    for k in range(turns - 1):
+        side = 1 if k % 2 == 0 else -1
+        outer_track, inner_track = centre[k], centre[k + 1]
+        windows.append(rect(-window, inner_track - half, window, outer_track + half) if side > 0
+                       else rect(-window, -outer_track - half, window, -inner_track + half))
+        crossings.append((k, side))
+    windows.append(rect(-gap, -centre[0] - half, gap, -centre[0] + half))
+
+    turn_bands = []
+    for a in centre:
+        turn_bands += [rect(-a - half, a - half, a + half, a + half),
+                       rect(-a - half, -a - half, a + half, -a + half),
+                       rect(-a - half, -a - half, -a + half, a + half),
+                       rect(a - half, -a - half, a + half, a + half)]
+    drawing.info["windows"] = windows
+    met5 = [("band", turn_bands)]
+
+    crossing_info = []
+    for k, side in crossings:
+        y_out, y_in = centre[k], centre[k + 1]
+        upper, lower = cross["upper_corner"], cross["lower_corner"]
+        band = [(-window, y_out + half), (upper, y_out + half), (upper + pitch, y_in + half),
+                (window, y_in + half), (window, y_in - half), (lower + pitch, y_in - half),
+                (lower, y_out - half), (-window, y_out - half)]
+        landing = cross["landing"]
+        pads = [rect(-window, y_in - half, -landing, y_in + half),
+                rect(landing, y_out - half, window, y_out + half)]
+        under = mirror_x(band)
+        if side < 0:
+            band, under, pads = mirror_y(band), mirror_y(under), [mirror_y(p) for p in pads]
+        enclosure = round(max(metal.via4_met5_enclosure, metal.via4_met4_enclosure) * NM)
+        vias = []
+        for pad in pads:
+            xs = [p[0] for p in pad]
+            ys = [p[1] for p in pad]
+            vias.append(_via_array(min(xs) + enclosure, min(ys) + enclosure, max(xs) - enclosure,
+                                   max(ys) - enclosure, round(metal.via4_size * NM), round(metal.via4_space * NM)))
+        met5.append(("crossing", [band] + pads))
+        drawing.shapes.setdefault("met4", []).append(under)
+        for array in vias:
+            for via in array:
+                drawing.add("via4", via)
+        crossing_info.append(dict(
+            turns=[k, k + 1], side="top" if side > 0 else "bottom",
+            over=("p" if k % 2 == 0 else "n"), under=("n" if k % 2 == 0 else "p"),
+            half_length_um=window / NM, landing_um=landing / NM, vias=[len(a) for a in vias],
+            met4_length_um=(2 * landing - pitch + pitch * math.sqrt(2)) / NM))
+
+    # centre tap and links
+    y_mid = middle_side * centre[middle]
+    links = [rect(-half - size["link"], y_mid - half, -half, y_mid + half),
+             rect(half, y_mid - half, half + size["link"], y_mid + half)]
+    left_right_nets = ("p", "n") if middle % 2 == 0 else ("n", "p")
+    for link in links:
+        drawing.add("met5_res", link)
+
+    # GUARD RING
+    ring_inner = odm // 2 + 2 * width
+    ring_outer = ring_inner + size["ring_width"]
+    lead_end = ring_outer + width
+    ring_gap = size["ring_gap"]
+
+    # leads
+    leads = {
+        "p": rect(-gap - width, -lead_end, -gap, -centre[0]),
+        "n": rect(gap, -lead_end, gap + width, -centre[0]),
+    }
+    outward = turns <= 2
+    if outward:
+        leads["ct"] = (rect(-half, y_mid, half, lead_end) if middle_side > 0
+                       else rect(-half, -lead_end, half, y_mid))
+    else:
+        inner_edge = centre[middle] - half
+        leads["ct"] = (rect(-half, inner_edge - width, half, centre[middle]) if middle_side > 0
+                       else rect(-half, -centre[middle], half, -inner_edge + width))
+    met5.append(("leads", list(leads.values())))
+    drawing.info["met5_groups"] = met5
+
+    pins = {}
+    for name, shape in leads.items():
+        xs = [p[0] for p in shape]
+        ys = [p[1] for p in shape]
+        x = (min(xs) + max(xs)) // 2
+        far_top = max(ys) == lead_end or (name == "ct" and not outward and middle_side < 0)
+        y = max(ys) - half if far_top else min(ys) + half
+        pins[name] = (x, y)
+        drawing.add("met5_pin", rect(x - half, y - half, x + half, y + half))
+        drawing.labels.append((name, "met5_label", x, y))
+
+    sides = [rect(-ring_outer, ring_inner, ring_outer, ring_outer),
+             rect(-ring_outer, -ring_outer, ring_outer, -ring_inner),
+             rect(ring_inner, -ring_outer, ring_outer, ring_outer),
+             rect(-ring_outer, ring_gap // 2, -ring_inner, ring_outer),
+             rect(-ring_outer, -ring_outer, -ring_inner, -ring_gap // 2)]
+    for layer in ("tap", "li", "met1"):
+        for shape in sides:
+            drawing.add(layer, shape)
+    grow = round(ring.psdm_tap_enclosure * NM)
+    implant = [rect(-ring_outer - grow, ring_inner - grow, ring_outer + grow, ring_outer + grow),
+               rect(-ring_outer - grow, -ring_outer - grow, ring_outer + grow, -ring_inner + grow),
+               rect(ring_inner - grow, -ring_outer - grow, ring_outer + grow, ring_outer + grow),
+               rect(-ring_outer - grow, ring_gap // 2 - grow, -ring_inner + grow, ring_outer + grow),
+               rect(-ring_outer - grow, -ring_outer - grow, -ring_inner + grow, -ring_gap // 2 + grow)]
+    for shape in implant:
+        drawing.add("psdm", shape)
+
+    mid = (ring_inner + ring_outer) // 2
+    inset = size["ring_width"]
+    rows = [("h", -ring_inner + inset, ring_inner - inset, mid),
+            ("h", -ring_inner + inset, ring_inner - inset, -mid),
+            ("v", -ring_inner + inset, ring_inner - inset, mid),
+            ("v", ring_gap // 2 + inset, ring_inner - inset, -mid),
+            ("v", -ring_inner + inset, -ring_gap // 2 - inset, -mid)]
+    for layer, cut, cut_space in (("licon", ring.licon_size, ring.licon_space),
+                                  ("mcon", ring.mcon_size, ring.mcon_space)):
+        cut_nm, space_nm = round(cut * NM), round(cut_space * NM)
+        for direction, start, stop, across in rows:
+            if direction == "h":
+                array = _via_array(start, across - cut_nm // 2 - 5, stop, across + cut_nm // 2 + 5, cut_nm, space_nm)
+            else:
+                array = _via_array(across - cut_nm // 2 - 5, start, across + cut_nm // 2 + 5, stop, cut_nm, space_nm)
+            for shape in array:
+                drawing.add(layer, shape)
+    drawing.labels.append(("vss", "met1_label", mid, 0))
+    drawing.add("met1_pin", rect(mid - size["ring_width"] // 2, -size["ring_width"] // 2,
+                                 mid + size["ring_width"] // 2, size["ring_width"] // 2))
+
+    # RECORD
+    def opening(k, side):
+        if k == middle and side == middle_side:
+            return half + size["link"]
+        if k == 0 and side < 0:
+            return gap + half
+        return window
+
+    turn_lengths = [(a - opening(k, 1)) + 2 * a + (a - opening(k, -1)) for k, a in enumerate(centre)]
+    crossing_length = 2 * window - pitch + pitch * math.sqrt(2)
+    lead_length = lead_end - centre[0]
+    half_length = sum(turn_lengths) + (turns - 1) * crossing_length + lead_length
+
+    drawing.info.update(
+        params=asdict(params),
+        kit=kit_name,
+        odm_um=odm / NM,
+        turn_centre_half_um=[a / NM for a in centre],
+        crossings=crossing_info,
+        links=[dict(name=name, nets=[net, "ct"], x_um=[min(p[0] for p in l) / NM, max(p[0] for p in l) / NM],
+                    y_um=y_mid / NM, w_um=width / NM, l_um=size["link"] / NM)
+               for name, net, l in zip(("left", "right"), left_right_nets, links)],
+        centre_tap=dict(side="top" if middle_side > 0 else "bottom", outward=outward),
+        pins={name: [x / NM, y / NM] for name, (x, y) in pins.items()},
+        ring=dict(inner_half_um=ring_inner / NM, outer_half_um=ring_outer / NM, width_um=size["ring_width"] / NM,
+                  gap_um=ring_gap / NM, gap_side="left", distance_um=(ring_inner - odm // 2) / NM),
+        half_length_um=half_length / NM,
+        lead_length_um=lead_length / NM,
+    )
+    return drawing

@@ -1,0 +1,100 @@
+Design review findings
+======================
+
+We keep one row for each finding of the first design review of the architecture. A finding whose
+part is not built yet names the step of the order of work that will cover it, and its open items
+stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - With a quarter pair width at a weak corner the seed rings down and the residue reads as a
+       settled envelope, so the start-up time reads short and the fault passes. A slow mismatch
+       sample is misread the same way.
+     - high
+     - A run counts as settled only when the envelope over the last 20 cycles changes by less
+       than 1% between its halves and is at least 10 mV. An unsettled run prints the whole time
+       after the edge as ``t_start_ns``, prints no frequency and exits 0. The seed is a trrandom
+       current at about the kT/C noise of the tank.
+     - Not built. Step 4 (osc bench, pytest on synthetic waveforms) and step 8 (pair_w_quarter
+       fault entry).
+   * - R2
+     - A coil of 3 turns and 10 um to 20 um width has too little parallel resistance at
+       tt_rchi_1v9_125 for 0.5 V within 4 mA.
+     - high
+     - The coil is sized first from the tank budget. The default ind_diff has 2 turns, W = 30 um,
+       S = 2 um and l_in = 210 um (ODM 334 um, 1.96 nH by the current-sheet expression).
+     - Size chosen in step 1. The check of every row at every corner on the schematic is step 4.
+   * - R3
+     - A PTAT current spreads about 3.4 to 1 over the corners, and no PTAT and CTAT mix cancels
+       the resistor corner that also moves the met5 loss.
+     - high
+     - The bias must hold the core current nearly flat or make it follow the tank loss. The
+       choice and its analysis go in the design notes. A loop that undoes a planted fault makes
+       that entry a listed miss.
+     - Not built. Step 4 (corner run) and step 7 (ptat_bias).
+   * - R4
+     - The first CI budget left out the fault entries, the wake runs and the phase noise run, and
+       came to 1.5 to 2.5 hours on 2 cores.
+     - high
+     - Every run is listed in the budget. Fault entries target project rows over the two or three
+       corners where they bite. The step size comes from a 0.05% frequency comparison with a
+       2 ps run.
+     - Not built. Wall time recorded at steps 4 and 8, and the step-size test in step 4.
+   * - R5
+     - With port 2 grounded, Y11 holds the port's substrate capacitance, so L reads 15% to 27%
+       above bare Ls and Q 12% to 21% below omega Ls / Rs, and the acceptance rows fail.
+     - high
+     - The closed form is the Y11 of the generator's own pi model under the same port condition.
+       Bare Ls and omega Ls / Rs are printed beside it.
+     - Not built. Step 2 (ind bench rows, pytest of the closed form and of the merge).
+   * - R6
+     - Rs ignored the resistor corner and the temperature, so Q and the parallel resistance read
+       about 1.5 times too high at tt_rchi_1v9_125.
+     - high
+     - The merge writes each half's resistance as a kit ``sky130_fd_pr__res_generic_m5``, so the
+       corner and temperature apply through the header, and a resistance that Magic's wires
+       already hold is subtracted.
+     - Not built. Step 2 (pytest of Rs at tt_rchi_1v9_125 against hand arithmetic).
+   * - R7
+     - The sleep bench ran one input state, although leakage depends on the bank code, and the
+       illegal state was never run.
+     - medium
+     - The sleep bench prints ``i_vdd_ua`` at codes 0 and 15, both vctrl ends and the illegal
+       state, and prints the standby current. The bank pull-ups are off in sleep.
+     - Not built. Step 4 (sleep bench at every corner).
+   * - R8
+     - A short on one least significant bank unit moves f_high by about 1%, so it is caught only
+       if the margin is below one step.
+     - medium
+     - The bank_unit_short patch shorts the largest bit. A short on a small bit is a listed miss
+       or is caught by a per-bit step check.
+     - Not built. Step 8 (bank_unit_short fault entry).
+   * - R9
+     - A fault on a row that is not yet met can't turn a pass into a fail, and a pending row over
+       a whole binding row hides a regression at corners already met.
+     - medium
+     - A fault lands once its rows pass and is pending until then. While a binding row is met at
+       some corners, a project row over those corners gates CI.
+     - signoff's faults check, from step 3 on.
+   * - R10
+     - ``make all`` could not build the datasheet or the Verilog-A model, which need the signoff
+       report and the characterisation table.
+     - medium
+     - ``make all`` builds the LEF, the symbol and the Verilog-A model from a committed table.
+       The datasheet is made after the signoff run and compared with the committed one in CI.
+     - Not built. Step 10 (views and datasheet).
+   * - R11
+     - A via4 pitch of 0.8 um breaks the kit's via4 spacing rule.
+     - low
+     - ``becket_coil/kit.py`` reads the via4 size (0.8 um), spacing (0.8 um) and enclosures from
+       the kit's KLayout deck and Magic technology file, and nothing is typed.
+     - DRC of ind_diff in the signoff run (KLayout deck and Magic's full rules), and
+       ``tests/test_kit.py``.

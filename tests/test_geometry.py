@@ -1,0 +1,126 @@
+import json
+
+import klayout.db as db
+import pytest
+
+from becket_coil.inductor.generate import generate, main
+from becket_coil.inductor.geometry import CoilParams, GeometryError, outer_dimension
+
+SIZES = [
+    CoilParams(turns=1, width=20, spacing=2, inner=100),
+    CoilParams(turns=2, width=30, spacing=2, inner=210),
+    CoilParams(turns=2, width=40, spacing=4, inner=200),
+    CoilParams(turns=3, width=20, spacing=4, inner=160),
+    CoilParams(turns=3, width=30, spacing=2, inner=180),
+    CoilParams(turns=4, width=20, spacing=2, inner=200),
+    CoilParams(turns=4, width=30, spacing=4, inner=240),
+]
+
+
+def region(layout, layer, datatype):
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(layer, datatype))).merged()
+
+
+@pytest.fixture(scope="module", params=SIZES, ids=lambda p: f"N{p.turns}_W{p.width:g}_S{p.spacing:g}")
+def built(request, tmp_path_factory):
+    params = request.param
+    views = generate(params, tmp_path_factory.mktemp("coil"))
+    layout = db.Layout()
+    layout.read(str(views["gds"]))
+    return params, layout, json.loads(views["json"].read_text())
+
+
+def test_outer_dimension(built):
+    params, layout, info = built
+    odm = outer_dimension(params.turns, params.width, params.spacing, params.inner)
+    box = region(layout, 72, 20).bbox()
+    assert box.width() * layout.dbu == pytest.approx(odm, abs=1e-3)
+    assert info["odm_um"] == pytest.approx(odm)
+
+
+def test_turn_count_on_a_cut_through_the_left_side(built):
+    params, layout, _ = built
+    cut = db.Region(db.Box(-10_000_000, -500, 0, 500))
+    assert (region(layout, 72, 20) & cut).count() == params.turns
+
+
+def test_crossing_count(built):
+    params, layout, info = built
+    assert region(layout, 71, 20).count() == params.turns - 1
+    assert len(info["crossings"]) == params.turns - 1
+    for crossing in info["crossings"]:
+        assert len(crossing["vias"]) == 2 and min(crossing["vias"]) > 0
+    vias = region(layout, 71, 44)
+    assert vias.count() == sum(sum(c["vias"]) for c in info["crossings"])
+
+
+def test_mirror_symmetry(built):
+    params, layout, info = built
+    flip = db.Trans(db.Trans.M90)
+    winding = region(layout, 72, 20) + region(layout, 71, 20)
+    assert (winding ^ winding.transformed(flip)).is_empty()
+    links = region(layout, 72, 13)
+    assert links.count() == 2
+    assert (links ^ links.transformed(flip)).is_empty()
+    # met5 alone differs from its mirror image only inside the crossings
+    met5 = region(layout, 72, 20)
+    odd = met5 ^ met5.transformed(flip)
+    windows = db.Region()
+    for crossing in info["crossings"]:
+        reach = int(crossing["half_length_um"] * 1000)
+        windows.insert(db.Box(-reach, -10_000_000, reach, 10_000_000))
+    assert (odd - windows).is_empty()
+
+
+def test_halves_have_equal_length(built):
+    _, _, info = built
+    unders = [c["under"] for c in info["crossings"]]
+    assert abs(unders.count("p") - unders.count("n")) <= 1
+    assert sorted(tuple(link["nets"]) for link in info["links"]) == [("n", "ct"), ("p", "ct")]
+
+
+def test_guard_ring_has_one_gap_and_keeps_its_distance(built):
+    params, layout, info = built
+    for layer in ((65, 44), (67, 20), (68, 20)):
+        ring = region(layout, *layer)
+        assert ring.count() == 1
+        assert ring.holes().is_empty(), f"layer {layer} forms a closed loop"
+    ring = region(layout, 65, 44)
+    winding = region(layout, 72, 20) - db.Region(db.Box(-10_000_000, -10_000_000, 10_000_000,
+                                                        int(-info["odm_um"] / 2 * 1000)))
+    distance = ring.bbox().enlarged(-int(info["ring"]["width_um"] * 1000)).width() - winding.bbox().width()
+    assert distance / 2 * layout.dbu >= 2 * params.width - 1e-3
+
+
+def test_labels(built):
+    _, layout, _ = built
+    texts = {(shape.text.string, shape.layer) for shape in layout.top_cell().each_shape(layout.layer(72, 5))
+             if shape.is_text()}
+    assert {t for t, _ in texts} == {"p", "n", "ct"}
+
+
+REFUSED = [
+    (CoilParams(width=1.0), "below the met5 minimum width"),
+    (CoilParams(spacing=1.0), "below the met5 minimum spacing"),
+    (CoilParams(turns=3, inner=40), "too small"),
+    (CoilParams(turns=0), "at least 1"),
+    (CoilParams(width=-30), "positive"),
+    (CoilParams(spacing=2.003), "grid"),
+    (CoilParams(shape="octagon"), "only 'square'"),
+    (CoilParams(ring_gap=0.2), "ring gap"),
+]
+
+
+@pytest.mark.parametrize("params, message", REFUSED, ids=[m for _, m in REFUSED])
+def test_refused_size_writes_nothing(tmp_path, params, message):
+    with pytest.raises(GeometryError, match=message):
+        generate(params, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_command_line_refusal(tmp_path, capsys):
+    assert main(["-D", "turns=0", "--build", str(tmp_path)]) == 2
+    assert "turns must be at least 1" in capsys.readouterr().err
+    assert main(["-D", "windings=2", "--build", str(tmp_path)]) == 2
+    assert main(["-D", "width=wide", "--build", str(tmp_path)]) == 2
+    assert list(tmp_path.iterdir()) == []

@@ -173,3 +173,121 @@ def _magic_value(pattern, kit):
     if not match:
         raise KitError(f"{magic_tech(kit)} has no line matching {pattern.pattern!r}")
     return int(match.group(1)) / 1000.0
+
+
+# RESISTOR MODELS
+RES_CORNERS = {"nom": "parameters_res_nom.spice", "high": "parameters_res_high.spice",
+               "low": "parameters_res_low.spice"}
+
+
+@dataclass(frozen=True)
+class SheetResistor:
+    model: str
+    rsh: float  # ohm per square at tref
+    tc1: float
+    tc2: float
+    tref: float
+
+    def at(self, temp):
+        delta = temp - self.tref
+        return self.rsh * (1 + self.tc1 * delta + self.tc2 * delta * delta)
+
+
+def _number(text, name, source):
+    try:
+        return float(text)
+    except ValueError:
+        raise KitError(f"{name} = {text!r} in {source} is not a number") from None
+
+
+def sheet_resistor(model, corner="nom", kit=DEFAULT_KIT):
+    if corner not in RES_CORNERS:
+        raise KitError(f"resistor corner {corner!r} is not one of {sorted(RES_CORNERS)}")
+    models = kit_file(kit, "combined", "continuous", "models_resistors.spice")
+    parameters = kit_file(kit, "combined", "continuous", RES_CORNERS[corner])
+    text = models.read_text()
+    card = re.search(rf"^\.model\s+{re.escape(model)}\s+r\s+(.*)$", text, re.M)
+    if not card:
+        raise KitError(f"no .model {model} in {models}")
+    fields = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", card.group(1)))
+    values = {}
+    for key in ("tc1", "tc2", "rsh", "tref"):
+        if key not in fields:
+            raise KitError(f".model {model} in {models} has no {key}")
+        value = fields[key].strip("{}")
+        if key == "rsh":
+            match = re.search(rf"^\.param\s+{re.escape(value)}\s*=\s*\{{\s*([-0-9.e]+)\s*\+\s*corner_factor\s*\*\s*([-0-9.e]+)\s*\}}",
+                              parameters.read_text(), re.M)
+            if not match:
+                raise KitError(f"no parameter {value} in {parameters}")
+            # each library section sets corner_factor = 1
+            values[key] = float(match.group(1)) + float(match.group(2))
+        elif re.fullmatch(r"[-0-9.e]+", value):
+            values[key] = _number(value, key, models)
+        else:
+            match = re.search(rf"^\.param\s+{re.escape(value)}\s*=\s*([-0-9.e]+)", text, re.M)
+            if not match:
+                raise KitError(f"no parameter {value} in {models}")
+            values[key] = _number(match.group(1), value, models)
+    return SheetResistor(model=model, **values)
+
+
+# MAGIC EXTRACTION
+@dataclass(frozen=True)
+class MetalStack:
+    met5_thickness: float  # um
+    met4_thickness: float
+    via4_resistance: float  # ohm per cut
+    met5_area: float  # aF/um2 to substrate
+    met5_fringe: float  # aF/um of edge to substrate
+    met5_sidewall: float  # aF, divided by (spacing + offset) in um
+    met5_sidewall_offset: float
+    met5_over_met4: float  # aF/um2
+    met5_edge_to_met4: float  # aF/um
+    met4_edge_to_met5: float  # aF/um
+
+
+def _extract_section(kit):
+    text = magic_tech(kit).read_text()
+    start = text.find("\nextract")
+    if start < 0:
+        raise KitError(f"{magic_tech(kit)} has no extract section")
+    return text[start:]
+
+
+def _nominal_block(section, keyword):
+    # the first block guarded by the plain variant () holds the nominal values
+    for block in re.split(r"^\s*variants\s+", section, flags=re.M)[1:]:
+        head = block.split("\n", 1)[0]
+        if re.match(r"\(\)", head.strip()) and keyword in block:
+            return block
+    raise KitError(f"no nominal block with {keyword} in the extract section of the Magic technology file")
+
+
+def _magic_line(block, pattern, what):
+    match = re.search(pattern, block, re.M)
+    if not match:
+        raise KitError(f"the Magic technology file has no {what}")
+    return [float(value) for value in match.groups()]
+
+
+def metal_stack(kit=DEFAULT_KIT):
+    section = _extract_section(kit)
+    resist = _nominal_block(section, "contact via4")
+    caps = _nominal_block(section, "defaultareacap")
+    (_, met5_t), = [_magic_line(section, r"^\s*height\s+allm5\s+([0-9.]+)\s+([0-9.]+)", "met5 height")]
+    (_, met4_t), = [_magic_line(section, r"^\s*height\s+allm4\s+([0-9.]+)\s+([0-9.]+)", "met4 height")]
+    via4, = _magic_line(resist, r"^\s*contact\s+via4\s+([0-9.]+)", "via4 resistance")
+    area, = _magic_line(caps, r"^\s*defaultareacap\s+allm5\s+metal5\s+([0-9.]+)", "met5 area capacitance")
+    fringe, = _magic_line(caps, r"^\s*defaultperimeter\s+allm5\s+metal5\s+([0-9.]+)", "met5 fringe capacitance")
+    side, offset = _magic_line(caps, r"^\s*defaultsidewall\s+allm5\s+metal5\s+([0-9.]+)\s+([0-9.]+)",
+                               "met5 sidewall capacitance")
+    over, = _magic_line(caps, r"^\s*defaultoverlap\s+allm5\s+metal5\s+allm4\s+metal4\s+([0-9.]+)",
+                        "met5 over met4 capacitance")
+    edge54, = _magic_line(caps, r"^\s*defaultsideoverlap\s+allm5\s+metal5\s+allm4\s+metal4\s+([0-9.]+)",
+                          "met5 edge to met4 capacitance")
+    edge45, = _magic_line(caps, r"^\s*defaultsideoverlap\s+allm4\s+metal4\s+allm5\s+metal5\s+([0-9.]+)",
+                          "met4 edge to met5 capacitance")
+    return MetalStack(met5_thickness=met5_t, met4_thickness=met4_t, via4_resistance=via4 / 1000.0,
+                      met5_area=area, met5_fringe=fringe, met5_sidewall=side, met5_sidewall_offset=offset,
+                      met5_over_met4=over, met5_edge_to_met4=edge54, met4_edge_to_met5=edge45)

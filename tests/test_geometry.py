@@ -9,7 +9,7 @@ from becket_coil.inductor.geometry import CoilParams, GeometryError, outer_dimen
 SIZES = [
     CoilParams(turns=1, width=20, spacing=2, inner=100),
     CoilParams(turns=2, width=30, spacing=2, inner=210),
-    CoilParams(turns=2, width=40, spacing=4, inner=200),
+    CoilParams(turns=2, width=40, spacing=4, inner=220),
     CoilParams(turns=3, width=20, spacing=4, inner=160),
     CoilParams(turns=3, width=30, spacing=2, inner=180),
     CoilParams(turns=4, width=20, spacing=2, inner=200),

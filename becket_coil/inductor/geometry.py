@@ -131,14 +131,12 @@ def check_params(params, kit_name=kit.DEFAULT_KIT):
 
 def _crossing(width, spacing, metal, grid):
     pitch = width + spacing
-    # the 45 degree band keeps the full width when its edges are offset by W (sqrt 2 - 1)
-    offset = _ceil(width * (math.sqrt(2) - 1), 2 * grid)
-    upper_corner = (offset - pitch) // 2
-    lower_corner = (-pitch - offset) // 2
-    landing = _ceil(upper_corner + width + math.sqrt(2) * metal.met5_space * NM, grid)
+    # Manhattan jogs side by side at x = 0: Magic's capacitance of 45 degree overlaps came out
+    # about 3.5 times the overlap area times the kit's met5-met4 coefficient
+    landing = _ceil(width + metal.met5_space * NM, grid)
     pad = max(_ceil(width / 2, grid),
               _ceil((metal.via4_size + 2 * metal.via4_met5_enclosure) * NM, grid))
-    return dict(pitch=pitch, offset=offset, upper_corner=upper_corner, lower_corner=lower_corner,
+    return dict(pitch=pitch,
                 landing=landing, pad=pad, half_length=landing + pad)
 
 
@@ -181,10 +179,8 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
     crossing_info = []
     for k, side in crossings:
         y_out, y_in = centre[k], centre[k + 1]
-        upper, lower = cross["upper_corner"], cross["lower_corner"]
-        band = [(-window, y_out + half), (upper, y_out + half), (upper + pitch, y_in + half),
-                (window, y_in + half), (window, y_in - half), (lower + pitch, y_in - half),
-                (lower, y_out - half), (-window, y_out - half)]
+        band = [(-window, y_out + half), (0, y_out + half), (0, y_in + half), (window, y_in + half),
+                (window, y_in - half), (-width, y_in - half), (-width, y_out - half), (-window, y_out - half)]
         landing = cross["landing"]
         pads = [rect(-window, y_in - half, -landing, y_in + half),
                 rect(landing, y_out - half, window, y_out + half)]
@@ -207,7 +203,7 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
             turns=[k, k + 1], side="top" if side > 0 else "bottom",
             over=("p" if k % 2 == 0 else "n"), under=("n" if k % 2 == 0 else "p"),
             half_length_um=window / NM, landing_um=landing / NM, vias=[len(a) for a in vias],
-            met4_length_um=(2 * landing - pitch + pitch * math.sqrt(2)) / NM))
+            met4_length_um=(2 * landing + pitch) / NM))
 
     # centre tap and links
     y_mid = middle_side * centre[middle]
@@ -297,9 +293,20 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
         return window
 
     turn_lengths = [(a - opening(k, 1)) + 2 * a + (a - opening(k, -1)) for k, a in enumerate(centre)]
-    crossing_length = 2 * window - pitch + pitch * math.sqrt(2)
+    crossing_length = 2 * window + pitch
     lead_length = lead_end - centre[0]
     half_length = sum(turn_lengths) + (turns - 1) * crossing_length + lead_length
+    under_length = 2 * cross["landing"] + pitch
+    halves = {}
+    for net in ("p", "n"):
+        over = [c for c in crossing_info if c["over"] == net]
+        under = [c for c in crossing_info if c["under"] == net]
+        met5_length = (sum(turn_lengths) + len(over) * crossing_length + len(under) * 2 * cross["pad"]
+                       + lead_length + size["link"])
+        halves[net] = dict(met5_length_um=met5_length / NM, met4_length_um=len(under) * under_length / NM,
+                           via_arrays=[n for c in under for n in c["vias"]],
+                           met5_area_um2=met5_length * width / NM ** 2, met5_perimeter_um=2 * met5_length / NM)
+    facing = sum(8 * (centre[k + 1] + half) - 4 * window for k in range(turns - 1))
 
     drawing.info.update(
         params=asdict(params),
@@ -316,5 +323,9 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
                   gap_um=ring_gap / NM, gap_side="left", distance_um=(ring_inner - odm // 2) / NM),
         half_length_um=half_length / NM,
         lead_length_um=lead_length / NM,
+        halves=halves,
+        facing_length_um=facing / NM,
+        crossing_overlap_um2=(turns - 1) * 2 * width * width / NM ** 2,
+        crossing_edge_um=(turns - 1) * 2 * width / NM,
     )
     return drawing

@@ -1,6 +1,10 @@
 import math
+from dataclasses import asdict, dataclass
+
+from becket_coil import kit
 
 MU0 = 4e-7 * math.pi
+EPSILON_SI = 11.7 * 8.854e-12  # F/m
 
 # Mohan et al., Simple accurate expressions for planar spiral inductances, Table II
 CURRENT_SHEET = {
@@ -9,6 +13,14 @@ CURRENT_SHEET = {
     "octagonal": (1.07, 2.29, 0.00, 0.19),
     "circle": (1.00, 2.46, 0.00, 0.20),
 }
+
+# The kit gives no substrate resistivity. We take 10 ohm cm, the value Xue et al. simulate in
+# Layout Design and Optimization of RF Spiral Inductors on Silicon Substrate, section 2, for a
+# Bi/CMOS substrate (they give 10 to 30 ohm cm as the usual range).
+SUBSTRATE_RESISTIVITY = 0.10  # ohm m
+
+MET5 = "sky130_fd_pr__res_generic_m5"
+MET4 = "sky130_fd_pr__res_generic_m4"
 
 
 def current_sheet_inductance(turns, outer_um, inner_um, shape="square"):
@@ -28,3 +40,109 @@ def coil_inductance(params):
     from becket_coil.inductor.geometry import outer_dimension
     outer = outer_dimension(params.turns, params.width, params.spacing, params.inner)
     return current_sheet_inductance(params.turns, outer, params.inner, params.shape)
+
+
+def skin_factor(thickness_um, sheet_ohm, frequency_hz):
+    """t / (delta (1 - exp(-t / delta))), with delta from the sheet resistance times t."""
+    thickness = thickness_um * 1e-6
+    delta = math.sqrt(sheet_ohm * thickness / (math.pi * frequency_hz * MU0))
+    return thickness / (delta * (1 - math.exp(-thickness / delta)))
+
+
+@dataclass(frozen=True)
+class Corner:
+    res: str = "nom"
+    temp: float = 27.0
+
+
+@dataclass(frozen=True)
+class HalfModel:
+    met5_squares: float  # skin factor included
+    met4_squares: float
+    via_ohm: float
+    resistance: float  # ohm at the corner, temperature and frequency
+    oxide_c: float  # F, winding to substrate
+    substrate_r: float  # ohm, under the winding to the guard ring
+    substrate_c: float  # F, in parallel with substrate_r
+
+
+@dataclass(frozen=True)
+class CoilModel:
+    frequency: float
+    ls: float
+    rs: float
+    cs: float
+    halves: dict
+    skin_met5: float
+    skin_met4: float
+    rsh_met5: float
+    rsh_met4: float
+
+    def substrate_branch(self, net, omega):
+        half = self.halves[net]
+        bulk = 1 / (1 / half.substrate_r + 1j * omega * half.substrate_c)
+        return 1 / (1 / (1j * omega * half.oxide_c) + bulk)
+
+    def y11(self, frequency=None):
+        """Y11 of the pi model with port n grounded and the centre tap open."""
+        omega = 2 * math.pi * (frequency or self.frequency)
+        series = 1 / (self.rs + 1j * omega * self.ls) + 1j * omega * self.cs
+        return series + self.substrate_branch("p", omega)
+
+    def l_q(self, frequency=None):
+        f = frequency or self.frequency
+        y = self.y11(f)
+        return -1 / (2 * math.pi * f * y.imag), -y.imag / y.real
+
+    def differential(self):
+        """Ls, Rs, Cf, Rf of the differential equivalent circuit (Yang, Figure 2)."""
+        omega = 2 * math.pi * self.frequency
+        # the two substrate branches are in series between the ports
+        shunt = 1 / (1 / self.substrate_branch("p", omega) + 1 / self.substrate_branch("n", omega))
+        return dict(ls=self.ls, rs=self.rs, cf=self.cs + shunt.imag / omega, rf=1 / shunt.real)
+
+    def record(self):
+        l, q = self.l_q()
+        omega = 2 * math.pi * self.frequency
+        return dict(frequency_hz=self.frequency, ls_h=self.ls, rs_ohm=self.rs, cs_f=self.cs,
+                    l_closed_h=l, q_closed=q, q_bare=omega * self.ls / self.rs,
+                    skin_met5=self.skin_met5, skin_met4=self.skin_met4,
+                    differential=self.differential(), halves={k: asdict(v) for k, v in self.halves.items()})
+
+
+def coil_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT_KIT):
+    """The pi model of a drawn coil from its geometry record (the generator's JSON)."""
+    params = info["params"]
+    width = params["width"]
+    stack = kit.metal_stack(kit_name)
+    rsh5 = kit.sheet_resistor(MET5, corner.res, kit_name).at(corner.temp)
+    rsh4 = kit.sheet_resistor(MET4, corner.res, kit_name).at(corner.temp)
+    skin5 = skin_factor(stack.met5_thickness, rsh5, frequency)
+    skin4 = skin_factor(stack.met4_thickness, rsh4, frequency)
+
+    # the substrate current returns to the guard ring, so its path is the ring distance
+    path = info["ring"]["distance_um"] * 1e-6
+    halves = {}
+    for net, half in info["halves"].items():
+        squares5 = half["met5_length_um"] / width * skin5
+        squares4 = half["met4_length_um"] / width * skin4
+        via = sum(stack.via4_resistance / n for n in half["via_arrays"])
+        area = half["met5_area_um2"] * 1e-12
+        # an edge that faces the other half across S fringes to it, not to the substrate
+        exposed = half["met5_perimeter_um"] - info["facing_length_um"]
+        halves[net] = HalfModel(
+            met5_squares=squares5, met4_squares=squares4, via_ohm=via,
+            resistance=squares5 * rsh5 + squares4 * rsh4 + via,
+            oxide_c=(half["met5_area_um2"] * stack.met5_area + exposed * stack.met5_fringe) * 1e-18,
+            substrate_r=SUBSTRATE_RESISTIVITY * path / area,
+            substrate_c=EPSILON_SI * area / path)
+
+    spacing = params["spacing"]
+    sidewall = info["facing_length_um"] * stack.met5_sidewall / (spacing + stack.met5_sidewall_offset)
+    overlap = (info["crossing_overlap_um2"] * stack.met5_over_met4
+               + info["crossing_edge_um"] * (stack.met5_edge_to_met4 + stack.met4_edge_to_met5))
+    from becket_coil.inductor.geometry import CoilParams
+    ls = coil_inductance(CoilParams(**params))
+    return CoilModel(frequency=frequency, ls=ls, rs=halves["p"].resistance + halves["n"].resistance,
+                     cs=(sidewall + overlap) * 1e-18, halves=halves, skin_met5=skin5, skin_met4=skin4,
+                     rsh_met5=rsh5, rsh_met4=rsh4)

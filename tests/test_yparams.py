@@ -77,6 +77,9 @@ def test_rlc_reading_is_within_one_percent(rlc):
 def test_rl_reads_its_own_l_and_q_and_has_no_resonance(rl):
     frequency, y11 = rl
     l_h, q = inductance_and_q(frequency, y11, AT)
+    assert (l_h, q) == pytest.approx(exact(R, L, 0)[:2], rel=1e-4)
+
+    # Read from Y11, a series R-L shows L (1 + 1/Q^2), which is 0.99% above 2 nH at Q = 10.05.
     assert l_h == pytest.approx(L, rel=0.01)
     assert q == pytest.approx(2 * math.pi * AT * L / R, rel=0.01)
     with pytest.raises(YParamError, match="up to 20 GHz, the top of the sweep"):

@@ -18,6 +18,7 @@ signoff: all
 	signoff run $(CONFIG) -j $(JOBS)
 
 test: all
+	$(PYTHON) -m becket_coil.checks.geometry $(BUILD)/gds/ind_diff.gds --expect $(BUILD)/gds/ind_diff.json
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) -j $(JOBS)
 

@@ -180,17 +180,26 @@ RES_CORNERS = {"nom": "parameters_res_nom.spice", "high": "parameters_res_high.s
                "low": "parameters_res_low.spice"}
 
 
+# ngspice ignores the models' tref = 30 (it warns "unrecognized parameter (tref)") and takes
+# the temperature coefficients from tnom = 27 C, so the numbers here follow the simulator.
+SIMULATOR_TNOM = 27.0
+
+
 @dataclass(frozen=True)
 class SheetResistor:
     model: str
-    rsh: float  # ohm per square at tref
+    rsh: float  # ohm per square
     tc1: float
     tc2: float
-    tref: float
+    tref: float  # written in the model, not used by ngspice
+    dw: float  # um taken off each side of the drawn width
 
     def at(self, temp):
-        delta = temp - self.tref
+        delta = temp - SIMULATOR_TNOM
         return self.rsh * (1 + self.tc1 * delta + self.tc2 * delta * delta)
+
+    def ohms(self, temp, width, length):
+        return self.at(temp) * length / (width - 2 * self.dw)
 
 
 def _number(text, name, source):
@@ -229,6 +238,17 @@ def sheet_resistor(model, corner="nom", kit=DEFAULT_KIT):
             if not match:
                 raise KitError(f"no parameter {value} in {models}")
             values[key] = _number(match.group(1), value, models)
+    width = re.fullmatch(r'"?-(\w+)/2-(\w+)/2"?', fields.get("dw", "").strip("{}"))
+    if not width:
+        raise KitError(f".model {model} in {models} has no dw of the form -sw_dw/2-dw/2")
+    corner_shift = re.search(rf"^\.param\s+{width.group(1)}\s*=\s*\{{\s*([-0-9.e]+)\s*\+\s*corner_factor\s*\*\s*([-0-9.e]+)\s*\}}",
+                             parameters.read_text(), re.M)
+    drawn_shift = re.search(rf"^\+?\s*{width.group(2)}\s*=\s*([-0-9.e]+)u\b", text, re.M)
+    if not corner_shift or not drawn_shift:
+        raise KitError(f"the width parameters of {model} are missing from {models} or {parameters}")
+    # the corner files give metres, the model card um, and the kit runs with scale = 1u
+    shift = (float(corner_shift.group(1)) + float(corner_shift.group(2))) * 1e6
+    values["dw"] = -shift / 2 - float(drawn_shift.group(1)) / 2
     return SheetResistor(model=model, **values)
 
 

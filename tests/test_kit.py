@@ -44,3 +44,24 @@ def test_garbled_deck_is_refused(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match="m5.1"):
         kit.rule("m5.1")
+
+
+@pytest.mark.parametrize("section, corner, temp", [("tt", "nom", 27), ("tt", "nom", 125), ("hh", "high", -40)])
+def test_sheet_resistor_matches_ngspice(tmp_path, section, corner, temp):
+    import os
+
+    from becket_coil.spice import run_ngspice
+    deck = "\n".join([
+        "* kit resistor against ngspice",
+        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {section}",
+        f".temp {temp}",
+        "r1 a 0 sky130_fd_pr__res_generic_m5 w=30 l=300",
+        "v1 a 0 1",
+        ".control", "set num_threads=1", "op", "print -1/i(v1)", ".endc", ".end", ""])
+    log = run_ngspice(deck, tmp_path)
+    simulated = float(log.split("-1/i(v1) =")[1].split()[0])
+    resistor = kit.sheet_resistor("sky130_fd_pr__res_generic_m5", corner)
+    assert resistor.ohms(temp, 30, 300) == pytest.approx(simulated, rel=1e-4)
+    # the model card's tref = 30 and the drawn width alone would be about 1% off
+    assert resistor.rsh * (1 + resistor.tc1 * (temp - 30) + resistor.tc2 * (temp - 30) ** 2) * 10 != \
+        pytest.approx(simulated, rel=2e-3)

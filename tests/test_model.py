@@ -10,16 +10,16 @@ def test_current_sheet_against_hand_calculation():
     # N 2, W 30, S 2, l_in 210: d_out 334, d_avg 272 um, rho 124/544 = 0.22794
     # 4 pi e-7 * 4 * 272e-6 * 1.27 / 2 * (ln(2.07/0.22794) + 0.18 * 0.22794 + 0.13 * 0.22794^2)
     # = 8.6819e-10 * (2.20613 + 0.04103 + 0.00675) = 1.9568 nH
-    assert coil_inductance(CoilParams(turns=2, width=30, spacing=2, inner=210)) == pytest.approx(1.9568e-9, rel=1e-3)
+    assert coil_inductance(CoilParams(turns=2, width=30, spacing=2, inner=210)) * 1e9 == pytest.approx(1.9568, rel=1e-3)
 
 
 def test_factor_of_two_and_swapped_diameters_fail_the_hand_value():
-    hand = 1.9568e-9
-    assert current_sheet_inductance(2, 334, 210) == pytest.approx(hand, rel=1e-3)
-    assert current_sheet_inductance(2, 334, 210) / 2 != pytest.approx(hand, rel=0.05)
+    hand = 1.9568
+    assert current_sheet_inductance(2, 334, 210) * 1e9 == pytest.approx(hand, rel=1e-3)
+    assert current_sheet_inductance(2, 334, 210) * 1e9 / 2 != pytest.approx(hand, rel=0.05)
     with pytest.raises(ValueError):
         current_sheet_inductance(2, 210, 334)
-    assert current_sheet_inductance(1, 334, 210) != pytest.approx(hand, rel=0.05)
+    assert current_sheet_inductance(1, 334, 210) * 1e9 != pytest.approx(hand, rel=0.05)
 
 
 def test_unknown_shape_is_refused():
@@ -31,3 +31,92 @@ def test_inductance_grows_with_turns():
     values = [current_sheet_inductance(n, 100 + 2 * n * 20 + 2 * (n - 1) * 2, 100) for n in (1, 2, 3)]
     assert values == sorted(values)
     assert all(math.isfinite(v) for v in values)
+
+
+# RESISTANCE, SKIN FACTOR AND CAPACITANCE
+import json
+from dataclasses import replace
+from pathlib import Path
+
+from becket_coil.inductor.layout import build
+from becket_coil.inductor.model import Corner, coil_model, skin_factor
+
+FIXTURES = Path(__file__).parent / "fixtures"
+
+
+@pytest.fixture(scope="module")
+def default_info():
+    return build(CoilParams())[1]
+
+
+def test_skin_factor_at_two_frequencies():
+    # rho = 0.0275 ohm x 1.26 um = 3.465e-8 ohm m
+    # 1 GHz: delta = 2.9626 um, t/delta = 0.42530, 0.42530 / (1 - exp(-0.42530)) = 1.2277
+    # 10 GHz: delta = 0.93685 um, t/delta = 1.34493, 1.34493 / (1 - exp(-1.34493)) = 1.8188
+    assert skin_factor(1.26, 0.0275, 1e9) == pytest.approx(1.2277, rel=1e-3)
+    assert skin_factor(1.26, 0.0275, 10e9) == pytest.approx(1.8188, rel=1e-3)
+    assert skin_factor(1.26, 0.0275, 1e9) != pytest.approx(2 * 1.2277, rel=0.05)
+    assert skin_factor(1.26, 0.0275, 10e9) != pytest.approx(1.2277, rel=0.05)
+
+
+def test_rs_at_the_hot_high_resistance_corner(default_info):
+    # met5 at res high, from tnom = 27 C as ngspice applies it:
+    # 0.032 ohm/sq x (1 + 3.5e-3 x 98 - 7.5e-7 x 98^2) = 0.032 x 1.335797 = 0.0427455
+    # skin factor at 2.4 GHz: delta = 2.3842 um, t/delta = 0.52848, factor 1.28740
+    # half p is met5 only: 1179.0 um / 30 um = 39.300 squares, x 1.28740 x 0.0427455 = 2.16271 ohm
+    model = coil_model(default_info, Corner("high", 125))
+    assert default_info["halves"]["p"]["met5_length_um"] == pytest.approx(1179.0)
+    assert model.rsh_met5 == pytest.approx(0.0427455, rel=1e-5)
+    assert model.skin_met5 == pytest.approx(1.28740, rel=1e-4)
+    assert model.halves["p"].resistance == pytest.approx(2.16271, rel=1e-3)
+
+
+def test_rs_catches_a_wrong_corner_or_a_factor_of_two(default_info):
+    hot = coil_model(default_info, Corner("high", 125)).halves["p"].resistance
+    nominal = coil_model(default_info, Corner("nom", 125)).halves["p"].resistance
+    cold = coil_model(default_info, Corner("high", -40)).halves["p"].resistance
+    for wrong in (nominal, cold, hot / 2):
+        assert wrong != pytest.approx(2.16271, rel=0.05)
+
+
+def test_cs_against_a_hand_sum(default_info):
+    # facing edges 893.6 um x 155 aF / (2 + 0.5) = 55.403 fF
+    # jog overlap 2 x 30 x 30 um2 x 68.33 aF/um2 = 122.994 fF
+    # overlap edges 60 um x (82.82 + 46.98) aF/um = 7.788 fF, sum 186.185 fF
+    model = coil_model(default_info)
+    assert default_info["facing_length_um"] == pytest.approx(893.6)
+    assert model.cs * 1e15 == pytest.approx(186.185, rel=1e-4)
+    assert model.cs * 1e15 != pytest.approx(2 * 186.185, rel=0.05)
+    assert model.cs * 1e15 != pytest.approx(55.403 + 7.788, rel=0.05)
+
+
+def test_closed_form_is_the_pi_model_admittance(default_info):
+    # Y11 written out again: series branch with Cs, plus port p's oxide and substrate branch
+    model = coil_model(default_info)
+    omega = 2 * math.pi * 2.4e9
+    half = model.halves["p"]
+    bulk = 1 / (1 / half.substrate_r + 1j * omega * half.substrate_c)
+    y = (1 / (model.rs + 1j * omega * model.ls) + 1j * omega * model.cs
+         + 1 / (1 / (1j * omega * half.oxide_c) + bulk))
+    l_closed, q_closed = model.l_q()
+    assert l_closed * 1e9 == pytest.approx(-1e9 / (omega * y.imag), rel=1e-9)
+    assert q_closed == pytest.approx(-y.imag / y.real, rel=1e-9)
+    assert l_closed > model.ls
+    assert q_closed < omega * model.ls / model.rs
+
+
+def test_differential_form_reduces_the_two_substrate_branches_in_series(default_info):
+    model = coil_model(default_info)
+    omega = 2 * math.pi * model.frequency
+    series = 1 / model.substrate_branch("p", omega) + 1 / model.substrate_branch("n", omega)
+    form = model.differential()
+    assert form["cf"] * 1e15 == pytest.approx((model.cs + (1 / series).imag / omega) * 1e15, rel=1e-9)
+    assert form["rf"] == pytest.approx(1 / (1 / series).real, rel=1e-9)
+    # Cf lies between Cs and Cs plus half of one oxide capacitance
+    assert model.cs < form["cf"] < model.cs + model.halves["p"].oxide_c
+
+
+def test_model_refuses_an_unknown_resistor_corner(default_info):
+    from becket_coil.kit import KitError
+    with pytest.raises(KitError, match="typical"):
+        coil_model(default_info, Corner("typical", 27))

@@ -67,7 +67,7 @@ def test_rlc_reading_is_within_one_percent(rlc):
     frequency, y11, _ = rlc
     l_h, q, srf = exact(R, L, C)
     result = reading(frequency, y11)
-    assert result.l_h == pytest.approx(l_h, rel=0.01)
+    assert result.l_h == pytest.approx(l_h, rel=0.01, abs=0)
     assert result.q == pytest.approx(q, rel=0.01)
     assert result.srf_hz == pytest.approx(srf, rel=0.01)
     assert result.network.nports == 1
@@ -77,10 +77,10 @@ def test_rlc_reading_is_within_one_percent(rlc):
 def test_rl_reads_its_own_l_and_q_and_has_no_resonance(rl):
     frequency, y11 = rl
     l_h, q = inductance_and_q(frequency, y11, AT)
-    assert (l_h, q) == pytest.approx(exact(R, L, 0)[:2], rel=1e-4)
+    assert (l_h, q) == pytest.approx(exact(R, L, 0)[:2], rel=1e-4, abs=0)
 
     # Read from Y11, a series R-L shows L (1 + 1/Q^2), which is 0.99% above 2 nH at Q = 10.05.
-    assert l_h == pytest.approx(L, rel=0.01)
+    assert l_h == pytest.approx(L, rel=0.01, abs=0)
     assert q == pytest.approx(2 * math.pi * AT * L / R, rel=0.01)
     with pytest.raises(YParamError, match="up to 20 GHz, the top of the sweep"):
         reading(frequency, y11)
@@ -314,7 +314,7 @@ def test_bottom_of_the_sweep_must_be_inductive():
 def test_l_and_q_between_grid_points_use_interpolated_y11():
     frequency, y11 = sweep([-1, -2, -3, -4, -5, -6, -7, -8, -9, -10], conductance=np.arange(1, 11) * 1e-3)
     l_h, q = inductance_and_q(frequency, y11, 2.5e9)
-    assert l_h == pytest.approx(1 / (2 * math.pi * 2.5e9 * 2.5))
+    assert l_h == pytest.approx(1 / (2 * math.pi * 2.5e9 * 2.5), rel=1e-9, abs=0)
     assert q == pytest.approx(2.5 / 2.5e-3)
 
 

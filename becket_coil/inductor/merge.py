@@ -94,13 +94,15 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
     replaced = {}
     for half, (index, name, node) in halves.items():
         part = model.halves[half]
-        # via resistance rides on the met5 length at this corner's sheet resistance
-        met5_length = (part.met5_squares + part.via_ohm / model.rsh_met5) * width
+        # via resistance rides on the met5 length at this corner's sheet resistance, and each
+        # length is drawn on the width the kit's model sees (w - 2 dw) so the squares come out exact
+        met5_length = (part.met5_squares + part.via_ohm / model.rsh_met5) * (width - 2 * model.dw_met5)
+        met4_length = part.met4_squares * (width - 2 * model.dw_met4)
         lines = [f"* {name}: half {half} of the coil model, Ls/2 = {model.ls / 2:.6e} H",
                  f"L{name}_coil {node} {name}_a {model.ls / 2:.6e}"]
         if part.met4_squares > 0:
             lines += [f"{name}_m5 {name}_a {name}_b {MET5} w={width:g} l={met5_length:.4f}",
-                      f"{name}_m4 {name}_b {centre} {MET4} w={width:g} l={part.met4_squares * width:.4f}"]
+                      f"{name}_m4 {name}_b {centre} {MET4} w={width:g} l={met4_length:.4f}"]
         else:
             lines.append(f"{name}_m5 {name}_a {centre} {MET5} w={width:g} l={met5_length:.4f}")
         replaced[index] = lines

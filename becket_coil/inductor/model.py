@@ -77,6 +77,8 @@ class CoilModel:
     skin_met4: float
     rsh_met5: float
     rsh_met4: float
+    dw_met5: float
+    dw_met4: float
 
     def substrate_branch(self, net, omega):
         half = self.halves[net]
@@ -115,8 +117,9 @@ def coil_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT_KIT)
     params = info["params"]
     width = params["width"]
     stack = kit.metal_stack(kit_name)
-    rsh5 = kit.sheet_resistor(MET5, corner.res, kit_name).at(corner.temp)
-    rsh4 = kit.sheet_resistor(MET4, corner.res, kit_name).at(corner.temp)
+    met5 = kit.sheet_resistor(MET5, corner.res, kit_name)
+    met4 = kit.sheet_resistor(MET4, corner.res, kit_name)
+    rsh5, rsh4 = met5.at(corner.temp), met4.at(corner.temp)
     skin5 = skin_factor(stack.met5_thickness, rsh5, frequency)
     skin4 = skin_factor(stack.met4_thickness, rsh4, frequency)
 
@@ -145,4 +148,4 @@ def coil_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT_KIT)
     ls = coil_inductance(CoilParams(**params))
     return CoilModel(frequency=frequency, ls=ls, rs=halves["p"].resistance + halves["n"].resistance,
                      cs=(sidewall + overlap) * 1e-18, halves=halves, skin_met5=skin5, skin_met4=skin4,
-                     rsh_met5=rsh5, rsh_met4=rsh4)
+                     rsh_met5=rsh5, rsh_met4=rsh4, dw_met5=met5.dw, dw_met4=met4.dw)

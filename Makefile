@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 BUILD := build
 CONFIG := signoff/vco.toml
 
-.PHONY: default all gds spice signoff test clean
+.PHONY: default all gds spice signoff test compare clean
 
 default: signoff
 
@@ -20,6 +20,9 @@ signoff: all
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) -j $(JOBS)
+
+compare:
+	$(PYTHON) -m becket_coil.inductor.compare
 
 clean:
 	rm -rf $(BUILD)

@@ -32,6 +32,26 @@ size as `-D turns=2 -D width=30 -D spacing=2 -D inner=210` (um) and writes
 `build/spice/ind_diff.spice`. A size that can't be drawn within the kit's rules is refused with an
 error and nothing is written.
 
+## Comparison with the reference documents
+
+`make compare` prints the inductor tables of two reference documents beside the figures of our own
+coil model. These are Tables I to V of Yang, Design Considerations of Differential Inductors in CMOS
+Technology for RFIC, and Tables 1 to 4 of Xue et al., Layout Design and Optimization of RF Spiral
+Inductors on Silicon Substrate. Their processes differ from sky130, so the comparison shows trends
+and magnitudes only, and nothing fails on a difference. A size that our generator can't draw is
+printed with the documents' figures and the reason.
+
+The tables are read from `tests/fixtures/yang_tables.csv` and `tests/fixtures/xue_tables.csv`. These
+files are written from the documents' text, never by hand, with
+
+```
+python3 tests/fixtures/make_document_tables.py REFERENCES
+```
+
+where `REFERENCES` is the folder that holds the documents as text files. A cell that the text lacks
+is recorded in the CSV as a gap with a note. The test that checks the committed files against the
+text runs when `BECKET_REFERENCES` names that folder, and is skipped otherwise.
+
 ## Layout of the repository
 
 | folder | contents |

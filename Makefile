@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 BUILD := build
 CONFIG := signoff/vco.toml
 
-.PHONY: default all gds spice signoff test clean
+.PHONY: default all gds spice signoff test compare clean
 
 default: signoff
 
@@ -21,6 +21,9 @@ test: all
 	$(PYTHON) -m becket_coil.checks.geometry $(BUILD)/gds/ind_diff.gds --expect $(BUILD)/gds/ind_diff.json
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) -j $(JOBS)
+
+compare:
+	$(PYTHON) -m becket_coil.inductor.compare
 
 clean:
 	rm -rf $(BUILD)

@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 BUILD := build
 CONFIG := signoff/vco.toml
 
-.PHONY: default all gds spice signoff test compare clean
+.PHONY: default all gds spice signoff test compare check-fixtures clean
 
 default: signoff
 
@@ -24,6 +24,14 @@ test: all
 
 compare:
 	$(PYTHON) -m becket_coil.inductor.compare
+
+# the reference text lies outside the repository, so this runs by hand with REFERENCES=folder
+check-fixtures:
+	@test -n "$(REFERENCES)" || { echo "check-fixtures: set REFERENCES to the folder of the reference text" >&2; exit 1; }
+	rm -rf $(BUILD)/fixtures
+	$(PYTHON) tests/fixtures/make_document_tables.py $(REFERENCES) --out $(BUILD)/fixtures
+	cmp $(BUILD)/fixtures/yang_tables.csv tests/fixtures/yang_tables.csv
+	cmp $(BUILD)/fixtures/xue_tables.csv tests/fixtures/xue_tables.csv
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,6 @@
 import csv
 import importlib.util
 import math
-import os
 import re
 import subprocess
 import sys
@@ -31,19 +30,6 @@ def fixture_rows(name):
 
 
 # FIXTURE SCRIPT
-def test_fixtures_are_reproduced_from_the_reference_text(tmp_path):
-    folder = os.environ.get("BECKET_REFERENCES")
-    if not folder:
-        pytest.skip("BECKET_REFERENCES is not set, so the reference text is not at hand")
-    assert Path(folder).is_dir(), f"BECKET_REFERENCES={folder} is not a folder"
-
-    result = subprocess.run([sys.executable, str(SCRIPT), folder, "--out", str(tmp_path)],
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stderr
-    for name in ("yang_tables.csv", "xue_tables.csv"):
-        assert (tmp_path / name).read_bytes() == (FIXTURES / name).read_bytes(), name
-
-
 def test_fixture_script_fails_on_a_folder_without_the_documents(tmp_path):
     (tmp_path / "other.txt").write_text("Some other paper\n")
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), "--out", str(tmp_path / "out")],

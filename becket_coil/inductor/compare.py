@@ -301,6 +301,11 @@ def report(fixtures=FIXTURES):
         "(p to n, centre tap open) with its values held at that frequency, swept with numpy from",
         f"{SWEEP[0] / 1e9:g} to {SWEEP[-1] / 1e9:g} GHz in {(SWEEP[1] - SWEEP[0]) / 1e6:g} MHz steps. "
         "A negative Q means that the frequency lies above Fr.",
+        "",
+        "Our figures are port to port. Yang gives inductance 'looking from each port' (section III),",
+        "and our Ls of his Table I coils is about twice his, so his figures are likely those of the",
+        "half circuit from one port to the centre tap. A lumped Cf puts the whole port voltage across",
+        "every inter-turn gap, which overstates the capacitance of many-turn coils such as these.",
     ]
     for document, records in tables:
         out += ["", document.title]

@@ -49,8 +49,9 @@ python3 tests/fixtures/make_document_tables.py REFERENCES
 ```
 
 where `REFERENCES` is the folder that holds the documents as text files. A cell that the text lacks
-is recorded in the CSV as a gap with a note. The test that checks the committed files against the
-text runs when `BECKET_REFERENCES` names that folder, and is skipped otherwise.
+is recorded in the CSV as a gap with a note. `make check-fixtures REFERENCES=folder` writes them
+again from the text and compares them with the committed files. It is run by hand, because the
+text is not part of the repository.
 
 ## Layout of the repository
 

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from becket_coil.inductor.merge import MergeError, merge, winding_capacitance
-from becket_coil.inductor.model import Corner
+from becket_coil.inductor.model import Corner, crowding_onset
 from becket_coil.inductor.yparams import YParamError, ac_y11, reading
 from becket_coil.spice import SpiceError
 
@@ -52,6 +52,8 @@ def main():
         "rs_ohm": model.rs,
         "cf_ff": differential["cf"] * 1e15,
         "rf_ohm": differential["rf"],
+        "crowding_onset_ghz": crowding_onset(info["params"]["width"], info["params"]["spacing"],
+                                             model.rsh_met5) / 1e9,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -120,3 +120,10 @@ def test_model_refuses_an_unknown_resistor_corner(default_info):
     from becket_coil.kit import KitError
     with pytest.raises(KitError, match="typical"):
         coil_model(default_info, Corner("typical", 27))
+
+
+def test_crowding_onset_against_hand_calculation():
+    # 3.1 x 32e-6 m x 0.0275 ohm / (2 pi x 1.2566e-6 x (30e-6 m)^2) = 2.728e-6 / 7.1058e-15 = 0.3839 GHz
+    from becket_coil.inductor.model import crowding_onset
+    assert crowding_onset(30, 2, 0.0275) / 1e9 == pytest.approx(0.3839, rel=1e-3)
+    assert crowding_onset(15, 2, 0.0275) / 1e9 == pytest.approx(0.3839 * (17 / 32) * 4, rel=1e-3)

@@ -49,6 +49,12 @@ def skin_factor(thickness_um, sheet_ohm, frequency_hz):
     return thickness / (delta * (1 - math.exp(-thickness / delta)))
 
 
+def crowding_onset(width_um, spacing_um, sheet_ohm):
+    """f_crit = 3.1 (W + S) Rsheet / (2 pi mu0 W^2) of Kuhn and Ibrahim, in Hz."""
+    width, spacing = width_um * 1e-6, spacing_um * 1e-6
+    return 3.1 * (width + spacing) * sheet_ohm / (2 * math.pi * MU0 * width * width)
+
+
 @dataclass(frozen=True)
 class Corner:
     res: str = "nom"

@@ -30,7 +30,8 @@ stand in ``signoff/pending``.
        tt_rchi_1v9_125 for 0.5 V within 4 mA.
      - high
      - The coil is sized first from the tank budget. The default ind_diff has 2 turns, W = 30 um,
-       S = 2 um and l_in = 210 um (ODM 334 um, 1.96 nH by the current-sheet expression).
+       S = 2 um and l_in = 210 um (ODM 334 um, 1.96 nH by the current-sheet expression). Its
+       omega Ls / Rs at 2.4 GHz is 9.8 at tt and 6.7 at tt_rchi_1v9_125.
      - Size chosen in step 1. The check of every row at every corner on the schematic is step 4.
    * - R3
      - A PTAT current spreads about 3.4 to 1 over the corners, and no PTAT and CTAT mix cancels
@@ -52,17 +53,24 @@ stand in ``signoff/pending``.
      - With port 2 grounded, Y11 holds the port's substrate capacitance, so L reads 15% to 27%
        above bare Ls and Q 12% to 21% below omega Ls / Rs, and the acceptance rows fail.
      - high
-     - The closed form is the Y11 of the generator's own pi model under the same port condition.
-       Bare Ls and omega Ls / Rs are printed beside it.
-     - Not built. Step 2 (ind bench rows, pytest of the closed form and of the merge).
+     - The closed form is the Y11 of the generator's own pi model under the same port condition
+       (``CoilModel.y11``). Bare Ls and omega Ls / Rs are printed beside it. At tt, L from Y11 is
+       2.383 nH against 1.957 nH bare, and the closed form is within 0.62% of it at every corner.
+     - ind rows at every corner; ``tests/test_model.py`` (closed form written out again) and
+       ``tests/test_merge.py`` (merged extraction against the closed form on Magic's capacitance,
+       schematic merge against the closed form).
    * - R6
      - Rs ignored the resistor corner and the temperature, so Q and the parallel resistance read
        about 1.5 times too high at tt_rchi_1v9_125.
      - high
-     - The merge writes each half's resistance as a kit ``sky130_fd_pr__res_generic_m5``, so the
-       corner and temperature apply through the header, and a resistance that Magic's wires
-       already hold is subtracted.
-     - Not built. Step 2 (pytest of Rs at tt_rchi_1v9_125 against hand arithmetic).
+     - The merge writes each half's resistance as kit ``sky130_fd_pr__res_generic_m5`` and
+       ``res_generic_m4`` resistors, so the corner and temperature apply through the model library.
+       ngspice takes the temperature coefficients from 27 C, not the models' tref of 30 C, and
+       takes 2 dw off the width, so the model follows it. The extraction is "c" only, so no wire
+       resistance of Magic's is counted twice.
+     - ``tests/test_model.py`` (Rs of half p at tt_rchi_1v9_125 against hand arithmetic,
+       0.032 ohm/sq times 1.3358 and the skin factor) and ``tests/test_kit.py`` (the kit resistor
+       against ngspice at three corners).
    * - R7
      - The sleep bench ran one input state, although leakage depends on the bank code, and the
        illegal state was never run.
@@ -98,3 +106,89 @@ stand in ``signoff/pending``.
        the kit's KLayout deck and Magic technology file, and nothing is typed.
      - DRC of ind_diff in the signoff run (KLayout deck and Magic's full rules), and
        ``tests/test_kit.py``.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised six more cases. We ran the shortest
+simulation that shows a case where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The 1% settling test compares two halves only 4.2 ns apart, so an envelope or current that
+       creeps with a 200 ns time constant counts as settled at 73% of its final value, and
+       startup and core current pass falsely.
+     - high
+     - Not built. The osc bench must judge settling on a run of at least five times the slowest
+       bias or regulation time constant, at every corner and range end.
+     - Step 4. Listed under startup and core_current in ``signoff/pending``.
+   * - S2
+     - A PTAT loop that stays at zero current from sleep reads a settled wake time of about 0 us,
+       and osc, which starts from an operating point, never sees it.
+     - high
+     - Not built. The wake bench must print its final bias current over the standby current that
+       osc starts from, held near 1 by a binding project row at every corner.
+     - Step 7. Listed under ptat_bias in ``signoff/pending``.
+   * - S3
+     - Rs has no current crowding, whose onset for W = 30 um and S = 2 um is 0.38 GHz, so a wide
+       coil's Rs at 2.4 GHz is above the model's and the rows pass on a Q that silicon lacks.
+     - medium
+     - Still open. The onset is printed by the ind bench as ``crowding_onset_ghz``. The quoted
+       expression is fitted near the onset and would put Q near 2 six times past it, against
+       Q = 18 measured for 25 um tracks in Yang's Table III, so we do not add it as it stands.
+       No field solver is installed to measure the effect.
+     - ``tests/test_model.py`` (onset against hand arithmetic). Listed under amplitude in
+       ``signoff/pending``.
+   * - S4
+     - A closed guard ring round the coil is a shorted turn. At about 54 ohm and 0.4 nH of mutual
+       inductance it reflects about 0.5 ohm into the coil and costs about 13% of the parallel
+       resistance, which no extraction sees.
+     - medium
+     - Fixed. The ring is cut by one slit through tap, li and met1, and the geometry check fails a
+       ring that is closed on any layer or has more than one slit.
+     - ``tests/test_geometry.py``, ``tests/test_geometry_check.py`` (ring closed on met1, two
+       slits, slits apart).
+   * - S5
+     - The merge tied Magic's winding capacitance straight to the substrate, so the tank was
+       signed off on a lossless substrate.
+     - high
+     - Fixed. Each capacitance of the winding to the substrate is put in series with the model's
+       substrate resistance. On the extraction fixture at tt, Q from Y11 is 7.69 without it and
+       5.44 with it.
+     - ``tests/test_merge.py``; the ind rows at every corner.
+   * - S6
+     - Magic's plain LEF leaves the empty area under and inside the coil open to the user's
+       router.
+     - medium
+     - Not built. The LEF must obstruct every routing layer over the coil out to its guard ring,
+       pin access aside, and a test must look for those obstructions.
+     - Step 10. Listed under the LEF view in ``signoff/pending``.
+
+One more case came up while the model was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - Magic's extraction and the model lump the capacitance between the two halves across the
+       whole port voltage. In a two-turn coil the facing edges see about half of it, so the
+       tank's capacitance is overstated by roughly three quarters of 197 fF, and the frequency
+       signed off on the extraction is low.
+     - medium
+     - Still open. The tuning range must allow for it, or the merge must weight the capacitance
+       by the voltage across it.
+     - Listed under f_low and f_high in ``signoff/pending``.

@@ -22,7 +22,7 @@ make
 make test
 ```
 
-which runs pytest and then the whole signoff run.
+which runs the geometry check on the built coil, pytest, and then the whole signoff run.
 
 ## Generators
 
@@ -31,6 +31,20 @@ size as `-D turns=2 -D width=30 -D spacing=2 -D inner=210` (um) and writes
 `build/gds/ind_diff.gds`, its geometry in `build/gds/ind_diff.json` and its schematic in
 `build/spice/ind_diff.spice`. A size that can't be drawn within the kit's rules is refused with an
 error and nothing is written.
+
+`python3 -m becket_coil.checks.geometry build/gds/ind_diff.gds --expect build/gds/ind_diff.json`
+recovers N, W, S and ODM from the drawn met5, checks every crossunder's via arrays and the slit
+guard ring, and compares them with the generator's record.
+
+## Testbenches
+
+| bench | cell | what it prints |
+|---|---|---|
+| `ind` (`benches/ind.py`) | ind_diff | self-resonance, L and Q from Y11 at 2.4 GHz and their distance from the closed form, and the ratio of extracted to modelled winding capacitance |
+
+The `ind` bench merges the coil model into signoff's extraction (`becket_coil/inductor/merge.py`)
+and runs an ngspice AC sweep at each corner. The design of the coil, its model and its figures are
+in `doc/inductor.rst`.
 
 ## Comparison with the reference documents
 

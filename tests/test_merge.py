@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from becket_coil.inductor.merge import MergeError, find_links, merge, winding_capacitance
+from becket_coil.inductor.merge import MergeError, merge, winding_capacitance
 from becket_coil.inductor.model import Corner
 from becket_coil.inductor.yparams import ac_y11, reading
 

@@ -3,7 +3,10 @@ import math
 import pytest
 
 from becket_coil.inductor.geometry import CoilParams
-from becket_coil.inductor.model import coil_inductance, current_sheet_inductance
+from becket_coil.kit import KitError
+from becket_coil.inductor.layout import build
+from becket_coil.inductor.model import (Corner, coil_inductance, coil_model, crowding_onset,
+                                        current_sheet_inductance, skin_factor)
 
 
 def test_current_sheet_against_hand_calculation():
@@ -34,14 +37,6 @@ def test_inductance_grows_with_turns():
 
 
 # RESISTANCE, SKIN FACTOR AND CAPACITANCE
-import json
-from dataclasses import replace
-from pathlib import Path
-
-from becket_coil.inductor.layout import build
-from becket_coil.inductor.model import Corner, coil_model, skin_factor
-
-FIXTURES = Path(__file__).parent / "fixtures"
 
 
 @pytest.fixture(scope="module")
@@ -117,13 +112,11 @@ def test_differential_form_reduces_the_two_substrate_branches_in_series(default_
 
 
 def test_model_refuses_an_unknown_resistor_corner(default_info):
-    from becket_coil.kit import KitError
     with pytest.raises(KitError, match="typical"):
         coil_model(default_info, Corner("typical", 27))
 
 
 def test_crowding_onset_against_hand_calculation():
     # 3.1 x 32e-6 m x 0.0275 ohm / (2 pi x 1.2566e-6 x (30e-6 m)^2) = 2.728e-6 / 7.1058e-15 = 0.3839 GHz
-    from becket_coil.inductor.model import crowding_onset
     assert crowding_onset(30, 2, 0.0275) / 1e9 == pytest.approx(0.3839, rel=1e-3)
     assert crowding_onset(15, 2, 0.0275) / 1e9 == pytest.approx(0.3839 * (17 / 32) * 4, rel=1e-3)

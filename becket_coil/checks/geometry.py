@@ -7,17 +7,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {  # sky130 GDS layer and datatype
-    "met5": (72, 20),
-    "met4": (71, 20),
-    "via4": (71, 44),
-    "met1": (68, 20),
-    "mcon": (67, 44),
-    "li": (67, 20),
-    "licon": (66, 44),
-    "tap": (65, 44),
-    "psdm": (94, 20),
-}
+from becket_coil import kit
+
+LAYERS = kit.GDS_LAYERS
 RING_LAYERS = ("tap", "li", "met1")
 FIGURES = ("n_turns", "width_um", "spacing_um", "inner_um", "odm_um", "crossunders", "vias_min_per_end",
            "ring_distance_um", "ring_slits")

@@ -1,30 +1,9 @@
-import argparse
-import json
-import sys
-from dataclasses import fields
-from pathlib import Path
-
 import gdstk
 
 from becket_coil import kit
 from becket_coil.inductor.geometry import NM, CoilParams, GeometryError, draw, outer_dimension
 
-LAYERS = {  # sky130 GDS layer and datatype
-    "met5": (72, 20),
-    "met5_label": (72, 5),
-    "met5_pin": (72, 16),
-    "met5_res": (72, 13),
-    "met4": (71, 20),
-    "via4": (71, 44),
-    "met1": (68, 20),
-    "met1_label": (68, 5),
-    "met1_pin": (68, 16),
-    "mcon": (67, 44),
-    "li": (67, 20),
-    "licon": (66, 44),
-    "tap": (65, 44),
-    "psdm": (94, 20),
-}
+LAYERS = kit.GDS_LAYERS
 MERGED = ("met5", "met4", "tap", "li", "met1", "psdm")
 
 

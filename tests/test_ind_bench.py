@@ -1,0 +1,70 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURES = Path(__file__).parent / "fixtures"
+FIGURES = ("srf_ghz", "q_2g4", "l_err_pct", "q_err_pct", "c_ratio")
+
+
+def run_bench(tmp_path, netlist=None, res="typ", temp="27", drop=()):
+    (tmp_path / "build" / "gds").mkdir(parents=True)
+    shutil.copy(FIXTURES / "ind_diff.json", tmp_path / "build" / "gds" / "ind_diff.json")
+    work = tmp_path / "run"
+    work.mkdir()
+    (work / "header.spice").write_text(
+        f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp {temp}\n")
+    (work / "cells.spice").write_text(netlist if netlist is not None
+                                      else (FIXTURES / "ind_diff.extracted.spice").read_text())
+    env = dict(os.environ, PYTHONPATH=str(ROOT), SIGNOFF_RES=res, SIGNOFF_TEMP=temp, SIGNOFF_DIR=str(work),
+               SIGNOFF_NETLIST=str(work / "cells.spice"), SIGNOFF_HEADER=str(work / "header.spice"))
+    for name in drop:
+        env.pop(name)
+    return subprocess.run([sys.executable, "-m", "benches.ind"], cwd=tmp_path, env=env,
+                          capture_output=True, text=True, timeout=300)
+
+
+def figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+def test_bench_prints_every_row_figure(tmp_path):
+    result = run_bench(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    for name in FIGURES:
+        assert name in values
+    # the same fixture read at tt in tests/test_merge.py; both errors sit well inside 10%
+    assert values["srf_ghz"] == pytest.approx(6.77, rel=0.01)
+    assert values["l_err_pct"] < 2 and values["q_err_pct"] < 2
+    assert values["c_ratio"] == pytest.approx(336.75 / values["cf_ff"], rel=1e-3)
+
+
+@pytest.mark.parametrize("drop", ["SIGNOFF_NETLIST", "SIGNOFF_TEMP"])
+def test_bench_outside_signoff_fails(tmp_path, drop):
+    result = run_bench(tmp_path, drop=(drop,))
+    assert result.returncode != 0
+    assert drop in result.stderr
+
+
+def test_bench_fails_on_an_unknown_resistor_corner(tmp_path):
+    result = run_bench(tmp_path, res="hot")
+    assert result.returncode != 0
+    assert "resistor corner" in result.stderr
+
+
+def test_bench_fails_on_a_netlist_without_links(tmp_path):
+    text = "\n".join(line for line in (FIXTURES / "ind_diff.extracted.spice").read_text().splitlines()
+                     if "res_generic_m5" not in line) + "\n"
+    result = run_bench(tmp_path, netlist=text)
+    assert result.returncode != 0
+    assert "found 0" in result.stderr
+    assert result.stdout == ""

@@ -31,7 +31,8 @@ stand in ``signoff/pending``.
      - high
      - The coil is sized first from the tank budget. The default ind_diff has 2 turns, W = 30 um,
        S = 2 um and l_in = 210 um (ODM 334 um, 1.96 nH by the current-sheet expression). Its
-       omega Ls / Rs at 2.4 GHz is 9.8 at tt and 6.7 at tt_rchi_1v9_125.
+       omega Ls / Rs at 2.4 GHz is 9.8 at tt and 6.7 at tt_rchi_1v9_125 in the signoff run of
+       commit 0077c73.
      - Size chosen in step 1. The check of every row at every corner on the schematic is step 4.
    * - R3
      - A PTAT current spreads about 3.4 to 1 over the corners, and no PTAT and CTAT mix cancels
@@ -54,8 +55,9 @@ stand in ``signoff/pending``.
        above bare Ls and Q 12% to 21% below omega Ls / Rs, and the acceptance rows fail.
      - high
      - The closed form is the Y11 of the generator's own pi model under the same port condition
-       (``CoilModel.y11``). Bare Ls and omega Ls / Rs are printed beside it. At tt, L from Y11 is
-       2.383 nH against 1.957 nH bare, and the closed form is within 0.62% of it at every corner.
+       (``CoilModel.y11``). Bare Ls and omega Ls / Rs are printed beside it. In the signoff run of
+       commit 0077c73, L from Y11 is 2.383 nH at tt against 1.957 nH bare, and the closed form is
+       within 0.62% of it at every corner.
      - ind rows at every corner; ``tests/test_model.py`` (closed form written out again) and
        ``tests/test_merge.py`` (merged extraction against the closed form on Magic's capacitance,
        schematic merge against the closed form).

@@ -54,6 +54,8 @@ def main():
         "rf_ohm": differential["rf"],
         "crowding_onset_ghz": crowding_onset(info["params"]["width"], info["params"]["spacing"],
                                              model.rsh_met5) / 1e9,
+        "crowding_factor": model.crowding_met5,
+        "ac_factor": model.skin_met5,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -143,12 +143,15 @@ simulation that shows a case where the part exists.
      - Rs has no current crowding, whose onset for W = 30 um and S = 2 um is 0.38 GHz, so a wide
        coil's Rs at 2.4 GHz is above the model's and the rows pass on a Q that silicon lacks.
      - medium
-     - Still open. The onset is printed by the ind bench as ``crowding_onset_ghz``. The quoted
-       expression is fitted near the onset and would put Q near 2 six times past it, against
-       Q = 18 measured for 25 um tracks in Yang's Table III, so we do not add it as it stands.
-       No field solver is installed to measure the effect.
-     - ``tests/test_model.py`` (onset against hand arithmetic). Listed under amplitude in
-       ``signoff/pending``.
+     - Fixed. A 2D filament model of the cross-section through the middle of two opposite sides
+       (every turn split into 40 by 4 filaments, partial inductances, equal current in every
+       turn) gives the winding's AC over DC resistance. For the default coil it is 1.28 at tt
+       and 2.4 GHz, below the one-sided skin factor of 1.37 that the model already applied, so
+       the case's size is not borne out there. Rs now takes the larger of the two, in the closed
+       form and the merge alike, which matters for narrower gaps and more turns. The filament
+       model ignores the corners and the substrate.
+     - ``tests/test_crowding.py`` (direct-current limit, and the solver against ngspice coupled
+       inductors); the ind bench prints ``crowding_factor`` and ``crowding_onset_ghz``.
    * - S4
      - A closed guard ring round the coil is a shorted turn. At about 54 ohm and 0.4 nH of mutual
        inductance it reflects about 0.5 ohm into the coil and costs about 13% of the parallel

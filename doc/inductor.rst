@@ -40,8 +40,9 @@ differential form of Yang, Figure 2, is reduced from it at 2.4 GHz.
 
 - Ls is the current-sheet value, split in halves at the centre tap.
 - Rs is the length of each half in squares times the met5 sheet resistance, plus the met4
-  crossunder and the via4 arrays, times the skin factor t / (delta (1 - exp(-t / delta))). The
-  sheet resistance, its temperature coefficients and the thickness come from the kit.
+  crossunder and the via4 arrays, times the skin factor t / (delta (1 - exp(-t / delta))) or the
+  filament estimate of crowding, whichever is larger. The sheet resistance, its temperature
+  coefficients and the thickness come from the kit.
 - ngspice ignores the resistor models' ``tref = 30`` (it warns of an unrecognized parameter) and
   applies the temperature coefficients from 27 C. It also takes 2 dw off the drawn width. The
   model follows the simulator, and a test compares it with ngspice at three corners.
@@ -135,11 +136,12 @@ Known limits
 - Magic and the model both lump the capacitance between the halves across the whole port
   voltage. In a two-turn coil the facing edges see about half of it, so the energy they store is
   about a quarter of the lumped value. Frequencies signed off on the extraction are therefore low.
-- The model has no current crowding. The onset of Kuhn and Ibrahim, 3.1 (W + S) Rsheet /
-  (2 pi mu0 W^2), is 0.38 GHz at tt for this coil, so crowding must raise Rs at 2.4 GHz. The
-  expression is fitted near the onset, and Yang's Table III reports Q = 18 for 25 um tracks, so
-  extrapolating it six times past the onset would overstate the loss. No field solver is
-  installed to measure it.
+- Current crowding across the width is estimated by a 2D filament model of the cross-section
+  through the middle of two opposite sides (``becket_coil/inductor/crowding.py``). At tt and
+  2.4 GHz it gives 1.28 for the default coil, below the one-sided skin factor of 1.37, and Rs
+  takes the larger of the two. The onset of Kuhn and Ibrahim, 0.38 GHz here, is printed beside
+  it. The filament model ignores the corners, the crossings and the substrate, and no field
+  solver is installed to check it.
 - The substrate resistivity and the current's path are assumptions, and the substrate branch
   sets most of the gap between Q from Y11 and omega Ls / Rs.
 

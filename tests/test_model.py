@@ -120,3 +120,13 @@ def test_crowding_onset_against_hand_calculation():
     # 3.1 x 32e-6 m x 0.0275 ohm / (2 pi x 1.2566e-6 x (30e-6 m)^2) = 2.728e-6 / 7.1058e-15 = 0.3839 GHz
     assert crowding_onset(30, 2, 0.0275) / 1e9 == pytest.approx(0.3839, rel=1e-3)
     assert crowding_onset(15, 2, 0.0275) / 1e9 == pytest.approx(0.3839 * (17 / 32) * 4, rel=1e-3)
+
+
+def test_rs_takes_the_larger_of_skin_and_crowding(default_info):
+    # the default coil is ruled by the skin factor, four wide turns by crowding across the width
+    default = coil_model(default_info)
+    assert default.crowding_met5 < default.skin_met5
+    assert default.skin_met5 == pytest.approx(skin_factor(1.26, default.rsh_met5, 2.4e9), rel=1e-9)
+    wide = coil_model(build(CoilParams(turns=4, width=40, spacing=1.6, inner=260))[1], Corner("low", -40))
+    assert wide.skin_met5 == pytest.approx(wide.crowding_met5, rel=1e-9)
+    assert wide.crowding_met5 > skin_factor(1.26, wide.rsh_met5, 2.4e9) * 1.1

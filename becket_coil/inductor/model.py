@@ -2,6 +2,7 @@ import math
 from dataclasses import asdict, dataclass
 
 from becket_coil import kit
+from becket_coil.inductor.crowding import filament_factor
 
 MU0 = 4e-7 * math.pi
 EPSILON_SI = 11.7 * 8.854e-12  # F/m
@@ -79,8 +80,9 @@ class CoilModel:
     rs: float
     cs: float
     halves: dict
-    skin_met5: float
+    skin_met5: float  # AC over DC resistance applied to the winding, the larger of the two below
     skin_met4: float
+    crowding_met5: float  # filament estimate of the winding's AC over DC resistance
     rsh_met5: float
     rsh_met4: float
     dw_met5: float
@@ -114,7 +116,7 @@ class CoilModel:
         omega = 2 * math.pi * self.frequency
         return dict(frequency_hz=self.frequency, ls_h=self.ls, rs_ohm=self.rs, cs_f=self.cs,
                     l_closed_h=l, q_closed=q, q_bare=omega * self.ls / self.rs,
-                    skin_met5=self.skin_met5, skin_met4=self.skin_met4,
+                    skin_met5=self.skin_met5, skin_met4=self.skin_met4, crowding_met5=self.crowding_met5,
                     differential=self.differential(), halves={k: asdict(v) for k, v in self.halves.items()})
 
 
@@ -126,8 +128,11 @@ def coil_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT_KIT)
     met5 = kit.sheet_resistor(MET5, corner.res, kit_name)
     met4 = kit.sheet_resistor(MET4, corner.res, kit_name)
     rsh5, rsh4 = met5.at(corner.temp), met4.at(corner.temp)
-    skin5 = skin_factor(stack.met5_thickness, rsh5, frequency)
     skin4 = skin_factor(stack.met4_thickness, rsh4, frequency)
+    crowding5 = filament_factor(info["turn_centre_half_um"], width, stack.met5_thickness, rsh5, frequency)
+    # the one-sided skin factor and the filament estimate of crowding across the width both
+    # describe the same loss, so the larger one is taken
+    skin5 = max(skin_factor(stack.met5_thickness, rsh5, frequency), crowding5)
 
     # the substrate current returns to the guard ring, so its path is the ring distance
     path = info["ring"]["distance_um"] * 1e-6
@@ -154,4 +159,5 @@ def coil_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT_KIT)
     ls = coil_inductance(CoilParams(**params))
     return CoilModel(frequency=frequency, ls=ls, rs=halves["p"].resistance + halves["n"].resistance,
                      cs=(sidewall + overlap) * 1e-18, halves=halves, skin_met5=skin5, skin_met4=skin4,
+                     crowding_met5=crowding5,
                      rsh_met5=rsh5, rsh_met4=rsh4, dw_met5=met5.dw, dw_met4=met4.dw)

@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 BUILD := build
 CONFIG := signoff/vco.toml
 
-.PHONY: default all gds spice signoff test compare check-fixtures clean
+.PHONY: default all gds spice signoff test compare budget check-fixtures clean
 
 default: signoff
 
@@ -24,6 +24,9 @@ test: all
 
 compare:
 	$(PYTHON) -m becket_coil.inductor.compare
+
+budget:
+	$(PYTHON) -m becket_coil.inductor.budget
 
 # the reference text lies outside the repository, so this runs by hand with REFERENCES=folder
 check-fixtures:

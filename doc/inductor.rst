@@ -130,6 +130,66 @@ The rows ind_srf, ind_l_vs_closed_form, ind_q_vs_closed_form and winding_c_ratio
 corner of that run. The stretch row ind_q (at least 8) is missed everywhere, from 4.13 at
 tt_rchi_1v9_125 to 7.05 at tt_rclo_1v7_m40, mainly because of the substrate branch.
 
+Tank budget
+-----------
+
+``make budget`` draws coils of one to three turns and 10 um to 40 um width at S = 2 um, with l_in
+set for a current-sheet Ls of 2.0 nH and 2.5 nH, and prints the differential parallel resistance
+Rd = (omega Ls)^2 / Rs in parallel with Rf at 2.4 GHz. The amplitude row needs about 196 ohm at
+4 mA at tt_rchi_1v9_125 before the bank and varactor losses. The figures below are from
+``make budget`` on the tree of commit 4f58bd9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ls (nH)
+     - N
+     - W (um)
+     - ODM (um)
+     - Rd at tt (ohm)
+     - Rd at tt_rchi_1v9_125 (ohm)
+     - Cf (fF)
+   * - 2.0
+     - 2
+     - 20
+     - 289
+     - 205
+     - 144
+     - 179
+   * - 2.0
+     - 2
+     - 30
+     - 338
+     - 239
+     - 174
+     - 275
+   * - 2.0
+     - 2
+     - 40
+     - 383
+     - 249
+     - 188
+     - 391
+   * - 2.5
+     - 2
+     - 30
+     - 386
+     - 290
+     - 217
+     - 301
+   * - 2.5
+     - 2
+     - 40
+     - 433
+     - 289
+     - 226
+     - 420
+
+No coil of 2 nH reaches 196 ohm at the hot corner with this model, and the substrate branch
+(Rf of about 1.2 kohm) costs about a fifth of Rd. The default coil keeps 2 nH and W = 30 um,
+as the plan asks. For the VCO we see two levers: a larger L, where 2.5 nH at W = 30 um gives
+217 ohm, and a patterned shield under the coil that takes the substrate out of the loss.
+
 Known limits
 ------------
 

@@ -137,7 +137,7 @@ Tank budget
 set for a current-sheet Ls of 2.0 nH and 2.5 nH, and prints the differential parallel resistance
 Rd = (omega Ls)^2 / Rs in parallel with Rf at 2.4 GHz. The amplitude row needs about 196 ohm at
 4 mA at tt_rchi_1v9_125 before the bank and varactor losses. The figures below are from
-``make budget`` on the tree of commit 4f58bd9.
+``make budget`` on the tree of commit d709a56.
 
 .. list-table::
    :header-rows: 1

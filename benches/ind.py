@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -48,7 +49,7 @@ def main():
         "l_closed_nh": l_closed * 1e9,
         "q_closed": q_closed,
         "ls_nh": model.ls * 1e9,
-        "q_bare": 2 * 3.141592653589793 * model.frequency * model.ls / model.rs,
+        "q_bare": 2 * math.pi * model.frequency * model.ls / model.rs,
         "rs_ohm": model.rs,
         "cf_ff": differential["cf"] * 1e15,
         "rf_ohm": differential["rf"],

@@ -1,6 +1,5 @@
 import math
 
-import numpy as np
 import pytest
 
 from becket_coil.inductor.crowding import filament_factor, filaments, impedance_matrix

@@ -28,6 +28,8 @@ class Drawing:
     shapes: dict = field(default_factory=dict)  # layer name -> list of polygons in nm
     labels: list = field(default_factory=list)  # (text, layer, x_nm, y_nm)
     info: dict = field(default_factory=dict)
+    met5_groups: list = field(default_factory=list)  # (group, polygons) drawn on met5 before the cuts
+    windows: list = field(default_factory=list)  # cuts through the turn bands
 
     def add(self, layer, polygon):
         self.shapes.setdefault(layer, []).append(polygon)
@@ -173,7 +175,7 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
                        rect(-a - half, -a - half, a + half, -a + half),
                        rect(-a - half, -a - half, -a + half, a + half),
                        rect(a - half, -a - half, a + half, a + half)]
-    drawing.info["windows"] = windows
+    drawing.windows = windows
     met5 = [("band", turn_bands)]
 
     crossing_info = []
@@ -233,7 +235,7 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
         leads["ct"] = (rect(-half, inner_edge - width, half, centre[middle]) if middle_side > 0
                        else rect(-half, -centre[middle], half, -inner_edge + width))
     met5.append(("leads", list(leads.values())))
-    drawing.info["met5_groups"] = met5
+    drawing.met5_groups = met5
 
     pins = {}
     for name, shape in leads.items():

@@ -20,9 +20,9 @@ def _union(polygons, layer):
 def build_cell(drawing, name="ind_diff"):
     cell = gdstk.Cell(name)
     bands, rest = [], []
-    for group, shapes in drawing.info["met5_groups"]:
+    for group, shapes in drawing.met5_groups:
         (bands if group == "band" else rest).extend(shapes)
-    winding = gdstk.boolean(_polygons(bands, "met5"), _polygons(drawing.info["windows"], "met5"), "not",
+    winding = gdstk.boolean(_polygons(bands, "met5"), _polygons(drawing.windows, "met5"), "not",
                             precision=1e-3)
     met5 = _union(winding + _polygons(rest, "met5"), "met5")
     cell.add(*met5)
@@ -53,6 +53,6 @@ def build(params=CoilParams(), name="ind_diff", kit_name=kit.DEFAULT_KIT):
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell)
-    info = {key: value for key, value in drawing.info.items() if key not in ("met5_groups", "windows")}
+    info = dict(drawing.info)
     info["odm_drawn_um"] = round(drawn, 3)
     return library, info

@@ -3,6 +3,7 @@ from dataclasses import asdict, dataclass
 
 from becket_coil import kit
 from becket_coil.inductor.crowding import filament_factor
+from becket_coil.inductor.geometry import CoilParams, outer_dimension
 
 MU0 = 4e-7 * math.pi
 EPSILON_SI = 11.7 * 8.854e-12  # F/m
@@ -38,7 +39,6 @@ def current_sheet_inductance(turns, outer_um, inner_um, shape="square"):
 
 
 def coil_inductance(params):
-    from becket_coil.inductor.geometry import outer_dimension
     outer = outer_dimension(params.turns, params.width, params.spacing, params.inner)
     return current_sheet_inductance(params.turns, outer, params.inner, params.shape)
 
@@ -155,7 +155,6 @@ def coil_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT_KIT)
     sidewall = info["facing_length_um"] * stack.met5_sidewall / (spacing + stack.met5_sidewall_offset)
     overlap = (info["crossing_overlap_um2"] * stack.met5_over_met4
                + info["crossing_edge_um"] * (stack.met5_edge_to_met4 + stack.met4_edge_to_met5))
-    from becket_coil.inductor.geometry import CoilParams
     ls = coil_inductance(CoilParams(**params))
     return CoilModel(frequency=frequency, ls=ls, rs=halves["p"].resistance + halves["n"].resistance,
                      cs=(sidewall + overlap) * 1e-18, halves=halves, skin_met5=skin5, skin_met4=skin4,

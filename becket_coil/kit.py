@@ -60,10 +60,6 @@ def magic_tech(kit=DEFAULT_KIT):
     return kit_file(kit, "magic", f"{kit}.tech")
 
 
-def magic_rc(kit=DEFAULT_KIT):
-    return kit_file(kit, "magic", f"{kit}.magicrc")
-
-
 def model_library(kit=DEFAULT_KIT):
     return kit_file(kit, "combined", "sky130.lib.spice")
 
@@ -113,7 +109,6 @@ class MetalRules:
     met5_area: float
     met4_width: float
     met4_space: float
-    met4_wide_space: float
     via4_size: float
     via4_space: float
     via4_met4_enclosure: float
@@ -128,7 +123,6 @@ class RingRules:
     psdm_space: float
     licon_size: float
     licon_space: float
-    li_width: float
     li_space: float
     li_licon_enclosure: float
     mcon_size: float
@@ -148,7 +142,6 @@ def metal_rules(kit=DEFAULT_KIT):
         met5_area=rule("m5.4", kit),
         met4_width=rule("m4.1", kit),
         met4_space=rule("m4.2", kit),
-        met4_wide_space=rule("m4.5ab", kit),
         via4_size=rule("via4.1_a", kit),
         via4_space=rule("via4.2", kit),
         via4_met4_enclosure=rule("via4.4", kit),
@@ -164,7 +157,6 @@ def ring_rules(kit=DEFAULT_KIT):
         psdm_space=rule("psdm.1", kit),
         licon_size=rule("licon.3", kit),
         licon_space=rule("licon.2", kit),
-        li_width=rule("li.1", kit),
         li_space=rule("li.3", kit),
         li_licon_enclosure=rule("li.5", kit),
         mcon_size=rule("ct.1_a", kit),

@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 We keep one row for each finding of the first design review of the architecture. A finding whose
-part is not built yet names the step of the order of work that will cover it, and its open items
-stand in ``signoff/pending``.
+part is not built yet names the bench or block that will cover it, and its open items stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +23,8 @@ stand in ``signoff/pending``.
        than 1% between its halves and is at least 10 mV. An unsettled run prints the whole time
        after the edge as ``t_start_ns``, prints no frequency and exits 0. The seed is a trrandom
        current at about the kT/C noise of the tank.
-     - Not built. Step 4 (osc bench, pytest on synthetic waveforms) and step 8 (pair_w_quarter
-       fault entry).
+     - Not built. The osc bench with pytest on synthetic waveforms, and the pair_w_quarter fault
+       entry.
    * - R2
      - A coil of 3 turns and 10 um to 20 um width has too little parallel resistance at
        tt_rchi_1v9_125 for 0.5 V within 4 mA.
@@ -33,7 +33,7 @@ stand in ``signoff/pending``.
        S = 2 um and l_in = 210 um (ODM 334 um, 1.96 nH by the current-sheet expression). Its
        omega Ls / Rs at 2.4 GHz is 9.8 at tt and 6.7 at tt_rchi_1v9_125 in the signoff run of
        commit 0077c73.
-     - Size chosen in step 1. The check of every row at every corner on the schematic is step 4.
+     - The coil's size. The check of every row at every corner waits for the VCO schematic.
    * - R3
      - A PTAT current spreads about 3.4 to 1 over the corners, and no PTAT and CTAT mix cancels
        the resistor corner that also moves the met5 loss.
@@ -41,7 +41,7 @@ stand in ``signoff/pending``.
      - The bias must hold the core current nearly flat or make it follow the tank loss. The
        choice and its analysis go in the design notes. A loop that undoes a planted fault makes
        that entry a listed miss.
-     - Not built. Step 4 (corner run) and step 7 (ptat_bias).
+     - Not built. The osc rows at every corner on the VCO schematic, and ptat_bias.
    * - R4
      - The first CI budget left out the fault entries, the wake runs and the phase noise run, and
        came to 1.5 to 2.5 hours on 2 cores.
@@ -49,7 +49,8 @@ stand in ``signoff/pending``.
      - Every run is listed in the budget. Fault entries target project rows over the two or three
        corners where they bite. The step size comes from a 0.05% frequency comparison with a
        2 ps run.
-     - Not built. Wall time recorded at steps 4 and 8, and the step-size test in step 4.
+     - Not built. Wall time recorded with the osc bench and again with the sleep, wake and Monte
+       Carlo benches, and the step-size test of the osc bench.
    * - R5
      - With port 2 grounded, Y11 holds the port's substrate capacitance, so L reads 15% to 27%
        above bare Ls and Q 12% to 21% below omega Ls / Rs, and the acceptance rows fail.
@@ -68,10 +69,11 @@ stand in ``signoff/pending``.
      - The merge writes each half's resistance as kit ``sky130_fd_pr__res_generic_m5`` and
        ``res_generic_m4`` resistors, so the corner and temperature apply through the model library.
        ngspice takes the temperature coefficients from 27 C, not the models' tref of 30 C, and
-       takes 2 dw off the width, so the model follows it. The extraction is "c" only, so no wire
+       the model does the same. The corner's etch bias dw narrows the winding as it does a
+       resistor, so the model counts squares on W - 2 dw. The extraction is "c" only, so no wire
        resistance of Magic's is counted twice.
      - ``tests/test_model.py`` (Rs of half p at tt_rchi_1v9_125 against hand arithmetic,
-       0.032 ohm/sq times 1.3358 and the skin factor) and ``tests/test_kit.py`` (the kit resistor
+       0.032 ohm/sq times 1.3358 on 29.74 um and the skin factor) and ``tests/test_kit.py`` (the kit resistor
        against ngspice at three corners).
    * - R7
      - The sleep bench ran one input state, although leakage depends on the bank code, and the
@@ -79,28 +81,28 @@ stand in ``signoff/pending``.
      - medium
      - The sleep bench prints ``i_vdd_ua`` at codes 0 and 15, both vctrl ends and the illegal
        state, and prints the standby current. The bank pull-ups are off in sleep.
-     - Not built. Step 4 (sleep bench at every corner).
+     - Not built. The sleep bench at every corner.
    * - R8
      - A short on one least significant bank unit moves f_high by about 1%, so it is caught only
        if the margin is below one step.
      - medium
      - The bank_unit_short patch shorts the largest bit. A short on a small bit is a listed miss
        or is caught by a per-bit step check.
-     - Not built. Step 8 (bank_unit_short fault entry).
+     - Not built. The bank_unit_short fault entry.
    * - R9
      - A fault on a row that is not yet met can't turn a pass into a fail, and a pending row over
        a whole binding row hides a regression at corners already met.
      - medium
      - A fault lands once its rows pass and is pending until then. While a binding row is met at
        some corners, a project row over those corners gates CI.
-     - signoff's faults check, from step 3 on.
+     - signoff's faults check.
    * - R10
      - ``make all`` could not build the datasheet or the Verilog-A model, which need the signoff
        report and the characterisation table.
      - medium
      - ``make all`` builds the LEF, the symbol and the Verilog-A model from a committed table.
        The datasheet is made after the signoff run and compared with the committed one in CI.
-     - Not built. Step 10 (views and datasheet).
+     - Not built. The views and the datasheet.
    * - R11
      - A via4 pitch of 0.8 um breaks the kit's via4 spacing rule.
      - low
@@ -112,8 +114,8 @@ stand in ``signoff/pending``.
 Second review
 -------------
 
-A second reading of the plan and the specification raised six more cases. We ran the shortest
-simulation that shows a case where the part exists.
+A second reading of the design and the specification raised six more cases, each worked by hand.
+Where the part existed, we ran the shortest simulation that shows the case.
 
 .. list-table::
    :header-rows: 1
@@ -131,14 +133,14 @@ simulation that shows a case where the part exists.
      - high
      - Not built. The osc bench must judge settling on a run of at least five times the slowest
        bias or regulation time constant, at every corner and range end.
-     - Step 4. Listed under startup and core_current in ``signoff/pending``.
+     - The osc bench. Listed under startup and core_current in ``signoff/pending``.
    * - S2
      - A PTAT loop that stays at zero current from sleep reads a settled wake time of about 0 us,
        and osc, which starts from an operating point, never sees it.
      - high
      - Not built. The wake bench must print its final bias current over the standby current that
        osc starts from, held near 1 by a binding project row at every corner.
-     - Step 7. Listed under ptat_bias in ``signoff/pending``.
+     - The wake bench. Listed under ptat_bias in ``signoff/pending``.
    * - S3
      - Rs has no current crowding, whose onset for W = 30 um and S = 2 um is 0.38 GHz, so a wide
        coil's Rs at 2.4 GHz is above the model's and the rows pass on a Q that silicon lacks.
@@ -153,9 +155,10 @@ simulation that shows a case where the part exists.
      - ``tests/test_crowding.py`` (direct-current limit, and the solver against ngspice coupled
        inductors); the ind bench prints ``crowding_factor`` and ``crowding_onset_ghz``.
    * - S4
-     - A closed guard ring round the coil is a shorted turn. At about 54 ohm and 0.4 nH of mutual
-       inductance it reflects about 0.5 ohm into the coil and costs about 13% of the parallel
-       resistance, which no extraction sees.
+     - A closed guard ring round the coil is a shorted turn. The case estimated by hand a ring of
+       about 54 ohm with 0.4 nH of mutual inductance, which reflects about 0.5 ohm into the coil
+       and costs about 13% of the parallel resistance. No extraction sees it, and nothing was
+       simulated, because no tool here extracts the magnetic coupling.
      - medium
      - Fixed. The ring is cut by one slit through tap, li and met1, and the geometry check fails a
        ring that is closed on any layer or has more than one slit.
@@ -166,8 +169,8 @@ simulation that shows a case where the part exists.
        signed off on a lossless substrate.
      - high
      - Fixed. Each capacitance of the winding to the substrate is put in series with the model's
-       substrate resistance. On the extraction fixture at tt, Q from Y11 is 7.69 without it and
-       5.44 with it.
+       substrate resistance. On the extraction fixture at tt, Q from Y11 is 7.67 without it and
+       5.43 with it (``tests/test_merge.py::test_substrate_resistance_lowers_q``).
      - ``tests/test_merge.py``; the ind rows at every corner.
    * - S6
      - Magic's plain LEF leaves the empty area under and inside the coil open to the user's
@@ -175,7 +178,7 @@ simulation that shows a case where the part exists.
      - medium
      - Not built. The LEF must obstruct every routing layer over the coil out to its guard ring,
        pin access aside, and a test must look for those obstructions.
-     - Step 10. Listed under the LEF view in ``signoff/pending``.
+     - The LEF view. Listed in ``signoff/pending``.
 
 One more case came up while the model was built.
 

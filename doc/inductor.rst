@@ -15,10 +15,9 @@ Drawing
 - At a crossing, one path stays on met5 and the other passes under it on met4, with a via4 array
   at each end (162 cuts of 0.8 um at 0.8 um spacing for W = 30 um). Both paths jog at the centre
   line, so met5 and met4 are mirror images about the axis through the ports and the centre tap.
-- The jogs are Manhattan. Magic 8.3.629 extracted 246 fF between two 30 um wide bands crossing
-  at 45 degrees on met5 and met4, where the overlap of 900 um2 times the kit's 68.33 aF/um2 and
-  the edge terms give about 69 fF. A Manhattan crossing of the same bands gave 68.8 fF. The
-  jog costs twice the overlap area of a diagonal crossing, but its extraction can be trusted.
+- The jogs are Manhattan, so every shape of the coil is a rectangle or an L and every
+  met5-met4 overlap is a rectangle whose capacitance follows the area and edge terms of Magic's
+  technology file. The jog overlaps twice the area of a diagonal crossing (two W by W squares).
 - The ports p and n leave the outer turn at the bottom. The centre tap leaves between them for one
   and two turns and points into the opening for more turns.
 - A 2 um long met5 segment at the centre-tap end of each half is marked with the metal resistor
@@ -36,21 +35,26 @@ Model
 -----
 
 The generator writes one lumped model of the drawn coil. The pi form is simulated, and the
-differential form of Yang, Figure 2, is reduced from it at 2.4 GHz.
+differential form (Yang, Design Considerations of Differential Inductors in CMOS Technology for
+RFIC, Figure 2) is reduced from it at 2.4 GHz.
 
 - Ls is the current-sheet value, split in halves at the centre tap.
 - Rs is the length of each half in squares times the met5 sheet resistance, plus the met4
   crossunder and the via4 arrays, times the skin factor t / (delta (1 - exp(-t / delta))) or the
   filament estimate of crowding, whichever is larger. The sheet resistance, its temperature
   coefficients and the thickness come from the kit.
-- ngspice ignores the resistor models' ``tref = 30`` (it warns of an unrecognized parameter) and
-  applies the temperature coefficients from 27 C. It also takes 2 dw off the drawn width. The
-  model follows the simulator, and a test compares it with ngspice at three corners.
+- The kit's metal resistor models give each corner an etch bias dw (0.045 um a side for met5 at
+  the nominal corner, 0.13 um at the high one). It narrows every line of the layer, the winding
+  as well as a resistor, so the model counts the squares on W - 2 dw. ngspice ignores the models'
+  ``tref = 30`` (it warns of an unrecognized parameter) and applies the temperature coefficients
+  from 27 C, and the model does the same. ``tests/test_kit.py`` compares the kit numbers with
+  ngspice at three corners.
 - Cs is the sidewall capacitance of the facing edges of the two halves plus the met5-met4 overlap
   of the crossings, from the extract section of Magic's technology file.
 - Each half has an oxide capacitance (area and exposed fringe) in series with the substrate, a
   resistance and capacitance in parallel. The kit gives no substrate resistivity, so we take
-  10 ohm cm, the value Xue et al. use in section 2 of their paper. The substrate current returns
+  10 ohm cm, the value that Xue et al. simulate in Layout Design and Optimization of RF Spiral
+  Inductors on Silicon Substrate, section 2. The substrate current returns
   to the guard ring, so the path length is the ring distance.
 
 Merging the model into an extraction
@@ -63,9 +67,9 @@ winding to the substrate is put in series with the model's substrate resistance 
 scaled so that the time constant is the model's. On a schematic, the model's capacitances are
 added instead.
 
-Without the substrate resistance, the merged extraction gives Q = 7.69 and a self-resonance of
-5.21 GHz at tt. With it, Q is 5.44 and the self-resonance 6.77 GHz. Both runs are ngspice AC runs
-of the committed extraction fixture.
+The substrate resistance matters. ``tests/test_merge.py::test_substrate_resistance_lowers_q`` reads
+the committed extraction fixture at tt with and without it (each resistance shorted). Without it Q
+is 7.67 and the self-resonance 5.21 GHz, and with it Q is 5.43 and the self-resonance 6.77 GHz.
 
 Figures
 -------
@@ -187,7 +191,7 @@ Rd = (omega Ls)^2 / Rs in parallel with Rf at 2.4 GHz. The amplitude row needs a
 
 No coil of 2 nH reaches 196 ohm at the hot corner with this model, and the substrate branch
 (Rf of about 1.2 kohm) costs about a fifth of Rd. The default coil keeps 2 nH and W = 30 um,
-as the plan asks. For the VCO we see two levers: a larger L, where 2.5 nH at W = 30 um gives
+for now. For the VCO we see two levers: a larger L, where 2.5 nH at W = 30 um gives
 217 ohm, and a patterned shield under the coil that takes the substrate out of the loss.
 
 Known limits
@@ -199,7 +203,8 @@ Known limits
 - Current crowding across the width is estimated by a 2D filament model of the cross-section
   through the middle of two opposite sides (``becket_coil/inductor/crowding.py``). At tt and
   2.4 GHz it gives 1.28 for the default coil, below the one-sided skin factor of 1.37, and Rs
-  takes the larger of the two. The onset of Kuhn and Ibrahim, 0.38 GHz here, is printed beside
+  takes the larger of the two. The onset of Kuhn and Ibrahim (Analysis of current crowding
+  effects in multiturn spiral inductors), 0.38 GHz here, is printed beside
   it. The filament model ignores the corners, the crossings and the substrate, and no field
   solver is installed to check it.
 - The substrate resistivity and the current's path are assumptions, and the substrate branch

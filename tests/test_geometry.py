@@ -1,4 +1,5 @@
 import json
+import re
 
 import klayout.db as db
 import pytest
@@ -99,15 +100,42 @@ def test_labels(built):
     assert {t for t, _ in texts} == {"p", "n", "ct"}
 
 
+# LIMITS OF THE DEFAULT KIT
+# Half widths must land on the 5 nm grid, so every length moves in 10 nm steps.
+# width and spacing: met5 1.6 um (m5.1, m5.2); link length: met5 width 1.6 um
+# ring width: contacted tap, max(licon 0.17 + 2 x 0.12, mcon 0.17 + 2 x 0.06, licon 0.17 + 2 x li 0.08,
+#   psdm 0.38 - 2 x 0.125) = max(0.41, 0.29, 0.33, 0.13) = 0.41 um
+# ring gap: max(tap 0.27, li 0.17, met1 0.14, psdm 0.38 + 2 x 0.125) = 0.63 um
+# inner length for N 2, W 30, S 2: the crossing reaches landing W + 1.6 = 31.6 um plus a pad of W / 2 = 15 um
+#   from the axis, and a turn of 30 um lies beyond it, so l_in / 2 >= 46.6 + 30 = 76.6 um, l_in >= 153.2 um
+LIMITS = [
+    ("width", 1.6, "below the met5 minimum width"),
+    ("spacing", 1.6, "below the met5 minimum spacing"),
+    ("link_length", 1.6, "link length 1.59 um is below the met5 minimum width"),
+    ("ring_width", 0.41, "cannot hold a contacted tap (needs 0.410 um)"),
+    ("ring_gap", 0.63, "below 0.630 um, the spacing of the ring's layers"),
+    ("inner", 153.2, "need l_in of at least 153.20 um"),
+]
+
+
+@pytest.mark.parametrize("name, limit, message", LIMITS, ids=[name for name, _, _ in LIMITS])
+def test_one_step_below_each_limit_is_refused(tmp_path, name, limit, message):
+    with pytest.raises(GeometryError, match=re.escape(message)):
+        generate(CoilParams(**{name: round(limit - 0.01, 2)}), tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("name, limit, message", LIMITS, ids=[name for name, _, _ in LIMITS])
+def test_each_limit_itself_is_drawn(tmp_path, name, limit, message):
+    views = generate(CoilParams(**{name: limit}), tmp_path)
+    assert views["gds"].is_file()
+
+
 REFUSED = [
-    (CoilParams(width=1.0), "below the met5 minimum width"),
-    (CoilParams(spacing=1.0), "below the met5 minimum spacing"),
-    (CoilParams(turns=3, inner=40), "too small"),
     (CoilParams(turns=0), "at least 1"),
     (CoilParams(width=-30), "positive"),
     (CoilParams(spacing=2.003), "grid"),
     (CoilParams(shape="octagon"), "only 'square'"),
-    (CoilParams(ring_gap=0.2), "ring gap"),
 ]
 
 

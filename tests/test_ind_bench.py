@@ -68,3 +68,12 @@ def test_bench_fails_on_a_netlist_without_links(tmp_path):
     assert result.returncode != 0
     assert "found 0" in result.stderr
     assert result.stdout == ""
+
+
+def test_bench_fails_on_a_netlist_without_the_capacitance_between_the_ports(tmp_path):
+    text = "\n".join(line for line in (FIXTURES / "ind_diff.extracted.spice").read_text().splitlines()
+                     if not line.startswith("Cw3 n p")) + "\n"
+    result = run_bench(tmp_path, netlist=text)
+    assert result.returncode != 0
+    assert "no capacitance between p and n" in result.stderr
+    assert "c_ratio" not in result.stdout

@@ -77,7 +77,25 @@ def test_winding_capacitance_of_the_fixture():
 
 def test_winding_capacitance_needs_both_substrate_capacitances():
     text = EXTRACTED.replace("Cw4 n vss", "Cw4 n other")
-    with pytest.raises(MergeError, match="no capacitance"):
+    with pytest.raises(MergeError, match="no capacitance between n and vss"):
+        winding_capacitance(text, {"p": "p", "n": "n"}, "vss")
+
+
+def test_winding_capacitance_needs_the_capacitance_between_the_ports():
+    # without Cw3 the reading would be 139.59 fF and c_ratio 0.512, inside winding_c_ratio's 0.5 to 2
+    text = without(EXTRACTED, "Cw3 n p 1.9716e-13")
+    assert text != EXTRACTED
+    with pytest.raises(MergeError, match="no capacitance between p and n"):
+        winding_capacitance(text, {"p": "p", "n": "n"}, "vss")
+
+
+@pytest.mark.parametrize("card, says", [
+    ("Cw3 n p 1.97x-13", "not a value"),
+    ("Cw3 n p", "has no value"),
+])
+def test_garbled_capacitor_card_is_refused(card, says):
+    text = EXTRACTED.replace("Cw3 n p 1.9716e-13", card)
+    with pytest.raises(MergeError, match=says):
         winding_capacitance(text, {"p": "p", "n": "n"}, "vss")
 
 
@@ -120,3 +138,17 @@ def test_merge_follows_the_resistor_corner(tmp_path):
     hot_lengths = [float(card.split("l=")[1]) for card in hot.splitlines() if "_m5 " in card]
     # the skin factor falls as the resistivity rises, so the hot corner's drawn length is shorter
     assert all(h < n for h, n in zip(hot_lengths, lengths))
+
+
+def test_substrate_resistance_lowers_q(tmp_path):
+    # the same merged extraction with each substrate resistance shorted ties Magic's capacitance
+    # straight to vss, which is what the merge did before the substrate branch was added
+    merged, _ = merge(EXTRACTED, INFO)
+    shorted = "\n".join(" ".join(card.split()[:3] + ["1e-3"]) if card.startswith("RCw") else card
+                        for card in merged.splitlines()) + "\n"
+    assert shorted != merged
+    lossy = read_back(tmp_path / "lossy", merged)
+    lossless = read_back(tmp_path / "lossless", shorted)
+    print(f"Q {lossy.q:.3f} with the substrate resistance, {lossless.q:.3f} without; "
+          f"self-resonance {lossy.srf_hz / 1e9:.3f} GHz and {lossless.srf_hz / 1e9:.3f} GHz")
+    assert lossless.q > 1.3 * lossy.q

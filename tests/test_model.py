@@ -58,12 +58,14 @@ def test_rs_at_the_hot_high_resistance_corner(default_info):
     # met5 at res high, from tnom = 27 C as ngspice applies it:
     # 0.032 ohm/sq x (1 + 3.5e-3 x 98 - 7.5e-7 x 98^2) = 0.032 x 1.335797 = 0.0427455
     # skin factor at 2.4 GHz: delta = 2.3842 um, t/delta = 0.52848, factor 1.28740
-    # half p is met5 only: 1179.0 um / 30 um = 39.300 squares, x 1.28740 x 0.0427455 = 2.16271 ohm
+    # the corner's dw is 0.13 um a side, so 30 um draws 29.74 um of conductor
+    # half p is met5 only: 1179.0 um / 29.74 um = 39.6436 squares, x 1.28740 x 0.0427455 = 2.18161 ohm
     model = coil_model(default_info, Corner("high", 125))
     assert default_info["halves"]["p"]["met5_length_um"] == pytest.approx(1179.0)
     assert model.rsh_met5 == pytest.approx(0.0427455, rel=1e-5)
+    assert model.dw_met5 == pytest.approx(0.13)
     assert model.skin_met5 == pytest.approx(1.28740, rel=1e-4)
-    assert model.halves["p"].resistance == pytest.approx(2.16271, rel=1e-3)
+    assert model.halves["p"].resistance == pytest.approx(2.18161, rel=1e-4)
 
 
 def test_rs_catches_a_wrong_corner_or_a_factor_of_two(default_info):
@@ -71,7 +73,13 @@ def test_rs_catches_a_wrong_corner_or_a_factor_of_two(default_info):
     nominal = coil_model(default_info, Corner("nom", 125)).halves["p"].resistance
     cold = coil_model(default_info, Corner("high", -40)).halves["p"].resistance
     for wrong in (nominal, cold, hot / 2):
-        assert wrong != pytest.approx(2.16271, rel=0.05)
+        assert wrong != pytest.approx(2.18161, rel=0.05)
+
+
+def test_rs_follows_the_corner_width_bias(default_info):
+    # the drawn 30 um alone would give 39.300 squares, 0.87% below the 29.74 um the corner leaves
+    hot = coil_model(default_info, Corner("high", 125)).halves["p"].resistance
+    assert hot != pytest.approx(1179.0 / 30 * 1.28740 * 0.0427455, rel=2e-3)
 
 
 def test_cs_against_a_hand_sum(default_info):
@@ -100,6 +108,45 @@ def test_closed_form_is_the_pi_model_admittance(default_info):
     assert q_closed < omega * model.ls / model.rs
 
 
+def test_substrate_branch_against_hand_values(default_info):
+    # half p: met5 1179 um x 30 um = 35370 um2, perimeter 2358 um, of which 893.6 um faces half n
+    #   oxide 35370 x 6.32 aF + (2358 - 893.6) x 38.85 aF = 223538 + 56891 aF = 280.430 fF
+    #   substrate 0.1 ohm m x 60e-6 m / 35370e-12 m2 = 169.635 ohm
+    #   bulk 11.7 x 8.854e-12 F/m x 35370e-12 m2 / 60e-6 m = 61.067 fF
+    # half n: met5 1083.8 um x 30 um = 32514 um2, perimeter 2167.6 um
+    #   oxide 32514 x 6.32 aF + (2167.6 - 893.6) x 38.85 aF = 205488 + 49495 aF = 254.983 fF
+    #   substrate 0.1 x 60e-6 / 32514e-12 = 184.536 ohm, bulk 1.03592e-10 x 32514e-12 / 60e-6 = 56.136 fF
+    model = coil_model(default_info)
+    hand = {"p": (280.430, 169.635, 61.067), "n": (254.983, 184.536, 56.136)}
+    for net, (oxide, resistance, bulk) in hand.items():
+        half = model.halves[net]
+        assert half.oxide_c * 1e15 == pytest.approx(oxide, rel=1e-4)
+        assert half.substrate_r == pytest.approx(resistance, rel=1e-4)
+        assert half.substrate_c * 1e15 == pytest.approx(bulk, rel=1e-4)
+    # the area alone, or both halves swapped, are off by more than 2%
+    assert model.halves["p"].oxide_c * 1e15 != pytest.approx(223.538, rel=0.02)
+    assert model.halves["n"].oxide_c * 1e15 != pytest.approx(280.430, rel=0.02)
+
+
+def test_cf_and_rf_against_hand_values(default_info):
+    # at 2.4 GHz, omega = 1.50796e10 rad/s
+    # half p: 1 / (omega x 280.430 fF) = 236.474 ohm in series with 169.635 ohm || 61.067 fF
+    #   169.635 / (1 + j omega R C) with omega R C = 0.156213: 165.594 - j 25.868 ohm
+    #   branch p = 165.594 - j 262.342 ohm
+    # half n: 1 / (omega x 254.983 fF) = 260.074 ohm, 184.536 || 56.136 fF = 180.140 - j 28.140 ohm
+    #   branch n = 180.140 - j 288.214 ohm
+    # in series: 345.734 - j 550.556 ohm, admittance 8.18026e-4 + j 1.302646e-3 S
+    # Rf = 1 / 8.18026e-4 = 1222.45 ohm, Cf = Cs + 1.302646e-3 / omega = 186.185 + 86.384 = 272.570 fF
+    form = coil_model(default_info).differential()
+    assert form["rf"] == pytest.approx(1222.45, rel=0.02)
+    assert form["cf"] * 1e15 == pytest.approx(272.570, rel=0.02)
+    assert form["rf"] == pytest.approx(1222.45, rel=1e-4)
+    assert form["cf"] * 1e15 == pytest.approx(272.570, rel=1e-4)
+    # one branch alone instead of the two in series, or Cs left out, misses by far more than 2%
+    assert 1 / (1 / complex(165.594, -262.342)).real != pytest.approx(form["rf"], rel=0.02)
+    assert 86.384 != pytest.approx(form["cf"] * 1e15, rel=0.02)
+
+
 def test_differential_form_reduces_the_two_substrate_branches_in_series(default_info):
     model = coil_model(default_info)
     omega = 2 * math.pi * model.frequency
@@ -107,8 +154,6 @@ def test_differential_form_reduces_the_two_substrate_branches_in_series(default_
     form = model.differential()
     assert form["cf"] * 1e15 == pytest.approx((model.cs + (1 / series).imag / omega) * 1e15, rel=1e-9)
     assert form["rf"] == pytest.approx(1 / (1 / series).real, rel=1e-9)
-    # Cf lies between Cs and Cs plus half of one oxide capacitance
-    assert model.cs < form["cf"] < model.cs + model.halves["p"].oxide_c
 
 
 def test_model_refuses_an_unknown_resistor_corner(default_info):

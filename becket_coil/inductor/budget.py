@@ -11,15 +11,19 @@ from becket_coil.inductor.model import Corner, coil_inductance, coil_model
 CORNERS = (("tt", Corner("nom", 27)), ("tt_rchi_1v9_125", Corner("high", 125)))
 
 
+INNER_STEP = 0.02  # um, twice the 5 nm grid as the generator needs
+INNER_RANGE = (1.0, 5000.0)  # um
+
+
 def inner_for(turns, width, spacing, inductance):
-    """The inner length, on the 10 nm grid, that gives the current-sheet inductance asked for."""
+    """The inner length, on a 20 nm step, that gives the current-sheet inductance asked for."""
     def error(inner):
         return coil_inductance(CoilParams(turns=turns, width=width, spacing=spacing, inner=inner)) - inductance
     try:
-        inner = brentq(error, 1.0, 5000.0)
+        inner = brentq(error, *INNER_RANGE)
     except ValueError:
         return None
-    return round(inner / 0.02) * 0.02
+    return round(round(inner / INNER_STEP) * INNER_STEP, 3)
 
 
 def tank(model, frequency):
@@ -30,16 +34,21 @@ def tank(model, frequency):
 
 
 def sweep(turns_list, widths, spacing, inductances, frequency=2.4e9):
-    rows = []
+    """Rows of the sizes that can be drawn, and (size, reason) of those that can't."""
+    rows, dropped = [], []
     for inductance in inductances:
         for turns in turns_list:
             for width in widths:
+                size = dict(ls_nh=inductance * 1e9, turns=turns, width=width)
                 inner = inner_for(turns, width, spacing, inductance)
                 if inner is None:
+                    dropped.append((size, f"no inner length from {INNER_RANGE[0]:g} um to {INNER_RANGE[1]:g} um "
+                                          "gives this inductance"))
                     continue
                 try:
                     info = build(CoilParams(turns=turns, width=width, spacing=spacing, inner=inner))[1]
-                except GeometryError:
+                except GeometryError as error:
+                    dropped.append((size, str(error)))
                     continue
                 row = dict(ls_nh=inductance * 1e9, turns=turns, width=width, inner=inner, odm=info["odm_um"])
                 for name, corner in CORNERS:
@@ -47,7 +56,7 @@ def sweep(turns_list, widths, spacing, inductances, frequency=2.4e9):
                     row[name] = (model.rs, tank(model, frequency))
                 row["cf_ff"] = model.differential()["cf"] * 1e15
                 rows.append(row)
-    return rows
+    return rows, dropped
 
 
 def main(argv=None):
@@ -55,7 +64,10 @@ def main(argv=None):
     parser.add_argument("--spacing", type=float, default=2.0)
     parser.add_argument("--inductance-nh", type=float, nargs="+", default=[2.0, 2.5])
     args = parser.parse_args(argv)
-    rows = sweep((1, 2, 3), (10, 15, 20, 25, 30, 35, 40), args.spacing, [value * 1e-9 for value in args.inductance_nh])
+    rows, dropped = sweep((1, 2, 3), (10, 15, 20, 25, 30, 35, 40), args.spacing,
+                          [value * 1e-9 for value in args.inductance_nh])
+    for size, reason in dropped:
+        print(f"budget: Ls {size['ls_nh']:.2f} nH, N {size['turns']}, W {size['width']:g} um is not drawn: {reason}")
     if not rows:
         print("budget: no size could be drawn", file=sys.stderr)
         return 1

@@ -52,20 +52,33 @@ def find_links(text):
     return links, shared.pop()
 
 
+def capacitances(text):
+    """Total capacitance between each pair of nodes, from the capacitor cards of a netlist."""
+    between = {}
+    for number, card in enumerate(_cards(text), 1):
+        fields = card.split()
+        if not fields or fields[0][:1].lower() != "c":
+            continue
+        if len(fields) < 4:
+            raise MergeError(f"capacitor card {number} ({card.strip()!r}) has no value")
+        key = frozenset(fields[1:3])
+        between[key] = between.get(key, 0.0) + _value(fields[3])
+    return between
+
+
 def winding_capacitance(text, ports, substrate):
     """C(P,N) + C(P,sub) C(N,sub) / (C(P,sub) + C(N,sub)) from the capacitor cards."""
     p, n = ports["p"], ports["n"]
-    between = {frozenset((p, n)): 0.0, frozenset((p, substrate)): 0.0, frozenset((n, substrate)): 0.0}
-    for card in _cards(text):
-        fields = card.split()
-        if len(fields) >= 4 and fields[0][:1].lower() == "c":
-            key = frozenset(fields[1:3])
-            if key in between:
-                between[key] += _value(fields[3])
-    to_p, to_n = between[frozenset((p, substrate))], between[frozenset((n, substrate))]
-    if to_p <= 0 or to_n <= 0:
-        raise MergeError(f"the netlist has no capacitance from {p} or {n} to {substrate}")
-    return between[frozenset((p, n))] + to_p * to_n / (to_p + to_n)
+    between = capacitances(text)
+    values = {}
+    for pair in ((p, n), (p, substrate), (n, substrate)):
+        value = between.get(frozenset(pair), 0.0)
+        if value <= 0:
+            raise MergeError(f"the netlist has no capacitance between {pair[0]} and {pair[1]}, "
+                             "so the winding capacitance can't be read")
+        values[pair] = value
+    to_p, to_n = values[(p, substrate)], values[(n, substrate)]
+    return values[(p, n)] + to_p * to_n / (to_p + to_n)
 
 
 def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=False, frequency=2.4e9):
@@ -91,11 +104,12 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
     if set(halves) != {"p", "n"}:
         raise MergeError("the two links do not reach one port each")
 
+    # SERIES BRANCH
+    # Each length is chosen so that the kit resistor on the drawn width gives the model's squares at
+    # every corner. The via resistance rides on the met5 length at this corner's sheet resistance.
     replaced = {}
     for half, (index, name, node) in halves.items():
         part = model.halves[half]
-        # via resistance rides on the met5 length at this corner's sheet resistance, and each
-        # length is drawn on the width the kit's model sees (w - 2 dw) so the squares come out exact
         met5_length = (part.met5_squares + part.via_ohm / model.rsh_met5) * (width - 2 * model.dw_met5)
         met4_length = part.met4_squares * (width - 2 * model.dw_met4)
         lines = [f"* {name}: half {half} of the coil model, Ls/2 = {model.ls / 2:.6e} H",
@@ -107,6 +121,7 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
             lines.append(f"{name}_m5 {name}_a {centre} {MET5} w={width:g} l={met5_length:.4f}")
         replaced[index] = lines
 
+    # CAPACITANCE
     winding = {ports["p"]: "p", ports["n"]: "n", centre: None}
     if schematic:
         extra = [f"Cmodel_s {ports['p']} {ports['n']} {model.cs:.6e}"]
@@ -129,7 +144,7 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
                 continue
             part = model.halves[winding[node]] if winding[node] else reference
             capacitance = _value(fields[3])
-            # keep the model's substrate time constant and scale its elements by area
+            # the substrate branch keeps the model's time constant and scales with the capacitance
             resistance = part.substrate_r * part.oxide_c / capacitance
             bulk = part.substrate_c * capacitance / part.oxide_c
             tag = fields[0]

@@ -51,7 +51,11 @@ def skin_factor(thickness_um, sheet_ohm, frequency_hz):
 
 
 def crowding_onset(width_um, spacing_um, sheet_ohm):
-    """f_crit = 3.1 (W + S) Rsheet / (2 pi mu0 W^2) of Kuhn and Ibrahim, in Hz."""
+    """f_crit = 3.1 (W + S) Rsheet / (2 pi mu0 W^2), in Hz.
+
+    Kuhn and Ibrahim, Analysis of current crowding effects in multiturn spiral inductors, cited as
+    reference 4 of Yang, Design Considerations of Differential Inductors in CMOS Technology for RFIC.
+    """
     width, spacing = width_um * 1e-6, spacing_um * 1e-6
     return 3.1 * (width + spacing) * sheet_ohm / (2 * math.pi * MU0 * width * width)
 
@@ -105,7 +109,10 @@ class CoilModel:
         return -1 / (2 * math.pi * f * y.imag), -y.imag / y.real
 
     def differential(self):
-        """Ls, Rs, Cf, Rf of the differential equivalent circuit (Yang, Figure 2)."""
+        """Ls, Rs, Cf, Rf of the differential equivalent circuit.
+
+        Yang, Design Considerations of Differential Inductors in CMOS Technology for RFIC, Figure 2.
+        """
         omega = 2 * math.pi * self.frequency
         # the two substrate branches are in series between the ports
         shunt = 1 / (1 / self.substrate_branch("p", omega) + 1 / self.substrate_branch("n", omega))
@@ -127,36 +134,41 @@ def coil_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT_KIT)
     stack = kit.metal_stack(kit_name)
     met5 = kit.sheet_resistor(MET5, corner.res, kit_name)
     met4 = kit.sheet_resistor(MET4, corner.res, kit_name)
-    rsh5, rsh4 = met5.at(corner.temp), met4.at(corner.temp)
-    skin4 = skin_factor(stack.met4_thickness, rsh4, frequency)
-    crowding5 = filament_factor(info["turn_centre_half_um"], width, stack.met5_thickness, rsh5, frequency)
-    # the one-sided skin factor and the filament estimate of crowding across the width both
-    # describe the same loss, so the larger one is taken
-    skin5 = max(skin_factor(stack.met5_thickness, rsh5, frequency), crowding5)
+    met5_sheet, met4_sheet = met5.at(corner.temp), met4.at(corner.temp)
+    met4_factor = skin_factor(stack.met4_thickness, met4_sheet, frequency)
+    crowding = filament_factor(info["turn_centre_half_um"], width, stack.met5_thickness, met5_sheet, frequency)
+    # skin effect and crowding across the width describe the same loss, so the larger one is taken
+    met5_factor = max(skin_factor(stack.met5_thickness, met5_sheet, frequency), crowding)
 
+    # the etch bias dw of the corner narrows every met5 and met4 line, the winding as well as a resistor
+    met5_width = width - 2 * met5.dw
+    met4_width = width - 2 * met4.dw
+
+    # SUBSTRATE BRANCH
     # the substrate current returns to the guard ring, so its path is the ring distance
     path = info["ring"]["distance_um"] * 1e-6
     halves = {}
     for net, half in info["halves"].items():
-        squares5 = half["met5_length_um"] / width * skin5
-        squares4 = half["met4_length_um"] / width * skin4
-        via = sum(stack.via4_resistance / n for n in half["via_arrays"])
+        met5_squares = half["met5_length_um"] / met5_width * met5_factor
+        met4_squares = half["met4_length_um"] / met4_width * met4_factor
+        via = sum(stack.via4_resistance / count for count in half["via_arrays"])
         area = half["met5_area_um2"] * 1e-12
         # an edge that faces the other half across S fringes to it, not to the substrate
         exposed = half["met5_perimeter_um"] - info["facing_length_um"]
         halves[net] = HalfModel(
-            met5_squares=squares5, met4_squares=squares4, via_ohm=via,
-            resistance=squares5 * rsh5 + squares4 * rsh4 + via,
+            met5_squares=met5_squares, met4_squares=met4_squares, via_ohm=via,
+            resistance=met5_squares * met5_sheet + met4_squares * met4_sheet + via,
             oxide_c=(half["met5_area_um2"] * stack.met5_area + exposed * stack.met5_fringe) * 1e-18,
             substrate_r=SUBSTRATE_RESISTIVITY * path / area,
             substrate_c=EPSILON_SI * area / path)
 
+    # BETWEEN THE HALVES
     spacing = params["spacing"]
     sidewall = info["facing_length_um"] * stack.met5_sidewall / (spacing + stack.met5_sidewall_offset)
     overlap = (info["crossing_overlap_um2"] * stack.met5_over_met4
                + info["crossing_edge_um"] * (stack.met5_edge_to_met4 + stack.met4_edge_to_met5))
-    ls = coil_inductance(CoilParams(**params))
-    return CoilModel(frequency=frequency, ls=ls, rs=halves["p"].resistance + halves["n"].resistance,
-                     cs=(sidewall + overlap) * 1e-18, halves=halves, skin_met5=skin5, skin_met4=skin4,
-                     crowding_met5=crowding5,
-                     rsh_met5=rsh5, rsh_met4=rsh4, dw_met5=met5.dw, dw_met4=met4.dw)
+    return CoilModel(frequency=frequency, ls=coil_inductance(CoilParams(**params)),
+                     rs=halves["p"].resistance + halves["n"].resistance,
+                     cs=(sidewall + overlap) * 1e-18, halves=halves, skin_met5=met5_factor,
+                     skin_met4=met4_factor, crowding_met5=crowding, rsh_met5=met5_sheet, rsh_met4=met4_sheet,
+                     dw_met5=met5.dw, dw_met4=met4.dw)

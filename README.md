@@ -72,7 +72,7 @@ text is not part of the repository.
 | folder | contents |
 |---|---|
 | `becket_coil/` | the generators, the kit reader and the views |
-| `templates/` | Jinja2 templates of SPICE schematics and Magic scripts |
+| `templates/` | Jinja2 templates of SPICE schematics |
 | `benches/` | testbenches and their measurement scripts |
 | `signoff/` | the signoff configuration, the locked specification and the pending list |
 | `tests/` | pytest, with `cases/` written here, `fixtures/` taken from elsewhere and `faults/` |

@@ -229,3 +229,112 @@ def test_drawn_rows_show_ours_and_refused_rows_a_reason(capsys):
             assert " / " in line and "not drawn" not in line
         if re.match(r"^(III|IV|V|1|2|3|4)\s{2,}", line):
             assert "not drawn" in line and " / " not in line
+
+
+# HALF CIRCUIT
+def table_one_first_row():
+    records = compare.read_fixture(FIXTURES / compare.YANG.fixture, compare.YANG)
+    row, = [row for row in records if (row.table, row.label) == ("I", "ODM 272 um")]
+    return row
+
+
+def test_half_circuit_of_table_one_by_hand():
+    # Table I, ODM 272 um: N = 6, W = 10 um, S = 2.8 um, l_in = 272 - 2*6*10 - 2*5*2.8 = 124 um
+    # Ls, current sheet (square): d_avg = (272 + 124) / 2 = 198 um, rho = 148 / 396 = 0.373737
+    #   ln(2.07 / 0.373737) + 0.18 * 0.373737 + 0.13 * 0.373737^2 = 1.711757 + 0.067273 + 0.018158 = 1.797188
+    #   4 pi 1e-7 * 6^2 * 198e-6 * 1.27 / 2 * 1.797188 = 10.222 nH port to port, so Ls/2 = 5.111 nH
+    # Cs from the kit's extract section, with the facing length 3572 um that layout.build records:
+    #   3572 um * 155 aF/um / (2.8 + 0.5) um = 167.776 fF between the sidewalls
+    #   1000 um2 * 68.33 aF/um2 + 100 um * (82.82 + 46.98) aF/um = 81.310 fF at the crossings
+    #   Cs = 249.086 fF port to port, so 2 Cs = 498.17 fF to the centre tap
+    # his Cf / our 2 Cf = 179 / (2 * 338.118 fF of coil_model) = 179 / 676.24 = 0.2647
+    # Fr: 1 / (2 pi sqrt(5.111 nH * 676.24 fF)) = 2.707 GHz, and the sweep's Fr must agree. Cf in place
+    #   of 2 Cf gives 3.829 GHz, and Ls in place of Ls/2 gives 1.914 GHz.
+    row = table_one_first_row()
+    figures, reason = compare.ours(row, compare.table_frequency(row))
+    assert reason is None
+    half = compare.half_circuit(figures)
+    assert figures["ls"] == pytest.approx(10.222, rel=1e-3)
+    assert half["ls"] == pytest.approx(5.111, rel=1e-3)
+    assert figures["cs"] == pytest.approx(249.086, rel=1e-4)
+    assert half["cs"] == pytest.approx(498.17, rel=1e-4)
+    assert half["cf"] == pytest.approx(676.24, rel=1e-4)
+    assert float(row.values["cf"]) / half["cf"] == pytest.approx(0.2647, abs=5e-4)
+    assert compare.lc_resonance(half["ls"], half["cf"]) == pytest.approx(2.707, rel=1e-3)
+    assert half["fr"] == pytest.approx(2.707, rel=0.01)
+    assert half["rs"] == pytest.approx(figures["rs"] / 2) and half["rf"] == pytest.approx(figures["rf"] / 2)
+    assert half["q"] == figures["q"]
+
+
+def test_his_own_lc_product_gives_his_fr():
+    # 1 / (2 pi sqrt(4.84 nH * 179 fF)) = 1 / (2 pi * 2.9434e-11 s) = 5.407 GHz against his 5.4 GHz
+    row = table_one_first_row()
+    assert compare.lc_of_his(row) == pytest.approx(5.407, rel=1e-3)
+    assert compare.lc_of_his(Row("I", 1, "x", values=dict(ls="4.84"))) is None
+
+
+def test_half_circuit_of_round_figures():
+    port = dict(ls=10.0, rs=20.0, cf=300.0, rf=4000.0, fr=None, q=-1.5)
+    assert compare.half_circuit(port) == dict(ls=5.0, rs=10.0, cf=600.0, rf=2000.0, fr=None, q=-1.5)
+    assert [compare.conversion(name) for name in compare.HALF] == ["Ls/2", "Rs/2", "2 Cf", "Rf/2"]
+
+
+def test_half_circuit_without_a_figure_fails():
+    with pytest.raises(CompareError, match="no cf"):
+        compare.half_circuit(dict(ls=10.0, rs=20.0, rf=4000.0, fr=3.0, q=2.0))
+
+
+@pytest.mark.parametrize("values", [[0.9, 1.1], [1.1, 0.9]])
+def test_span_takes_both_ends_in_either_order(values):
+    assert compare.span(values, "x") == (0.9, 1.1)
+    assert compare.between(*compare.span(values, "x")) == "0.900 to 1.10"
+    assert compare.between(0.2651, 0.2649) == "0.265"
+
+
+@pytest.mark.parametrize("pairs", [[(1.01, 1.0), (0.97, 1.0)], [(0.97, 1.0), (1.01, 1.0)]])
+def test_the_worst_deviation_is_the_largest_in_either_direction(pairs):
+    assert compare.worst_deviation(pairs, "x") == pytest.approx(-0.03)
+
+
+def test_no_drawn_row_fails():
+    with pytest.raises(CompareError, match="no drawn row gives Ls"):
+        compare.span([], "Ls")
+    with pytest.raises(CompareError, match="no drawn row gives Fr"):
+        compare.worst_deviation([], "Fr")
+    refused = [compare.Reading(yang_row(shape="hexagonal"), 2.4e9, "not drawn, hexagonal windings")]
+    with pytest.raises(CompareError, match="no row of the document is drawn"):
+        compare.half_circuit_table(refused)
+    with pytest.raises(CompareError, match="no drawn row"):
+        compare.capacitance_gap(refused)
+
+
+def test_a_drawn_row_without_a_shape_says_it_is_drawn_square():
+    assert "drawn square" in compare.assumption(yang_row())
+    assert compare.assumption(yang_row(shape="square")) is None
+    readings = compare.evaluate(compare.YANG, [yang_row(), yang_row(shape="square")])
+    unknown, square = compare.rows_of(compare.YANG, readings)
+    assert "drawn square, the text gives no shape" in unknown[-1]
+    assert "drawn square" not in square[-1]
+
+
+def test_printed_half_circuit_and_gap(capsys):
+    compare.main([])
+    printed = capsys.readouterr().out
+    lines = printed.splitlines()
+
+    def first_cell(label):
+        line, = [line for line in lines if line.startswith(label + "  ")]
+        return line[len(label):].split()[0]
+
+    assert first_cell("our Ls/2 nH") == "5.11"
+    assert first_cell("our 2 Cf fF") == "676"
+    assert first_cell("  between the halves fF") == "498"
+    assert first_cell("his Cf / our 2 Cf") == "0.265"
+    assert first_cell("his 1/(2 pi sqrt(Ls Cf)) GHz") == "5.41"
+    headings = next(index for index, line in enumerate(lines) if line.startswith("table  row  ") and "Ls nH" in line)
+    assert lines[headings + 1].split() == ["half"] * 4 + ["either"] * 2
+    assert "capacitance gap is open" in printed
+    assert printed.index("Our lumped capacitance") < printed.index("His process's dielectric")
+    for line in lines:
+        if re.match(r"^(I|II)\s{2,}", line):
+            assert line.endswith("drawn square, the text gives no shape")

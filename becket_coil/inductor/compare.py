@@ -10,7 +10,7 @@ import numpy as np
 from becket_coil import kit
 from becket_coil.inductor.geometry import CoilParams, GeometryError
 from becket_coil.inductor.layout import build
-from becket_coil.inductor.model import Corner, coil_model
+from becket_coil.inductor.model import SUBSTRATE_RESISTIVITY, Corner, coil_model
 from becket_coil.inductor.yparams import YParamError, self_resonance
 
 FIXTURES = Path(__file__).resolve().parent.parent.parent / "tests" / "fixtures"
@@ -22,6 +22,11 @@ DEFAULT_FREQUENCY = 2.4e9  # where a table gives no frequency
 SWEEP = np.linspace(10e6, 40e9, 4000)  # 10 MHz steps
 GEOMETRY = {"turns": "N", "width": "W", "spacing": "S", "odm": "ODM", "inner": "ID"}
 WORDS = {"shape": {"square", "hexagonal"}, "winding": {"single-layer", "multi-layer"}}
+
+# Port to centre tap, where the centre tap is the virtual ground of the differential drive. The
+# half sees half the port-to-port voltage at the same current, so impedances halve and
+# capacitances double.
+HALF = dict(ls=0.5, rs=0.5, cf=2.0, rf=0.5)
 
 
 class CompareError(RuntimeError):
@@ -36,6 +41,7 @@ class Document:
     units: dict  # quantity -> unit
     printed: tuple  # (quantity, column heading) in print order
     single_ended: bool = False
+    conventions: dict = None  # quantity -> convention of the printed column
 
 
 YANG = Document(
@@ -45,6 +51,7 @@ YANG = Document(
     units=dict(turns="", width="um", spacing="um", odm="um", shape="", winding="",
                ls="nH", rs="ohm", cf="fF", rf="ohm", fr="GHz", q=""),
     printed=(("ls", "Ls nH"), ("rs", "Rs ohm"), ("cf", "Cf fF"), ("rf", "Rf ohm"), ("fr", "Fr GHz"), ("q", "Q")),
+    conventions=dict(ls="half", rs="half", cf="half", rf="half", fr="either", q="either"),
 )
 XUE = Document(
     title="Xue et al., Layout Design and Optimization of RF Spiral Inductors on Silicon Substrate",
@@ -194,6 +201,13 @@ def refusal(row, document):
     return "not drawn, " + "; ".join(reasons) if reasons else None
 
 
+def assumption(row):
+    """What a drawn row takes that the text does not give, or None."""
+    if "shape" not in row.values:
+        return "drawn square, the text gives no shape"
+    return None
+
+
 def inner_length(row):
     turns, width, spacing, odm = (float(row.values[name]) for name in ("turns", "width", "spacing", "odm"))
     return round(odm - 2 * turns * width - 2 * (turns - 1) * spacing, 6)
@@ -213,7 +227,50 @@ def ours(row, frequency):
     admittance = differential_admittance(model, [frequency])[0]
     resonant = resonance(SWEEP, differential_admittance(model, SWEEP))
     return dict(ls=circuit["ls"] * 1e9, rs=circuit["rs"], cf=circuit["cf"] * 1e15, rf=circuit["rf"],
-                fr=None if resonant is None else resonant / 1e9, q=-admittance.imag / admittance.real), None
+                fr=None if resonant is None else resonant / 1e9, q=-admittance.imag / admittance.real,
+                cs=model.cs * 1e15), None
+
+
+def half_circuit(figures):
+    """Our port-to-port figures as those of one half, port to centre tap."""
+    missing = [name for name in (*HALF, "fr", "q") if name not in figures]
+    if missing:
+        raise CompareError(f"half circuit: no {', '.join(missing)} in our figures")
+    half = dict(figures)
+    for name, factor in HALF.items():
+        half[name] = figures[name] * factor
+    if "cs" in figures:
+        half["cs"] = figures["cs"] * HALF["cf"]
+    return half
+
+
+def conversion(name):
+    """How a port-to-port quantity becomes the half circuit's, as printed."""
+    symbol = dict(ls="Ls", rs="Rs", cf="Cf", rf="Rf")[name]
+    factor = HALF[name]
+    if factor < 1:
+        return f"{symbol}/{1 / factor:g}"
+    return f"{factor:g} {symbol}"
+
+
+def lc_resonance(ls_nh, cf_ff):
+    """1 / (2 pi sqrt(Ls Cf)) in GHz."""
+    return 1 / (2 * math.pi * math.sqrt(ls_nh * 1e-9 * cf_ff * 1e-15)) / 1e9
+
+
+def span(values, what):
+    values = list(values)
+    if not values:
+        raise CompareError(f"no drawn row gives {what}")
+    return min(values), max(values)
+
+
+def worst_deviation(pairs, what):
+    """The largest |a / b - 1| over the pairs, signed."""
+    deviations = [a / b - 1 for a, b in pairs]
+    if not deviations:
+        raise CompareError(f"no drawn row gives {what}")
+    return max(deviations, key=abs)
 
 
 # PRINTING
@@ -225,28 +282,50 @@ def figure(value):
     return f"{value:.{max(0, 2 - math.floor(math.log10(abs(value))))}f}"
 
 
-def rows_of(document, records):
+def between(low, high):
+    return figure(low) if figure(low) == figure(high) else f"{figure(low)} to {figure(high)}"
+
+
+@dataclass
+class Reading:
+    row: Row
+    frequency: float
+    reason: str = None
+    port: dict = None  # ours, port to port
+    mine: dict = None  # ours, in the convention of the document's columns
+
+
+def evaluate(document, records):
+    readings = []
+    for row in records:
+        reading = Reading(row, table_frequency(row), refusal(row, document))
+        if reading.reason is None:
+            reading.port, reading.reason = ours(row, reading.frequency)
+        if reading.port is not None:
+            reading.mine = half_circuit(reading.port) if document.conventions else reading.port
+        readings.append(reading)
+    return readings
+
+
+def rows_of(document, readings):
     """One list of printed cells for every table row."""
     lines = []
-    for row in records:
-        reason = refusal(row, document)
-        frequency = table_frequency(row)
-        mine = None
-        if reason is None:
-            mine, reason = ours(row, frequency)
-
+    for reading in readings:
+        row, mine = reading.row, reading.mine
         size = ("turns", "width", "spacing", "inner" if document.single_ended else "odm")
         cells = [row.table, row.label] + [row.values.get(name, "-") for name in size]
         if not document.single_ended:
             cells.append(f"{inner_length(row):g}" if mine is not None else "-")
-            cells.append(f"{frequency / 1e9:g}" if mine is not None or "q" in row.frequency else "-")
+            cells.append(f"{reading.frequency / 1e9:g}" if mine is not None or "q" in row.frequency else "-")
         for quantity, _ in document.printed:
             theirs = row.values.get(quantity, "-")
             cells.append(f"{theirs} / {figure(mine[quantity])}" if mine is not None else theirs)
 
         remarks = [f"unlabelled {value} ({note})" for value, note in row.unlabelled]
-        if reason:
-            remarks.insert(0, reason)
+        if mine is not None and assumption(row):
+            remarks.insert(0, assumption(row))
+        if reading.reason:
+            remarks.insert(0, reading.reason)
         cells.append("; ".join(remarks))
         lines.append(cells)
     return lines
@@ -257,7 +336,10 @@ def headings(document):
         start = ["table", "row", "N", "W um", "S um", "ID um"]
     else:
         start = ["table", "row", "N", "W um", "S um", "ODM um", "l_in um", "f GHz"]
-    return start + [heading for _, heading in document.printed] + ["note"]
+    lines = [start + [heading for _, heading in document.printed] + ["note"]]
+    if document.conventions:
+        lines.append([""] * len(start) + [document.conventions[quantity] for quantity, _ in document.printed] + [""])
+    return lines
 
 
 def layout_table(lines):
@@ -281,6 +363,100 @@ def sources(records):
     return lines
 
 
+# HALF CIRCUIT
+def half_circuit_intro():
+    converted = ", ".join(conversion(name) for name in HALF)
+    return [
+        "Yang gives inductance 'looking from each port' (section III), and his Ls of Table I is close to",
+        "half of ours, so we read his Ls, Rs, Cf and Rf as the half circuit from one port to the centre tap,",
+        f"which is the virtual ground of the differential drive. Ours are converted to it ({converted}).",
+        "Fr and Q are the same in either convention. The second heading line gives the convention",
+        "of each column.",
+        "",
+        "Figure 1, which shows the six-turn coil of Tables I, II and V, is missing from the text, and no",
+        "sentence names its shape. The rows of Tables I and II are drawn square, and their notes say so.",
+    ]
+
+
+def half_circuit_table(readings):
+    """Our port-to-port figures, their conversion and his figures, one column for every drawn row."""
+    drawn = [reading for reading in readings if reading.port is not None]
+    if not drawn:
+        raise CompareError("no row of the document is drawn, so there is no half circuit to print")
+
+    def his(reading, quantity):
+        return float(reading.row.values[quantity]) if quantity in reading.row.values else None
+
+    def cells(value):
+        return "-" if value is None else figure(value)
+
+    def ratio(numerator, denominator):
+        return None if numerator is None or denominator is None else numerator / denominator
+
+    def line(label, value):
+        return [label] + [cells(value(reading)) for reading in drawn]
+
+    def printed(label, quantity):
+        return [label] + [reading.row.values.get(quantity, "-") for reading in drawn]
+
+    ls, cf = conversion("ls"), conversion("cf")
+    lines = [
+        ["half circuit"] + [f"{reading.row.table} {reading.row.label}" for reading in drawn],
+        line("our Ls port to port nH", lambda reading: reading.port["ls"]),
+        line(f"our {ls} nH", lambda reading: reading.mine["ls"]),
+        printed("his Ls nH", "ls"),
+        line(f"his Ls / our {ls}", lambda reading: ratio(his(reading, "ls"), reading.mine["ls"])),
+        line("our Cf port to port fF", lambda reading: reading.port["cf"]),
+        line(f"our {cf} fF", lambda reading: reading.mine["cf"]),
+        line("  between the halves fF", lambda reading: reading.mine["cs"]),
+        line("  through the substrate fF", lambda reading: reading.mine["cf"] - reading.mine["cs"]),
+        printed("his Cf fF", "cf"),
+        line(f"his Cf / our {cf}", lambda reading: ratio(his(reading, "cf"), reading.mine["cf"])),
+        printed("his Fr GHz", "fr"),
+        line("his 1/(2 pi sqrt(Ls Cf)) GHz", lambda reading: lc_of_his(reading.row)),
+        ["our Fr GHz"] + [figure(reading.port["fr"]) for reading in drawn],
+        line("his Fr / our Fr", lambda reading: ratio(his(reading, "fr"), reading.port["fr"])),
+    ]
+    return layout_table(lines)
+
+
+def lc_of_his(row):
+    if "ls" not in row.values or "cf" not in row.values:
+        return None
+    return lc_resonance(float(row.values["ls"]), float(row.values["cf"]))
+
+
+def capacitance_gap(readings):
+    """What the half circuit shows, in sentences with the figures filled in."""
+    drawn = [reading for reading in readings if reading.port is not None]
+
+    def given(*quantities):
+        return [reading for reading in drawn if all(name in reading.row.values for name in quantities)]
+
+    ls_low, ls_high = span((float(reading.row.values["ls"]) / reading.mine["ls"] for reading in given("ls")), "Ls")
+    cf_low, cf_high = span((float(reading.row.values["cf"]) / reading.mine["cf"] for reading in given("cf")), "Cf")
+    resonant = [reading for reading in given("fr") if reading.port["fr"] is not None]
+    fr_low, fr_high = span((float(reading.row.values["fr"]) / reading.port["fr"] for reading in resonant), "Fr")
+    deviation = worst_deviation(((float(reading.row.values["fr"]), lc_of_his(reading.row))
+                                 for reading in given("ls", "cf", "fr")), "Ls, Cf and Fr")
+    ls, cf = conversion("ls"), conversion("cf")
+    return [
+        f"Read this way, his Ls is {between(ls_low, ls_high)} of our {ls}, and his Cf is "
+        f"{between(cf_low, cf_high)} of our {cf}.",
+        f"His Fr lies within {abs(deviation) * 100:.1f} % of 1/(2 pi sqrt(Ls Cf)) of his own Ls and Cf, "
+        "so those two are in one convention.",
+        f"Fr does not depend on the convention, and his is {between(fr_low, fr_high)} times ours.",
+        "",
+        "The capacitance gap is open. We see two candidates, in this order:",
+        "- Our lumped capacitance. The capacitance between the halves and that of the oxide path to the",
+        "  substrate are each counted at the whole port voltage, while in the differential tank the",
+        "  voltage falls linearly along each half to the centre tap. A segmented model of the winding",
+        "  is needed to settle it.",
+        "- His process's dielectric. The text gives neither the height of his top metal over the",
+        "  substrate nor the permittivity of its dielectric, so our kit's stack can't be set beside it.",
+    ]
+
+
 def report(fixtures=FIXTURES):
     stack = kit.metal_stack()
     tables = [(document, read_fixture(Path(fixtures) / document.fixture, document)) for document in DOCUMENTS]
@@ -288,32 +464,33 @@ def report(fixtures=FIXTURES):
         "Figures of the reference documents beside our coil model",
         "",
         "Their processes are not ours. Yang designs for a 0.18 um CMOS process with a 2 um thick top metal,",
-        "and Xue et al. simulate 2 um aluminium spirals on a 10 ohm cm substrate, while our coils are drawn",
+        f"and Xue et al. simulate aluminium spirals on a {SUBSTRATE_RESISTIVITY * 100:g} ohm cm substrate, "
+        "while our coils are drawn",
         f"on sky130 met5 ({stack.met5_thickness:g} um thick). The comparison shows trends and magnitudes only.",
         "No figure here is a pass mark, and a difference fails nothing.",
         "",
         "Ours are square differential coils on met5, drawn by layout.build with",
         "l_in = ODM - 2 N W - 2 (N - 1) S (Yang, equation 1) and read with coil_model at the nominal",
-        f"corner and {CORNER.temp:g} C. Ls, Rs, Cf and Rf are those of the differential equivalent circuit.",
-        "They and Q are taken at the frequency of the table's Q, or at "
-        f"{DEFAULT_FREQUENCY / 1e9:g} GHz where the table gives none.",
+        f"corner and {CORNER.temp:g} C. Ls, Rs, Cf and Rf are those of the differential equivalent circuit,",
+        "port to port (p to n). They and Q are taken at the frequency of the table's Q,",
+        f"or at {DEFAULT_FREQUENCY / 1e9:g} GHz where the table gives none.",
         "Fr is the first rising zero crossing of Im Y, where Y is the pi model's differential admittance",
         "(p to n, centre tap open) with its values held at that frequency, swept with numpy from",
         f"{SWEEP[0] / 1e9:g} to {SWEEP[-1] / 1e9:g} GHz in {(SWEEP[1] - SWEEP[0]) / 1e6:g} MHz steps. "
         "A negative Q means that the frequency lies above Fr.",
-        "",
-        "Our figures are port to port. Yang gives inductance 'looking from each port' (section III),",
-        "and our Ls of his Table I coils is about twice his, so his figures are likely those of the",
-        "half circuit from one port to the centre tap. A lumped Cf puts the whole port voltage across",
-        "every inter-turn gap, which overstates the capacitance of many-turn coils such as these.",
     ]
     for document, records in tables:
+        readings = evaluate(document, records)
         out += ["", document.title]
+        if document.conventions:
+            out += [""] + half_circuit_intro() + [""]
         out.append("(each figure as theirs / ours)" if not document.single_ended else "(their figures only)")
-        out += [""] + layout_table([headings(document)] + rows_of(document, records))
+        out += [""] + layout_table(headings(document) + rows_of(document, readings))
         notes = sources(records)
         if notes:
             out += ["", "Read from the text:"] + notes
+        if document.conventions:
+            out += [""] + half_circuit_table(readings) + [""] + capacitance_gap(readings)
     return "\n".join(out)
 
 

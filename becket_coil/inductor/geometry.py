@@ -310,6 +310,37 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
                            met5_area_um2=met5_length * width / NM ** 2, met5_perimeter_um=2 * met5_length / NM)
     facing = sum(8 * (centre[k + 1] + half) - 4 * window for k in range(turns - 1))
 
+    # centre lines from each port pin to the centre tap
+    # The crossunder takes over from met5 at the inner edge of each via pad (x = landing), where
+    # the record's met5 and met4 lengths also change over.
+    landing = cross["landing"]
+    centre_lines = {}
+    for net in ("p", "n"):
+        first = -1 if net == "p" else 1  # side of turn 0, -1 left
+        x_pin, y_pin = pins[net]
+        stretches = [("lead", "met5", [(x_pin, y_pin), (x_pin, -centre[0])])]
+        for k, a in enumerate(centre):
+            side = first if k % 2 == 0 else -first
+            start = -1 if k % 2 == 0 else 1  # even turns run from the bottom up
+            stretches.append((f"turn {k}", "met5", [(side * opening(k, start), start * a), (side * a, start * a),
+                                                    (side * a, -start * a), (side * opening(k, -start), -start * a)]))
+            if k == turns - 1:
+                break
+            y_out, y_in = -start * a, -start * centre[k + 1]
+            if crossing_info[k]["over"] == net:
+                stretches.append((f"crossing {k}", "met5",
+                                  [(-window, y_out), (-half, y_out), (-half, y_in), (window, y_in)]))
+            else:
+                stretches += [(f"crossing {k}", "met5", [(window, y_out), (landing, y_out)]),
+                              (f"crossing {k}", "met4",
+                               [(landing, y_out), (half, y_out), (half, y_in), (-landing, y_in)]),
+                              (f"crossing {k}", "met5", [(-landing, y_in), (-window, y_in)])]
+        stretches += [("link", "met5", [(side * (half + size["link"]), y_mid), (side * half, y_mid)]),
+                      ("tap", "met5", [(side * half, y_mid), (0, y_mid)])]
+        centre_lines[net] = [dict(part=part, layer=layer, width_um=width / NM,
+                                  points_um=[[x / NM, y / NM] for x, y in points])
+                             for part, layer, points in stretches]
+
     drawing.info.update(
         params=asdict(params),
         kit=kit_name,
@@ -329,5 +360,6 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
         facing_length_um=facing / NM,
         crossing_overlap_um2=(turns - 1) * 2 * width * width / NM ** 2,
         crossing_edge_um=(turns - 1) * 2 * width / NM,
+        centre_lines=centre_lines,
     )
     return drawing

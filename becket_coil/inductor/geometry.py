@@ -80,6 +80,37 @@ def _via_array(x0, y0, x1, y1, size, space):
             for i in range(columns) for j in range(rows)]
 
 
+def _split(bars, cuts):
+    """Cut a path of Manhattan bars (part, layer, start, end) at distances along it.
+
+    Returns the pieces between the cuts, the last one running from the last cut to the end, and
+    for every cut its distance, its point and whether it lies on a horizontal bar.
+    """
+    parts, current, points = [], [], []
+    position = 0
+    remaining = sorted(cuts)
+    for part, layer, a, b in bars:
+        length = abs(b[0] - a[0]) + abs(b[1] - a[1])
+        horizontal = a[1] == b[1]
+        direction = (b[0] > a[0]) - (b[0] < a[0]), (b[1] > a[1]) - (b[1] < a[1])
+        start = a
+        while remaining and remaining[0] <= position + length:
+            offset = remaining.pop(0) - position
+            point = (a[0] + direction[0] * offset, a[1] + direction[1] * offset)
+            if point != start:
+                current.append((part, layer, start, point))
+            parts.append(current)
+            points.append((position + offset, point, horizontal))
+            current, start = [], point
+        if start != b:
+            current.append((part, layer, start, b))
+        position += length
+    parts.append(current)
+    if remaining:
+        raise GeometryError(f"a link at {remaining[0] / NM} um lies beyond the end of the winding")
+    return parts, points
+
+
 def check_params(params, kit_name=kit.DEFAULT_KIT):
     """Every refusal happens here, before anything is drawn or written."""
     metal = kit.metal_rules(kit_name)
@@ -207,13 +238,8 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
             half_length_um=window / NM, landing_um=landing / NM, vias=[len(a) for a in vias],
             met4_length_um=(2 * landing + pitch) / NM))
 
-    # centre tap and links
+    # centre tap
     y_mid = middle_side * centre[middle]
-    links = [rect(-half - size["link"], y_mid - half, -half, y_mid + half),
-             rect(half, y_mid - half, half + size["link"], y_mid + half)]
-    left_right_nets = ("p", "n") if middle % 2 == 0 else ("n", "p")
-    for link in links:
-        drawing.add("met5_res", link)
 
     # GUARD RING
     ring_inner = odm // 2 + 2 * width
@@ -314,7 +340,7 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
     # The crossunder takes over from met5 at the inner edge of each via pad (x = landing), where
     # the record's met5 and met4 lengths also change over.
     landing = cross["landing"]
-    centre_lines = {}
+    centre_lines, paths = {}, {}
     for net in ("p", "n"):
         first = -1 if net == "p" else 1  # side of turn 0, -1 left
         x_pin, y_pin = pins[net]
@@ -337,9 +363,53 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
                               (f"crossing {k}", "met5", [(-landing, y_in), (-window, y_in)])]
         stretches += [("link", "met5", [(side * (half + size["link"]), y_mid), (side * half, y_mid)]),
                       ("tap", "met5", [(side * half, y_mid), (0, y_mid)])]
+        paths[net] = stretches
         centre_lines[net] = [dict(part=part, layer=layer, width_um=width / NM,
                                   points_um=[[x / NM, y / NM] for x, y in points])
                              for part, layer, points in stretches]
+
+    # LINKS AND SEGMENTS
+    # Each half is cut into segments by rm5 links, so that the extraction puts every segment's
+    # capacitance on a net of its own. One link sits in the lead between the winding and the ring,
+    # one at the middle of every straight run of a turn that is at least 2 W long, and one at the
+    # centre tap.
+    lead_link = odm // 2 + width
+    links, segments = [], {}
+    for net in ("p", "n"):
+        bars = [(part, layer, a, b) for part, layer, points in paths[net] for a, b in zip(points, points[1:])]
+        cuts = []
+        position = 0
+        for part, layer, a, b in bars:
+            length = abs(b[0] - a[0]) + abs(b[1] - a[1])
+            along = None
+            if part == "lead":
+                along = abs(a[1] + lead_link)
+            elif part.startswith("turn") and length >= 2 * width and not (part == f"turn {middle}" and b[1] == y_mid
+                                                                          and abs(b[0]) == half + size["link"]):
+                along = length // 2
+            elif part == "link":
+                along = length // 2
+            if along is not None:
+                along -= along % size["grid"]
+                cuts.append(position + along)
+            position += length
+        segments[net], pieces = _split(bars, cuts)
+        for index, (cut, centre_point, horizontal) in enumerate(pieces):
+            x, y = centre_point
+            shape = (rect(x - size["link"] // 2, y - half, x + size["link"] // 2, y + half) if horizontal
+                     else rect(x - half, y - size["link"] // 2, x + half, y + size["link"] // 2))
+            drawing.add("met5_res", shape)
+            nets = [net if index == 0 else f"{net}{index}", "ct" if index == len(pieces) - 1 else f"{net}{index + 1}"]
+            xs, ys = [q[0] for q in shape], [q[1] for q in shape]
+            links.append(dict(name=f"{net}{index}", nets=nets, x_um=[min(xs) / NM, max(xs) / NM],
+                              y_um=[min(ys) / NM, max(ys) / NM], w_um=width / NM, l_um=size["link"] / NM))
+    # the piece beyond the centre-tap link's middle, up to the axis, is the start of net ct
+    segment_record = {net: [dict(net=net if index == 0 else "ct" if index == len(parts) - 1 else f"{net}{index}",
+                                 bars=[dict(part=part, layer=layer,
+                                            points_um=[[a[0] / NM, a[1] / NM], [b[0] / NM, b[1] / NM]])
+                                       for part, layer, a, b in pieces])
+                            for index, pieces in enumerate(parts)]
+                      for net, parts in segments.items()}
 
     drawing.info.update(
         params=asdict(params),
@@ -347,9 +417,8 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
         odm_um=odm / NM,
         turn_centre_half_um=[a / NM for a in centre],
         crossings=crossing_info,
-        links=[dict(name=name, nets=[net, "ct"], x_um=[min(p[0] for p in l) / NM, max(p[0] for p in l) / NM],
-                    y_um=y_mid / NM, w_um=width / NM, l_um=size["link"] / NM)
-               for name, net, l in zip(("left", "right"), left_right_nets, links)],
+        links=links,
+        segments=segment_record,
         centre_tap=dict(side="top" if middle_side > 0 else "bottom", outward=outward),
         pins={name: [x / NM, y / NM] for name, (x, y) in pins.items()},
         ring=dict(inner_half_um=ring_inner / NM, outer_half_um=ring_outer / NM, width_um=size["ring_width"] / NM,

@@ -1,11 +1,14 @@
 import argparse
 import json
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from becket_coil.inductor.model import MET4, MET5, Corner, coil_model
+from becket_coil.inductor.segmented import HALVES, SegmentError, segmented_model
 
 LINK_MODEL = MET5
+COUPLING_FLOOR = 1e-6  # K cards below this are left out
 
 
 class MergeError(RuntimeError):
@@ -37,21 +40,75 @@ def _value(text):
         raise MergeError(f"{text!r} is not a value") from None
 
 
-def find_links(text):
-    """The two rm5 links of the one inductor in a netlist, as (card index, name, node a, node b)."""
-    links = []
+# LINKS
+@dataclass(frozen=True)
+class Chain:
+    """The links of one coil in a netlist, walked from port p through the centre tap to port n."""
+    links: dict  # record link name -> (card index, card name, node nearer the port, node nearer the tap)
+    nodes: dict  # record net -> netlist node
+    centre: str
+
+
+def find_chain(text, info, ports=None):
+    ports = ports or {"p": "p", "n": "n"}
+    record = {half: sorted((link for link in info["links"] if link["name"].startswith(half)),
+                           key=lambda link: int(link["name"][1:]))
+              for half in HALVES}
+    found = []
     for index, card in enumerate(_cards(text)):
         fields = card.split()
         if len(fields) >= 4 and fields[0][:1].lower() == "r" and fields[3] == LINK_MODEL:
-            links.append((index, fields[0], fields[1], fields[2]))
-    if len(links) != 2:
-        raise MergeError(f"expected exactly two {LINK_MODEL} links (one inductor), found {len(links)}")
-    shared = {links[0][2], links[0][3]} & {links[1][2], links[1][3]}
-    if len(shared) != 1:
-        raise MergeError(f"the links {links[0][1]} and {links[1][1]} do not share exactly one node (the centre tap)")
-    return links, shared.pop()
+            found.append((index, fields[0], fields[1], fields[2]))
+    expected = sum(len(links) for links in record.values())
+    if not found:
+        raise MergeError(f"the netlist holds no {LINK_MODEL} link, so it holds no coil")
+
+    touching = {}
+    for link in found:
+        for node in link[2:]:
+            touching.setdefault(node, []).append(link)
+    start = ports["p"]
+    if len(touching.get(start, [])) != 1:
+        raise MergeError(f"port {start} touches {len(touching.get(start, []))} links, expected exactly one")
+
+    walk, nodes, node = [], [start], start
+    used = set()
+    while True:
+        ahead = [link for link in touching[node] if link[0] not in used]
+        if not ahead:
+            break
+        if len(ahead) > 1:
+            raise MergeError(f"node {node} touches {len(touching[node])} links, so the chain of links branches")
+        link = ahead[0]
+        used.add(link[0])
+        node = link[3] if link[2] == node else link[2]
+        walk.append(link)
+        nodes.append(node)
+    if node != ports["n"]:
+        raise MergeError(f"the chain of links from port {start} ends at node {node}, not at port {ports['n']}; "
+                         f"{len(walk)} of the {expected} links were followed")
+    stray = [link[1] for link in found if link[0] not in used]
+    if stray:
+        raise MergeError(f"links {', '.join(stray)} are not on the chain from {start} to {ports['n']}")
+    if len(walk) != expected:
+        raise MergeError(f"found {len(walk)} links from {start} to {ports['n']}, the geometry record has {expected}")
+
+    count = len(record["p"])
+    centre = nodes[count]
+    links, mapping = {}, {"ct": centre}
+    for position, link in enumerate(record["p"]):
+        index, name = walk[position][:2]
+        links[link["name"]] = (index, name, nodes[position], nodes[position + 1])
+        mapping[link["nets"][0]] = nodes[position]
+    for position, link in enumerate(record["n"]):
+        step = len(walk) - 1 - position
+        index, name = walk[step][:2]
+        links[link["name"]] = (index, name, nodes[step + 1], nodes[step])
+        mapping[link["nets"][0]] = nodes[step + 1]
+    return Chain(links=links, nodes=mapping, centre=centre)
 
 
+# CAPACITANCE
 def capacitances(text):
     """Total capacitance between each pair of nodes, from the capacitor cards of a netlist."""
     between = {}
@@ -66,84 +123,114 @@ def capacitances(text):
     return between
 
 
-def winding_capacitance(text, ports, substrate):
-    """C(P,N) + C(P,sub) C(N,sub) / (C(P,sub) + C(N,sub)) from the capacitor cards."""
-    p, n = ports["p"], ports["n"]
+def winding_capacitance(text, groups, substrate):
+    """C(P,N) + C(P,sub) C(N,sub) / (C(P,sub) + C(N,sub)) from the capacitor cards.
+
+    groups gives the nodes of each half, so a segmented coil is read as the lumped one.
+    """
     between = capacitances(text)
-    values = {}
-    for pair in ((p, n), (p, substrate), (n, substrate)):
-        value = between.get(frozenset(pair), 0.0)
+    p, n = set(groups["p"]), set(groups["n"])
+    sums = {"pn": 0.0, "p": 0.0, "n": 0.0}
+    for pair, value in between.items():
+        if len(pair) != 2:
+            continue
+        a, b = tuple(pair)
+        if (a in p and b in n) or (a in n and b in p):
+            sums["pn"] += value
+        elif substrate in pair:
+            other = next(iter(pair - {substrate}))
+            if other in p:
+                sums["p"] += value
+            elif other in n:
+                sums["n"] += value
+    port_p, port_n = groups["p"][0], groups["n"][0]
+    names = {"pn": (port_p, port_n), "p": (port_p, substrate), "n": (port_n, substrate)}
+    for key, value in sums.items():
         if value <= 0:
-            raise MergeError(f"the netlist has no capacitance between {pair[0]} and {pair[1]}, "
-                             "so the winding capacitance can't be read")
-        values[pair] = value
-    to_p, to_n = values[(p, substrate)], values[(n, substrate)]
-    return values[(p, n)] + to_p * to_n / (to_p + to_n)
+            a, b = names[key]
+            raise MergeError(f"the netlist has no capacitance between {a} and {b}"
+                             + (" or their segments" if key == "pn" else "")
+                             + ", so the winding capacitance can't be read")
+    return sums["pn"] + sums["p"] * sums["n"] / (sums["p"] + sums["n"])
 
 
+# MERGE
 def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=False, frequency=2.4e9):
-    """Replace each rm5 link by its half of the coil model.
+    """Replace each rm5 link by the coupled pieces of the segmented coil model.
 
-    On an extraction, Magic's capacitances stay and the winding's capacitance to the substrate is
-    put in series with the model's substrate resistance. On a schematic, the model's capacitances
-    are added instead.
+    On an extraction, Magic's capacitances stay and each capacitance of the winding to the
+    substrate is put in series with the model's substrate branch. On a schematic, the model's
+    capacitances are added instead. Returns the netlist, the segmented model and the chain.
     """
     ports = ports or {"p": "p", "n": "n"}
-    model = coil_model(info, corner, frequency)
+    try:
+        model = segmented_model(info, corner, frequency)
+    except SegmentError as error:
+        raise MergeError(str(error)) from None
     width = info["params"]["width"]
     cards = _cards(text)
-    links, centre = find_links(text)
-
-    halves = {}
-    for index, name, a, b in links:
-        node = b if a == centre else a
-        half = [h for h, port in ports.items() if port == node]
-        if len(half) != 1:
-            raise MergeError(f"link {name} ends on node {node}, which is none of the ports {ports}")
-        halves[half[0]] = (index, name, node)
-    if set(halves) != {"p", "n"}:
-        raise MergeError("the two links do not reach one port each")
+    chain = find_chain(text, info, ports)
 
     # SERIES BRANCH
-    # Each length is chosen so that the kit resistor on the drawn width gives the model's squares at
-    # every corner. The via resistance rides on the met5 length at this corner's sheet resistance.
+    # Each resistor length is chosen so that the kit resistor on the drawn width gives the model's
+    # squares at every corner. Via resistance rides on the met5 length at this corner's sheet resistance.
     replaced = {}
-    for half, (index, name, node) in halves.items():
-        part = model.halves[half]
-        met5_length = (part.met5_squares + part.via_ohm / model.rsh_met5) * (width - 2 * model.dw_met5)
-        met4_length = part.met4_squares * (width - 2 * model.dw_met4)
-        lines = [f"* {name}: half {half} of the coil model, Ls/2 = {model.ls / 2:.6e} H",
-                 f"L{name}_coil {node} {name}_a {model.ls / 2:.6e}"]
-        if part.met4_squares > 0:
-            lines += [f"{name}_m5 {name}_a {name}_b {MET5} w={width:g} l={met5_length:.4f}",
-                      f"{name}_m4 {name}_b {centre} {MET4} w={width:g} l={met4_length:.4f}"]
-        else:
-            lines.append(f"{name}_m5 {name}_a {centre} {MET5} w={width:g} l={met5_length:.4f}")
+    for record_name, (index, name, a, b) in chain.links.items():
+        pieces = model.links[record_name][2]
+        steps = [a] + [f"{name}_{k}" for k in range(1, len(pieces))] + [b]
+        lines = [f"* {name}: coil pieces {', '.join(pieces)}"]
+        for k, piece_name in enumerate(pieces):
+            piece = model.pieces[piece_name]
+            start, end = steps[k], steps[k + 1]
+            met5_ohm, met4_ohm, via_ohm = model.resistance[piece_name]
+            inductance = model.inductance.inductance(piece_name)
+            lines.append(f"L{piece_name} {start} {piece_name}_l {inductance:.6e}")
+            met5_length = (met5_ohm + via_ohm) / model.sheet["met5"] * model.met5_width
+            if met4_ohm > 0:
+                met4_length = met4_ohm / model.sheet["met4"] * model.met4_width
+                lines += [f"R{piece_name}_m5 {piece_name}_l {piece_name}_m {MET5} w={width:g} l={met5_length:.4f}",
+                          f"R{piece_name}_m4 {piece_name}_m {end} {MET4} w={width:g} l={met4_length:.4f}"]
+            else:
+                lines.append(f"R{piece_name}_m5 {piece_name}_l {end} {MET5} w={width:g} l={met5_length:.4f}")
         replaced[index] = lines
 
+    names = model.inductance.names
+    coupling = []
+    for i, first in enumerate(names):
+        for second in names[i + 1:]:
+            value = model.inductance.coupling(first, second)
+            if abs(value) >= COUPLING_FLOOR:
+                coupling.append(f"K{first}_{second} L{first} L{second} {value:.6f}")
+
     # CAPACITANCE
-    winding = {ports["p"]: "p", ports["n"]: "n", centre: None}
+    segment_of = {chain.nodes[net]: net for half in HALVES for net in model.segments[half]}
     if schematic:
-        extra = [f"Cmodel_s {ports['p']} {ports['n']} {model.cs:.6e}"]
-        for half in ("p", "n"):
-            part = model.halves[half]
-            node = ports[half]
-            extra += [f"Cmodel_ox_{half} {node} sub_{half} {part.oxide_c:.6e}",
-                      f"Rmodel_sub_{half} sub_{half} {substrate} {part.substrate_r:.6e}",
-                      f"Cmodel_sub_{half} sub_{half} {substrate} {part.substrate_c:.6e}"]
+        extra = []
+        for net, part in model.ground.items():
+            node = chain.nodes[net]
+            extra += [f"Cmodel_ox_{net} {node} sub_{net} {part.oxide_c:.6e}",
+                      f"Rmodel_sub_{net} sub_{net} {substrate} {part.substrate_r:.6e}",
+                      f"Cmodel_sub_{net} sub_{net} {substrate} {part.substrate_c:.6e}"]
+        for pair, value in sorted(model.between.items(), key=lambda item: sorted(item[0])):
+            a, b = sorted(pair)
+            extra.append(f"Cmodel_{a}_{b} {chain.nodes[a]} {chain.nodes[b]} {value:.6e}")
     else:
         extra = []
-        reference = model.halves["p"]
+        reference = coil_model(info, corner, frequency).halves["p"]
+        grounded = set()
         for index, card in enumerate(cards):
             fields = card.split()
             if len(fields) < 4 or fields[0][:1].lower() != "c":
                 continue
             a, b = fields[1], fields[2]
             node = a if b == substrate else b if a == substrate else None
-            if node not in winding:
+            if node not in segment_of and node != chain.centre:
                 continue
-            part = model.halves[winding[node]] if winding[node] else reference
+            part = model.ground[segment_of[node]] if node in segment_of else reference
             capacitance = _value(fields[3])
+            if capacitance <= 0:
+                raise MergeError(f"capacitor {fields[0]} from {node} to {substrate} is {fields[3]}, not positive")
+            grounded.add(node)
             # the substrate branch keeps the model's time constant and scales with the capacitance
             resistance = part.substrate_r * part.oxide_c / capacitance
             bulk = part.substrate_c * capacitance / part.oxide_c
@@ -151,8 +238,12 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
             replaced[index] = [f"{tag} {node} {tag}_sub {fields[3]}",
                                f"R{tag}_sub {tag}_sub {substrate} {resistance:.6e}",
                                f"C{tag}_bulk {tag}_sub {substrate} {bulk:.6e}"]
+        missing = sorted(segment_of[node] for node in segment_of if node not in grounded)
+        if missing:
+            raise MergeError(f"segments {', '.join(missing)} have no capacitance to {substrate} in the netlist")
 
     out = []
+    extra = coupling + extra
     for index, card in enumerate(cards):
         if index in replaced:
             out += replaced[index]
@@ -163,7 +254,7 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
             out.append(card)
     if extra:
         raise MergeError("the netlist has no .ends to close the inductor's subcircuit")
-    return "\n".join(out) + "\n", model
+    return "\n".join(out) + "\n", model, chain
 
 
 def main(argv=None):
@@ -177,7 +268,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         info = json.loads(Path(args.geometry).read_text())
-        text, _ = merge(Path(args.netlist).read_text(), info, Corner(args.res, args.temp), schematic=args.schematic)
+        text, _, _ = merge(Path(args.netlist).read_text(), info, Corner(args.res, args.temp),
+                           schematic=args.schematic)
     except (OSError, ValueError, MergeError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 2

@@ -1,11 +1,12 @@
 import json
+import re
 import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from becket_coil.checks.geometry import InputError, check, main
+from becket_coil.checks.geometry import InputError, check, main, predominant
 from becket_coil.inductor.generate import generate
 from becket_coil.inductor.geometry import CoilParams, outer_dimension
 
@@ -58,6 +59,17 @@ def apply_changes(source, target, changes):
     layout.write(str(target))
 
 
+def apply_record(source, target, changes):
+    record = json.loads(source.read_text())
+    for dotted, value in changes.items():
+        *parents, name = dotted.split(".")
+        node = record
+        for key in parents:
+            node = node[int(key)] if isinstance(node, list) else node[key]
+        node[int(name) if isinstance(node, list) else name] = value
+    target.write_text(json.dumps(record))
+
+
 # RECOVERED SIZES
 @pytest.mark.parametrize("params", SIZES, ids=size_id)
 def test_recovers_the_generator_parameters(views, params):
@@ -90,22 +102,47 @@ def test_command_line_prints_every_figure(views, capsys):
     assert "ring_slits = 1" in lines
 
 
+# PREDOMINANT FIGURE
+@pytest.mark.parametrize("samples", [[(30, 400), (25, 200), (30, 100)], [(25, 200), (30, 100), (30, 400)]])
+def test_predominant_takes_the_greatest_length_in_either_order(samples):
+    # 30 um covers 400 + 100 = 500 and 25 um covers 200
+    assert predominant(samples) == 30
+
+
+@pytest.mark.parametrize("samples", [[(30, 200), (25, 200)], [(25, 200), (30, 200)]])
+def test_predominant_tie_takes_the_smaller_value(samples):
+    assert predominant(samples) == 25
+
+
 # PLANTED FAULTS
 @pytest.mark.parametrize("case", CASES, ids=lambda path: path.stem)
 def test_planted_fault_fails(case, tmp_path, capsys):
     spec = tomllib.loads(case.read_text())
     built = generate(CoilParams(**spec["params"]), tmp_path / "build")
     changed = tmp_path / "changed.gds"
-    apply_changes(built["gds"], changed, spec["change"])
+    apply_changes(built["gds"], changed, spec.get("change", []))
+    record = tmp_path / "changed.json"
+    apply_record(built["json"], record, spec.get("record", {}))
+    status = spec.get("status", 1)
 
-    result = check(changed, built["json"])
-    assert not result.passed
-    assert any(spec["says"] in problem for problem in result.problems), result.problems
-    for name, value in spec.get("figures", {}).items():
-        assert str(result.figures[name]) == value
+    if status == 2:
+        with pytest.raises(InputError, match=re.escape(spec["says"])):
+            check(changed, record)
+    else:
+        result = check(changed, record)
+        assert not result.passed
+        assert any(spec["says"] in problem for problem in result.problems), result.problems
+        for name, value in spec.get("figures", {}).items():
+            assert str(result.figures[name]) == value
 
-    assert main([str(changed), "--expect", str(built["json"])]) == 1
+    assert main([str(changed), "--expect", str(record)]) == status
     assert spec["says"] in capsys.readouterr().err
+
+
+def test_planted_cases_change_something():
+    for case in CASES:
+        spec = tomllib.loads(case.read_text())
+        assert spec.get("change") or spec.get("record"), case.name
 
 
 # RECORD DISAGREES
@@ -126,6 +163,37 @@ def test_record_one_step_off_fails(views, tmp_path, key, value, says):
     edited.write_text(json.dumps(record))
     result = check(built["gds"], edited)
     assert any(says in problem for problem in result.problems), result.problems
+
+
+@pytest.mark.parametrize("key, says", [
+    ("pins", "'pins' is missing"),
+    ("links", "'links' is missing"),
+    ("crossings.0.half_length_um", "'crossings.0.half_length_um' is missing"),
+])
+def test_record_without_the_central_zone_fails(views, tmp_path, key, says):
+    built = views(SIZES[0])
+    record = json.loads(built["json"].read_text())
+    *parents, name = key.split(".")
+    node = record
+    for part in parents:
+        node = node[int(part)] if isinstance(node, list) else node[part]
+    del node[name]
+    edited = tmp_path / "ind_diff.json"
+    edited.write_text(json.dumps(record))
+    with pytest.raises(InputError, match=re.escape(says)):
+        check(built["gds"], edited)
+
+
+def test_record_with_garbled_central_zone_fails(views, tmp_path):
+    built = views(SIZES[0])
+    for key, value, says in [("pins", [], "'pins' is not a table of pin positions"),
+                             ("links", {}, "'links' is not a list")]:
+        record = json.loads(built["json"].read_text())
+        record[key] = value
+        edited = tmp_path / "ind_diff.json"
+        edited.write_text(json.dumps(record))
+        with pytest.raises(InputError, match=re.escape(says)):
+            check(built["gds"], edited)
 
 
 def test_record_with_a_crossing_too_many_fails(views, tmp_path):
@@ -176,6 +244,35 @@ def test_unreadable_gds_fails(views, tmp_path, capsys):
     assert code == 2 and "not a readable GDS" in output.err
     code, output = run(capsys, tmp_path / "absent.gds", built["json"])
     assert code == 2 and "no such GDS file" in output.err
+
+
+def test_gds_finer_than_a_nanometre_fails(views, tmp_path):
+    built = views(SIZES[0])
+    layout = db.Layout()
+    layout.read(str(built["gds"]))
+    layout.dbu = 0.0005
+    gds = tmp_path / "half_nm.gds"
+    layout.write(str(gds))
+    with pytest.raises(InputError, match="database unit 0.0005 um is not a whole number of nm"):
+        check(gds, built["json"])
+
+
+def test_gds_in_five_nanometre_units_passes(views, tmp_path):
+    built = views(SIZES[0])
+    source = db.Layout()
+    source.read(str(built["gds"]))
+    layout = db.Layout()
+    layout.dbu = 0.005
+    top = layout.create_cell(source.top_cell().name)
+    for index in source.layer_indexes():
+        info = source.get_info(index)
+        region = db.Region(source.top_cell().begin_shapes_rec(index)).transformed(db.ICplxTrans(0.2))
+        top.shapes(layout.layer(info)).insert(region)
+    gds = tmp_path / "five_nm.gds"
+    layout.write(str(gds))
+    result = check(gds, built["json"])
+    assert result.passed, result.problems
+    assert result.figures["odm_um"] == "334"
 
 
 def test_gds_with_two_top_cells_fails(views, tmp_path):

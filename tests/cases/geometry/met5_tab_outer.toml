@@ -1,4 +1,4 @@
-says = "differ in width: 31, 30 um"
+says = "on the left side, turn 0 is 31 um wide at y -5 to 5 um, recorded 30 um"
 
 [params]
 turns = 2

@@ -61,7 +61,7 @@ def test_mirror_symmetry(built):
     winding = region(layout, 72, 20) + region(layout, 71, 20)
     assert (winding ^ winding.transformed(flip)).is_empty()
     links = region(layout, 72, 13)
-    assert links.count() == 2
+    assert links.count() == len(info["links"])
     assert (links ^ links.transformed(flip)).is_empty()
     # met5 alone differs from its mirror image only inside the crossings
     met5 = region(layout, 72, 20)
@@ -77,7 +77,12 @@ def test_halves_have_equal_length(built):
     _, _, info = built
     unders = [c["under"] for c in info["crossings"]]
     assert abs(unders.count("p") - unders.count("n")) <= 1
-    assert sorted(tuple(link["nets"]) for link in info["links"]) == [("n", "ct"), ("p", "ct")]
+    # each half is a chain of links from its port to the centre tap, as long as the other half's
+    for net in ("p", "n"):
+        chain = [link for link in info["links"] if link["name"].startswith(net)]
+        assert chain[0]["nets"][0] == net and chain[-1]["nets"][1] == "ct"
+        assert all(a["nets"][1] == b["nets"][0] for a, b in zip(chain, chain[1:]))
+    assert len([link for link in info["links"] if link["name"].startswith("p")]) * 2 == len(info["links"])
 
 
 def test_guard_ring_has_one_gap_and_keeps_its_distance(built):

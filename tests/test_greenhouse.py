@@ -202,8 +202,8 @@ def test_centre_line_is_manhattan_continuous_and_ends_at_the_tap(built, net):
 
     assert stretches[0]["points_um"][0] == info["pins"][net]
     tap = stretches[-1]["points_um"][-1]
-    left, right = sorted(info["links"], key=lambda link: link["x_um"][0])
-    assert tap == [info["pins"]["ct"][0], left["y_um"]]
+    left, right = sorted((link for link in info["links"] if "ct" in link["nets"]), key=lambda link: link["x_um"][0])
+    assert tap == [info["pins"]["ct"][0], sum(left["y_um"]) / 2]
     assert left["x_um"][1] < tap[0] < right["x_um"][0]
     assert [s["part"] for s in stretches][:2] == ["lead", "turn 0"]
     assert [s["part"] for s in stretches][-2:] == ["link", "tap"]

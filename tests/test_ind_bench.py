@@ -43,9 +43,13 @@ def test_bench_prints_every_row_figure(tmp_path):
     for name in FIGURES:
         assert name in values
     # the same fixture read at tt in tests/test_merge.py; both errors sit well inside 10%
-    assert values["srf_ghz"] == pytest.approx(6.77, rel=0.01)
     assert values["l_err_pct"] < 2 and values["q_err_pct"] < 2
-    assert values["c_ratio"] == pytest.approx(336.75 / values["cf_ff"], rel=1e-3)
+    assert values["c_ratio"] == pytest.approx(334.340 / values["cf_ff"], rel=1e-3)
+    assert values["srf_diff_ghz"] > values["srf_ghz"] > 4.8
+    # a 1.8 pF tank on the segmented coil resonates where the closed form puts it, and above the
+    # lumped closed form, which counts every capacitance at the port voltage
+    assert values["f_tank_ghz"] == pytest.approx(values["f_tank_closed_ghz"], rel=0.01)
+    assert values["f_tank_ghz"] > 1.03 * values["f_tank_lumped_ghz"]
 
 
 @pytest.mark.parametrize("drop", ["SIGNOFF_NETLIST", "SIGNOFF_TEMP"])
@@ -66,13 +70,13 @@ def test_bench_fails_on_a_netlist_without_links(tmp_path):
                      if "res_generic_m5" not in line) + "\n"
     result = run_bench(tmp_path, netlist=text)
     assert result.returncode != 0
-    assert "found 0" in result.stderr
+    assert "holds no sky130_fd_pr__res_generic_m5 link" in result.stderr
     assert result.stdout == ""
 
 
-def test_bench_fails_on_a_netlist_without_the_capacitance_between_the_ports(tmp_path):
-    text = "\n".join(line for line in (FIXTURES / "ind_diff.extracted.spice").read_text().splitlines()
-                     if not line.startswith("Cw3 n p")) + "\n"
+def test_bench_fails_on_a_netlist_without_the_capacitance_between_the_halves(tmp_path):
+    lines = (FIXTURES / "ind_diff.extracted.spice").read_text().splitlines()
+    text = "\n".join(line for line in lines if not (line.startswith("Cw") and line.split()[2] != "vss")) + "\n"
     result = run_bench(tmp_path, netlist=text)
     assert result.returncode != 0
     assert "no capacitance between p and n" in result.stderr

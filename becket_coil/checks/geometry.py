@@ -125,10 +125,15 @@ def read_expected(path):
     expected.update(crossunders=len(crossings), vias=sorted(vias),
                     ring_distance=_nm(record, "ring.distance_um", path))
 
-    # central zone of crossings, links and port leads, left out of the side strips
+    # central zone of crossings, centre-tap links and port leads, left out of the side strips
+    # The other links only mark the met5 of a band, so the slices measure through them.
     reaches = [_nm(record, f"crossings.{index}.half_length_um", path) for index in range(len(crossings))]
-    for index, _ in enumerate(_list(record, "links", path)):
-        reaches += [abs(_nm(record, f"links.{index}.x_um.{end}", path)) for end in (0, 1)]
+    for index, link in enumerate(_list(record, "links", path)):
+        nets = link.get("nets") if isinstance(link, dict) else None
+        if not isinstance(nets, list):
+            raise InputError(f"{path}: 'links[{index}].nets' is not a list of nets")
+        if "ct" in nets:
+            reaches += [abs(_nm(record, f"links.{index}.x_um.{end}", path)) for end in (0, 1)]
     pins = _field(record, "pins", path)
     if not isinstance(pins, dict) or not pins:
         raise InputError(f"{path}: 'pins' is not a table of pin positions")

@@ -103,6 +103,13 @@ class CoilModel:
         series = 1 / (self.rs + 1j * omega * self.ls) + 1j * omega * self.cs
         return series + self.substrate_branch("p", omega)
 
+    def tank_admittance(self, frequency, tank):
+        """Current into p per volt between the ports driven at +0.5 V and -0.5 V, with a capacitor tank
+        across them; the substrate branches return to ground."""
+        omega = 2 * math.pi * frequency
+        series = 1 / (self.rs + 1j * omega * self.ls) + 1j * omega * (self.cs + tank)
+        return series + 0.5 * self.substrate_branch("p", omega)
+
     def l_q(self, frequency=None):
         f = frequency or self.frequency
         y = self.y11(f)

@@ -27,11 +27,12 @@ class InductorReading:
 
 
 # AC RUN
-def ac_deck(circuit, port, start_hz, stop_hz, points):
-    return "\n".join([
-        f"* Y11 at port {port}",
-        circuit.rstrip(),
-        f"{SOURCE} {port} 0 dc 0 ac 1",
+def ac_deck(circuit, sources, start_hz, stop_hz, points):
+    """An AC sweep with one source per driven node, each (node, magnitude, phase in degrees)."""
+    lines = [f"* admittance at {', '.join(node for node, _, _ in sources)}", circuit.rstrip()]
+    lines += [f"{SOURCE}{index or ''} {node} 0 dc 0 ac {magnitude:g} {phase:g}"
+              for index, (node, magnitude, phase) in enumerate(sources)]
+    return "\n".join(lines + [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -82,10 +83,10 @@ def read_wrdata(path, start_hz, stop_hz, points):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def ac_y11(circuit, port, workdir, start_hz=0.1e9, stop_hz=20e9, points=200):
-    """Run a linear AC sweep with 1 V at port and return (frequency_hz, y11)."""
-    if not port or port.split() != [port] or port.lower() in ("0", "gnd"):
-        raise YParamError(f"port {port!r} is not a single node other than ground")
+def _sweep(circuit, sources, workdir, start_hz, stop_hz, points):
+    for node, _, _ in sources:
+        if not node or node.split() != [node] or node.lower() in ("0", "gnd"):
+            raise YParamError(f"port {node!r} is not a single node other than ground")
     if not (isinstance(points, int) and points >= 2 and 0 < start_hz < stop_hz):
         raise YParamError(f"sweep of {points} points from {start_hz} Hz to {stop_hz} Hz is not a sweep")
 
@@ -93,11 +94,22 @@ def ac_y11(circuit, port, workdir, start_hz=0.1e9, stop_hz=20e9, points=200):
     output = Path(workdir) / OUTPUT
     output.unlink(missing_ok=True)
 
-    run_ngspice(ac_deck(circuit, port, start_hz, stop_hz, points), workdir, name="y11")
+    run_ngspice(ac_deck(circuit, sources, start_hz, stop_hz, points), workdir, name="y11")
     frequency, current = read_wrdata(output, start_hz, stop_hz, points)
 
     # the current of a voltage source flows in at its positive node, so the port takes -i
     return frequency, -current
+
+
+def ac_y11(circuit, port, workdir, start_hz=0.1e9, stop_hz=20e9, points=200):
+    """Run a linear AC sweep with 1 V at port and return (frequency_hz, y11)."""
+    return _sweep(circuit, [(port, 1, 0)], workdir, start_hz, stop_hz, points)
+
+
+def ac_differential(circuit, ports, workdir, start_hz=0.1e9, stop_hz=20e9, points=200):
+    """Admittance between two ports driven by +0.5 V and -0.5 V: the current into the first per volt."""
+    first, second = ports
+    return _sweep(circuit, [(first, 0.5, 0), (second, 0.5, 180)], workdir, start_hz, stop_hz, points)
 
 
 # READING

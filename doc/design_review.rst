@@ -192,11 +192,122 @@ One more case came up while the model was built.
      - Fix, or reason for none
      - Covered by
    * - F1
-     - Magic's extraction and the model lump the capacitance between the two halves across the
-       whole port voltage. In a two-turn coil the facing edges see about half of it, so the
-       tank's capacitance is overstated by roughly three quarters of 197 fF, and the frequency
-       signed off on the extraction is low.
+     - Magic's extraction and the model lumped the capacitance between the two halves across the
+       whole port voltage, so the frequency signed off on the extraction would read low.
      - medium
-     - Still open. The tuning range must allow for it, or the merge must weight the capacitance
-       by the voltage across it.
-     - Listed under f_low and f_high in ``signoff/pending``.
+     - Fixed by the segmented coil (T4 below).
+     - ``tests/test_merge.py`` and the ind testbench's ``f_tank_ghz``.
+
+Review of the coil work
+-----------------------
+
+A reading of the coil generator, its model, the Y11 testbench and the geometry check, with each
+gap shown on a planted input, found the cases below. None of them is a change of design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A netlist without the capacitance between p and n read as zero, so the winding capacitance
+       came out 139.6 fF and c_ratio 0.512, inside winding_c_ratio.
+     - high
+     - Fixed. A missing pair or an unparsed capacitor card stops the reading with an error.
+     - ``tests/test_merge.py`` (missing pairs, garbled cards), ``tests/test_ind_bench.py``.
+   * - C2
+     - The geometry check read N, W and S from one cut, so a turn thinned to 25 um or cut open on
+       the right side passed.
+     - high
+     - Fixed. Every side is sliced at every vertex coordinate, and the corners are compared with an
+       ideal winding.
+     - ``tests/cases/geometry/`` (right side thinned, inner turn cut open, and more).
+   * - C3
+     - Nine failure branches of the geometry check had no planted case.
+     - medium
+     - Fixed. Each has a case that must fail with its own message, and unequal via counts at the two
+       ends of a crossunder now fail on their own.
+     - ``tests/cases/geometry/``.
+   * - C4
+     - The budget dropped sizes that can't be drawn without a word.
+     - low
+     - Fixed. Each dropped size is printed with the generator's reason.
+     - ``tests/test_budget.py``.
+   * - C5
+     - Refusals were tested far from the limits.
+     - low
+     - Fixed. Width, spacing, link length, ring width, ring gap and inner length are tested one
+       10 nm step below the limit and at it.
+     - ``tests/test_geometry.py``.
+   * - C6
+     - Cf and Rf had no value independent of the model.
+     - medium
+     - Fixed. Cs, each half's oxide capacitance, substrate resistance and capacitance, Cf and Rf are
+       written out by hand for the default coil and compared within 2%.
+     - ``tests/test_model.py``.
+   * - C7
+     - Ls had no second method.
+     - medium
+     - Fixed. A Greenhouse sum over the drawn centre lines. It lies 3.9% to 5.2% below the current
+       sheet over three sizes, and the two sizes past 5% are listed misses.
+     - ``tests/test_greenhouse.py`` (two expected failures).
+   * - C8
+     - The notes said that ngspice takes 2 dw off the width and the model follows it, while the
+       model used the drawn width.
+     - low
+     - Fixed. The corner's etch bias narrows every met5 and met4 line, so the model counts squares
+       on W - 2 dw, as ngspice does.
+     - ``tests/test_model.py`` (Rs on 29.74 um at the high corner), ``tests/test_kit.py``.
+   * - C9
+     - ``make compare`` left the capacitance gap to Yang's tables unexplained.
+     - low
+     - Fixed. It prints the half-circuit conversion and the segmented figures, and states what is
+       left of the gap.
+     - ``tests/test_compare.py``.
+   * - C10
+     - Figures named no run that the repository can repeat.
+     - low
+     - The figures of a 45 degree crossing were removed, the Q without substrate resistance is
+       printed by a named test, and case S4 now says that its figures are a hand estimate.
+     - ``tests/test_merge.py::test_substrate_resistance_lowers_q``.
+   * - C11
+     - Citations without titles, three unused kit values, a README line on Magic scripts that do
+       not exist, and a budget docstring that named the wrong grid.
+     - low
+     - Fixed.
+     - None needed.
+   * - C12
+     - Two modules defended routine lines and used clipped names.
+     - low
+     - Fixed in ``model.py`` and ``merge.py``.
+     - None needed.
+
+Review of the tank changes
+--------------------------
+
+A reading of the tank changes, worked by hand, found these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T4
+     - A ground capacitance lumped at the port stores about three times its energy in the
+       differential tank, and the facing turns about four times, so over a shield the tank holds
+       about 0.15 pF too much and the frequency reads about 4% low.
+     - medium
+     - Fixed. The coil is cut into segments by rm5 links, every capacitance sits at its own
+       segment, and the pieces are coupled by the Greenhouse matrix. On the default coil of
+       commit ec0407e, a 1.8 pF tank resonates 5.0% higher on the segmented coil than on the lumped
+       one, and the extraction agrees with the segmented closed form within 0.2%.
+     - ``tests/test_merge.py`` (energy weighting by hand, both self-resonances by hand, the merged
+       extraction against the closed form); the ind rows at every corner.

@@ -57,26 +57,69 @@ RFIC, Figure 2) is reduced from it at 2.4 GHz.
   Inductors on Silicon Substrate, section 2. The substrate current returns
   to the guard ring, so the path length is the ring distance.
 
+Segments
+--------
+
+In the differential tank the voltage falls along each half from its port to the centre tap. A
+capacitance lumped at the port therefore stores far more energy than it does on the coil, about
+three times for the capacitance to ground and about four times for the facing edges of two turns,
+which see about half of the port voltage. The coil is therefore cut into segments, so that every
+capacitance sits at the voltage of its own segment.
+
+- Each half carries rm5 links (72/13, 2 um along the winding): one in the lead between the winding
+  and the guard ring, one at the middle of every straight run of a turn that is at least 2 W long,
+  and the one at the centre tap. The default coil has seven links on each half, so Magic puts the
+  capacitance of six winding segments and the lead of each half on nets of their own. The
+  schematic holds the same links between the nets p, p1 to p6, ct and n6 to n1, n.
+- ``becket_coil/inductor/segmented.py`` builds the segmented model from the generator's record.
+  Every winding segment is split at its middle into two pieces, and each link is replaced by the
+  second piece of the segment before it and the first piece of the one after it, so every
+  segment's node sits at its electrical middle. The lead is one piece, so its node is the port.
+- The pieces' partial self inductances and their mutual inductances come from the Greenhouse
+  matrix over the drawn centre lines (``becket_coil/inductor/greenhouse.py``). The sum over the
+  matrix is 1.959 nH for the default coil, against 1.957 nH from the current sheet.
+- Every piece has its own met5 and met4 resistance (and the via4 arrays where its layer changes),
+  from the same squares, skin factor and corner as the lumped model. The pieces add up to the
+  lumped Rs.
+- Every segment has its own oxide capacitance and substrate branch, from its own area. The sidewall
+  capacitance between facing segments and the overlap of each crossing sit between the two
+  segments that hold them.
+
+The closed form of the ind testbench is the Y11 of this model, solved by nodal analysis. The lumped
+pi model gives L = 2.368 nH and Q = 5.43 at tt, and the segmented model 2.136 nH and 6.76, so the
+lumped form no longer describes the drawn coil. We take the segmented one as right, because it
+stores each capacitance's energy at the voltage that capacitance sees. ``tests/test_merge.py``
+checks the energy weighting against a hand calculation (the ground capacitance counts 0.39 of its
+lumped value, the facing edges about a quarter), and checks both self-resonances against hand
+values. The lumped model is kept for Cf and Rf, for the winding_c_ratio row and for comparison.
+
 Merging the model into an extraction
 ------------------------------------
 
-``becket_coil/inductor/merge.py`` finds the two links by model name and replaces each by Ls/2 in
-series with kit resistors of the half's squares. The corner's sheet resistance and temperature
-then apply through the model library. Magic's capacitances stay, and each capacitance of the
-winding to the substrate is put in series with the model's substrate resistance and capacitance,
-scaled so that the time constant is the model's. On a schematic, the model's capacitances are
-added instead.
+``becket_coil/inductor/merge.py`` follows the chain of rm5 links from port p through the centre tap
+to port n and matches it with the record's links. It stops with an error on a missing, extra or
+renamed link, on a chain that branches or ends elsewhere, and on a segment with no capacitance to
+vss. Each link is replaced by its pieces, each an inductor in series with kit
+``sky130_fd_pr__res_generic_m5`` and ``res_generic_m4`` resistors. The corner's sheet resistance,
+etch bias and temperature then apply through the model library. The mutual inductances are
+written as K cards. Magic's capacitances stay, and each capacitance of a winding segment to the
+substrate is put in series with that segment's substrate branch, scaled so that the time constant
+is the model's. On a schematic, the model's capacitances are added instead.
 
-The substrate resistance matters. ``tests/test_merge.py::test_substrate_resistance_lowers_q`` reads
-the committed extraction fixture at tt with and without it (each resistance shorted). Without it Q
-is 7.67 and the self-resonance 5.21 GHz, and with it Q is 5.43 and the self-resonance 6.77 GHz.
+The substrate resistance matters. ``tests/test_merge.py::test_substrate_resistance_lowers_q``
+reads the committed extraction fixture at tt with and without it (each resistance shorted).
+Without it Q is 8.71 and the self-resonance 6.99 GHz, and with it Q is 6.67 and the
+self-resonance 11.49 GHz. The resistance in series hides much of the capacitance at high
+frequency, so the self-resonance read from Y11 rises with the loss.
 
 Figures
 -------
 
-The ``ind`` testbench reads Y11 with port n grounded and the centre tap open, from 0.1 GHz to
-20 GHz in 0.1 GHz steps. The figures below come from ``signoff run signoff/vco.toml`` (signoff
-1.6c) on the tree of commit 0077c73.
+The ind testbench reads Y11 with port n grounded and the centre tap open, the differential
+admittance with the centre tap open, and the coil across a fixed 1.8 pF tank with the centre tap
+grounded, from 0.1 GHz to 20 GHz in 0.1 GHz steps (the tank from 1 GHz to 4 GHz in 10 MHz steps).
+The figures below come from ``signoff run signoff/vco.toml`` (signoff 1.6c) on the tree of commit
+ec0407e, for the coil of N = 2, W = 30 um, S = 2 um and l_in = 210 um.
 
 .. list-table::
    :header-rows: 1
@@ -84,55 +127,81 @@ The ``ind`` testbench reads Y11 with port n grounded and the centre tap open, fr
    * - Figure
      - tt
      - tt_rchi_1v9_125
-     - tt_rclo_1v7_m40
-   * - Ls (nH)
-     - 1.957
-     - 1.957
-     - 1.957
+   * - Greenhouse Ls of the pieces (nH)
+     - 1.959
+     - 1.959
    * - Rs at 2.4 GHz (ohm)
      - 3.02
-     - 4.42
-     - 2.00
-   * - Cf (fF)
-     - 272.6
-     - 272.6
-     - 272.6
-   * - Rf (ohm)
-     - 1222
-     - 1222
-     - 1222
+     - 4.46
    * - L from Y11 at 2.4 GHz (nH)
-     - 2.383
-     - 2.417
-     - 2.366
+     - 2.146
+     - 2.174
    * - Q from Y11 at 2.4 GHz
-     - 5.44
-     - 4.13
-     - 7.05
-   * - omega Ls / Rs
-     - 9.79
-     - 6.68
-     - 14.76
-   * - Self-resonance (GHz)
-     - 6.77
-     - 6.76
-     - 6.77
-   * - l_err_pct
-     - 0.61
-     - 0.62
-     - 0.61
-   * - q_err_pct
-     - 0.01
-     - 0.14
-     - 0.20
+     - 6.67
+     - 4.93
+   * - segmented closed form, L (nH) and Q
+     - 2.136, 6.76
+     - 2.164, 4.98
+   * - lumped closed form, L (nH) and Q
+     - 2.368, 5.43
+     - 2.403, 4.10
+   * - self-resonance, n grounded (GHz)
+     - 11.49
+     - 11.50
+   * - self-resonance, differential (GHz)
+     - 13.71
+     - 13.72
+   * - 1.8 pF tank on the extraction (GHz)
+     - 2.618
+     - 2.606
+   * - 1.8 pF tank, segmented closed form (GHz)
+     - 2.622
+     - 2.610
+   * - 1.8 pF tank, lumped closed form (GHz)
+     - 2.486
+     - 2.471
    * - c_ratio
-     - 1.24
-     - 1.24
-     - 1.24
+     - 1.23
+     - 1.23
 
-The rows ind_srf, ind_l_vs_closed_form, ind_q_vs_closed_form and winding_c_ratio are met at every
-corner of that run. The stretch row ind_q (at least 8) is missed everywhere, from 4.13 at
-tt_rchi_1v9_125 to 7.05 at tt_rclo_1v7_m40, mainly because of the substrate branch.
+The lumped model puts the 1.8 pF tank 5.0% below the segmented one, which is the size of the
+correction. ind_srf, ind_l_vs_closed_form (0.46% at most), ind_q_vs_closed_form (1.44% at most)
+and winding_c_ratio are met at every corner of that run. The stretch row ind_q (at least 8) is
+met only at tt_rclo_1v7_m40 (8.94) and is least at tt_rchi_1v9_125 (4.93).
+
+Second method for Ls
+--------------------
+
+``python3 -m becket_coil.inductor.greenhouse -D ...`` sums Greenhouse's partial self inductances of
+straight bars and Grover's mutual inductances of parallel bars over the drawn centre lines, from
+where each lead meets the outer turn through the centre-tap strap. We expected it to agree with the
+current sheet within about 5%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - Greenhouse (nH)
+     - current sheet (nH)
+     - difference
+   * - N 2, W 30, S 2, l_in 210
+     - 1.855
+     - 1.957
+     - -5.21%
+   * - N 3, W 20, S 4, l_in 160
+     - 3.152
+     - 3.279
+     - -3.88%
+   * - N 2, W 40, S 2, l_in 260
+     - 2.285
+     - 2.408
+     - -5.13%
+
+Two sizes miss 5% by a little and stand as expected failures in ``tests/test_greenhouse.py``. A
+split of every bar into 16 filaments across its width moves the totals by 0.02% at most, so the
+gap lies between Greenhouse's bar formulas and the fit of the current sheet, not in the mutual
+terms. The pieces of the segmented model come out 0.47% higher than the straight runs, because
+the bar formula is poor for stubs shorter than their width.
 
 Tank budget
 -----------
@@ -197,25 +266,31 @@ for now. For the VCO we see two levers: a larger L, where 2.5 nH at W = 30 um gi
 Known limits
 ------------
 
-- Magic and the model both lump the capacitance between the halves across the whole port
-  voltage. In a two-turn coil the facing edges see about half of it, so the energy they store is
-  about a quarter of the lumped value. Frequencies signed off on the extraction are therefore low.
 - Current crowding across the width is estimated by a 2D filament model of the cross-section
   through the middle of two opposite sides (``becket_coil/inductor/crowding.py``). At tt and
   2.4 GHz it gives 1.28 for the default coil, below the one-sided skin factor of 1.37, and Rs
   takes the larger of the two. The onset of Kuhn and Ibrahim (Analysis of current crowding
-  effects in multiturn spiral inductors), 0.38 GHz here, is printed beside
-  it. The filament model ignores the corners, the crossings and the substrate, and no field
-  solver is installed to check it.
+  effects in multiturn spiral inductors), 0.38 GHz here, is printed beside it. The filament model
+  ignores the corners, the crossings and the substrate, and no field solver is installed to check
+  it.
 - The substrate resistivity and the current's path are assumptions, and the substrate branch
   sets most of the gap between Q from Y11 and omega Ls / Rs.
+- The segments stop the capacitance from being counted at the port voltage, but each segment's
+  capacitance still sits at one node. With six equal segments a half, the ground capacitance of a
+  uniform line counts 0.7% less than its exact one third (midpoint rule).
 
 Geometry check
 --------------
 
-``python3 -m becket_coil.checks.geometry GDS --expect JSON`` recovers N, W, S, l_in and ODM from
-the met5 shapes alone, finds every crossunder with a via4 array at each end, and confirms that the
+``python3 -m becket_coil.checks.geometry GDS --expect JSON`` measures the drawn met5 on all four
+sides of the coil. Each side's straight strip is cut across midway between every pair of
+neighbouring vertex coordinates, so the width of every turn band, every gap and the outer edge are
+measured along the whole side with no sampling. The top and bottom strips leave out the central
+zone of the crossings, the port leads and the centre-tap links, whose extent comes from the record.
+The corner squares are compared with an ideal square winding built from the recovered figures.
+The check then finds every crossunder with an equal via4 array at each end, and confirms that the
 guard ring surrounds the coil at 2 W or more with exactly one slit through tap, li and met1. It
-then compares what it found with the generator's record. ``make test`` runs it on the built coil.
-For the default coil it recovers N = 2, W = 30 um, S = 2 um, ODM = 334 um, one crossunder with
-162 cuts at each end, a ring distance of 60 um and one slit.
+compares everything with the generator's record. ``make test`` runs it on the built coil. For the
+default coil it recovers N = 2, W = 30 um, S = 2 um, ODM = 334 um, one crossunder with 162 cuts at
+each end, a ring distance of 60 um and one slit. Every failure branch has a planted case in
+``tests/cases/geometry/`` that must fail with its own message.

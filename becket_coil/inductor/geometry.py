@@ -164,8 +164,7 @@ def check_params(params, kit_name=kit.DEFAULT_KIT):
 
 def _crossing(width, spacing, metal, grid):
     pitch = width + spacing
-    # Manhattan jogs side by side at x = 0: Magic's capacitance of 45 degree overlaps came out
-    # about 3.5 times the overlap area times the kit's met5-met4 coefficient
+    # Manhattan jogs side by side at x = 0, so every met5-met4 overlap is a rectangle
     landing = _ceil(width + metal.met5_space * NM, grid)
     pad = max(_ceil(width / 2, grid),
               _ceil((metal.via4_size + 2 * metal.via4_met5_enclosure) * NM, grid))

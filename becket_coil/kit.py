@@ -123,6 +123,7 @@ class RingRules:
     psdm_space: float
     licon_size: float
     licon_space: float
+    li_width: float
     li_space: float
     li_licon_enclosure: float
     mcon_size: float
@@ -157,6 +158,7 @@ def ring_rules(kit=DEFAULT_KIT):
         psdm_space=rule("psdm.1", kit),
         licon_size=rule("licon.3", kit),
         licon_space=rule("licon.2", kit),
+        li_width=rule("li.1", kit),
         li_space=rule("li.3", kit),
         li_licon_enclosure=rule("li.5", kit),
         mcon_size=rule("ct.1_a", kit),
@@ -274,6 +276,14 @@ class MetalStack:
     met5_over_met4: float  # aF/um2
     met5_edge_to_met4: float  # aF/um
     met4_edge_to_met5: float  # aF/um
+    met4_area: float  # aF/um2 to substrate
+    met4_fringe: float  # aF/um of edge to substrate
+    met4_sidewall: float
+    met4_sidewall_offset: float
+    met5_over_li: float
+    met5_edge_to_li: float
+    met4_over_li: float
+    met4_edge_to_li: float
 
 
 def _extract_section(kit):
@@ -313,10 +323,25 @@ def metal_stack(kit=DEFAULT_KIT):
                                "met5 sidewall capacitance")
     over, = _magic_line(caps, r"^\s*defaultoverlap\s+allm5\s+metal5\s+allm4\s+metal4\s+([0-9.]+)",
                         "met5 over met4 capacitance")
-    edge54, = _magic_line(caps, r"^\s*defaultsideoverlap\s+allm5\s+metal5\s+allm4\s+metal4\s+([0-9.]+)",
+    met5_edge_met4, = _magic_line(caps, r"^\s*defaultsideoverlap\s+allm5\s+metal5\s+allm4\s+metal4\s+([0-9.]+)",
                           "met5 edge to met4 capacitance")
-    edge45, = _magic_line(caps, r"^\s*defaultsideoverlap\s+allm4\s+metal4\s+allm5\s+metal5\s+([0-9.]+)",
+    met4_edge_met5, = _magic_line(caps, r"^\s*defaultsideoverlap\s+allm4\s+metal4\s+allm5\s+metal5\s+([0-9.]+)",
                           "met4 edge to met5 capacitance")
+    met4_area, = _magic_line(caps, r"^\s*defaultareacap\s+allm4\s+metal4\s+([0-9.]+)", "met4 area capacitance")
+    met4_fringe, = _magic_line(caps, r"^\s*defaultperimeter\s+allm4\s+metal4\s+([0-9.]+)", "met4 fringe capacitance")
+    met4_side, met4_offset = _magic_line(caps, r"^\s*defaultsidewall\s+allm4\s+metal4\s+([0-9.]+)\s+([0-9.]+)",
+                                         "met4 sidewall capacitance")
+    over_li, = _magic_line(caps, r"^\s*defaultoverlap\s+allm5\s+metal5\s+allli\s+locali\s+([0-9.]+)",
+                           "met5 over li capacitance")
+    edge_li, = _magic_line(caps, r"^\s*defaultsideoverlap\s+allm5\s+metal5\s+allli\s+locali\s+([0-9.]+)",
+                           "met5 edge to li capacitance")
+    met4_over_li, = _magic_line(caps, r"^\s*defaultoverlap\s+allm4\s+metal4\s+allli\s+locali\s+([0-9.]+)",
+                                "met4 over li capacitance")
+    met4_edge_li, = _magic_line(caps, r"^\s*defaultsideoverlap\s+allm4\s+metal4\s+allli\s+locali\s+([0-9.]+)",
+                                "met4 edge to li capacitance")
     return MetalStack(met5_thickness=met5_t, met4_thickness=met4_t, via4_resistance=via4 / 1000.0,
                       met5_area=area, met5_fringe=fringe, met5_sidewall=side, met5_sidewall_offset=offset,
-                      met5_over_met4=over, met5_edge_to_met4=edge54, met4_edge_to_met5=edge45)
+                      met5_over_met4=over, met5_edge_to_met4=met5_edge_met4, met4_edge_to_met5=met4_edge_met5,
+                      met4_area=met4_area, met4_fringe=met4_fringe, met4_sidewall=met4_side,
+                      met4_sidewall_offset=met4_offset, met5_over_li=over_li, met5_edge_to_li=edge_li,
+                      met4_over_li=met4_over_li, met4_edge_to_li=met4_edge_li)

@@ -8,11 +8,11 @@ from becket_coil.inductor.model import coil_inductance, coil_model
 
 def test_tank_resistance_against_hand_arithmetic():
     # omega Ls = 2 pi 2.4 GHz x 1.95689 nH = 29.5092 ohm, squared over the model's Rs of 3.02396 ohm
-    # = 870.79 / 3.02396 = 287.96 ohm, in parallel with Rf 1222.45 ohm (written out by hand in
-    # tests/test_model.py) = 287.96 x 1222.45 / 1510.41 = 233.06 ohm
+    # = 870.79 / 3.02396 = 287.96 ohm, in parallel with Rf 1165.39 ohm (written out by hand in
+    # tests/test_model.py) = 287.96 x 1165.39 / 1453.35 = 230.91 ohm
     model = coil_model(build(CoilParams())[1])
     assert model.rs == pytest.approx(3.02396, rel=1e-4)
-    assert tank(model, 2.4e9) == pytest.approx(233.06, rel=1e-4)
+    assert tank(model, 2.4e9) == pytest.approx(230.91, rel=1e-4)
     assert tank(model, 2.4e9) != pytest.approx(287.96, rel=0.05)
 
 

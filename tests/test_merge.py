@@ -235,23 +235,23 @@ def test_energy_weighting_at_two_turns_against_a_hand_calculation():
 def test_self_resonances_against_hand_values(tmp_path):
     # The schematic merge with each substrate resistance shorted, so every capacitance is plain.
     # Hand values with L = 1.957 nH (current sheet) and the model's capacitances:
-    #   oxide to ground 526.86 fF in all, between the halves 186.19 fF
+    #   oxide to ground 546.52 fF in all, between the halves 186.19 fF
     # single-ended, n grounded: the voltage falls from 1 to 0 along the whole coil, so the ground
-    #   capacitance counts about one third, 175.6 fF, and the facing and crossing capacitance about a
-    #   quarter, 46.5 fF; 222.1 fF gives 1 / (2 pi sqrt(1.957e-9 x 222.1e-15)) = 7.63 GHz
+    #   capacitance counts about one third, 182.2 fF, and the facing and crossing capacitance about a
+    #   quarter, 46.5 fF; 228.7 fF gives 1 / (2 pi sqrt(1.957e-9 x 228.7e-15)) = 7.52 GHz
     # differential: each half falls from 0.5 V to 0, so the ground capacitance counts a twelfth,
-    #   43.9 fF, and with 46.5 fF between the halves 90.4 fF gives 11.96 GHz
+    #   45.5 fF, and with 46.5 fF between the halves 92.1 fF gives 11.85 GHz
     merged, model, _ = merge(SCHEMATIC, INFO, schematic=True)
     lossless = re.sub(r"^(Rmodel_sub_\S+ \S+ \S+) \S+$", r"\1 1e-3", merged, flags=re.M)
     assert lossless != merged
-    assert sum(part.oxide_c for part in model.ground.values()) * 1e15 == pytest.approx(526.86, rel=1e-3)
+    assert sum(part.oxide_c for part in model.ground.values()) * 1e15 == pytest.approx(546.52, rel=1e-3)
     assert sum(model.between.values()) * 1e15 == pytest.approx(186.19, rel=1e-3)
     single = reading(*ac_y11("\n".join([library(), lossless, "xcoil p ct 0 0 ind_diff"]), "p",
                              tmp_path / "single")).srf_hz
     differential = self_resonance(*ac_differential("\n".join([library(), lossless, "xcoil p ct n 0 ind_diff"]),
                                                    ("p", "n"), tmp_path / "differential"))
-    assert single / 1e9 == pytest.approx(7.63, rel=0.12)
-    assert differential / 1e9 == pytest.approx(11.96, rel=0.12)
+    assert single / 1e9 == pytest.approx(7.52, rel=0.12)
+    assert differential / 1e9 == pytest.approx(11.85, rel=0.12)
     assert differential > 1.3 * single
 
 

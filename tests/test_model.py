@@ -110,14 +110,16 @@ def test_closed_form_is_the_pi_model_admittance(default_info):
 
 def test_substrate_branch_against_hand_values(default_info):
     # half p: met5 1179 um x 30 um = 35370 um2, perimeter 2358 um, of which 893.6 um faces half n
-    #   oxide 35370 x 6.32 aF + (2358 - 893.6) x 38.85 aF = 223538 + 56891 aF = 280.430 fF
+    #   oxide 35370 x 6.32 aF + (2358 - 893.6) x 38.85 aF = 223538 + 56891 aF, less the two 30 x 30 um
+    #   squares over the crossunder of n, 2 x 900 x 6.32 aF = 11376 aF, so 269.054 fF
     #   substrate 0.1 ohm m x 60e-6 m / 35370e-12 m2 = 169.635 ohm
     #   bulk 11.7 x 8.854e-12 F/m x 35370e-12 m2 / 60e-6 m = 61.067 fF
     # half n: met5 1083.8 um x 30 um = 32514 um2, perimeter 2167.6 um
-    #   oxide 32514 x 6.32 aF + (2167.6 - 893.6) x 38.85 aF = 205488 + 49495 aF = 254.983 fF
+    #   oxide 32514 x 6.32 aF + (2167.6 - 893.6) x 38.85 aF = 205488 + 49495 aF, and the crossunder's
+    #   own met4, 95.2 um x (30 x 8.42 + 2 x 36.68) aF = 31031 aF, so 286.015 fF
     #   substrate 0.1 x 60e-6 / 32514e-12 = 184.536 ohm, bulk 1.03592e-10 x 32514e-12 / 60e-6 = 56.136 fF
     model = coil_model(default_info)
-    hand = {"p": (280.430, 169.635, 61.067), "n": (254.983, 184.536, 56.136)}
+    hand = {"p": (269.054, 169.635, 61.067), "n": (286.015, 184.536, 56.136)}
     for net, (oxide, resistance, bulk) in hand.items():
         half = model.halves[net]
         assert half.oxide_c * 1e15 == pytest.approx(oxide, rel=1e-4)
@@ -125,26 +127,26 @@ def test_substrate_branch_against_hand_values(default_info):
         assert half.substrate_c * 1e15 == pytest.approx(bulk, rel=1e-4)
     # the area alone, or both halves swapped, are off by more than 2%
     assert model.halves["p"].oxide_c * 1e15 != pytest.approx(223.538, rel=0.02)
-    assert model.halves["n"].oxide_c * 1e15 != pytest.approx(280.430, rel=0.02)
+    assert model.halves["n"].oxide_c * 1e15 != pytest.approx(269.054, rel=0.02)
 
 
 def test_cf_and_rf_against_hand_values(default_info):
     # at 2.4 GHz, omega = 1.50796e10 rad/s
-    # half p: 1 / (omega x 280.430 fF) = 236.474 ohm in series with 169.635 ohm || 61.067 fF
+    # half p: 1 / (omega x 269.054 fF) = 246.473 ohm in series with 169.635 ohm || 61.067 fF
     #   169.635 / (1 + j omega R C) with omega R C = 0.156213: 165.594 - j 25.868 ohm
-    #   branch p = 165.594 - j 262.342 ohm
-    # half n: 1 / (omega x 254.983 fF) = 260.074 ohm, 184.536 || 56.136 fF = 180.140 - j 28.140 ohm
-    #   branch n = 180.140 - j 288.214 ohm
-    # in series: 345.734 - j 550.556 ohm, admittance 8.18026e-4 + j 1.302646e-3 S
-    # Rf = 1 / 8.18026e-4 = 1222.45 ohm, Cf = Cs + 1.302646e-3 / omega = 186.185 + 86.384 = 272.570 fF
+    #   branch p = 165.594 - j 272.341 ohm
+    # half n: 1 / (omega x 286.015 fF) = 231.857 ohm, 184.536 || 56.136 fF = 180.140 - j 28.140 ohm
+    #   branch n = 180.140 - j 259.997 ohm
+    # in series: 345.734 - j 532.338 ohm, admittance 8.58081e-4 + j 1.321213e-3 S
+    # Rf = 1 / 8.58081e-4 = 1165.39 ohm, Cf = Cs + 1.321213e-3 / omega = 186.185 + 87.616 = 273.801 fF
     form = coil_model(default_info).differential()
-    assert form["rf"] == pytest.approx(1222.45, rel=0.02)
-    assert form["cf"] * 1e15 == pytest.approx(272.570, rel=0.02)
-    assert form["rf"] == pytest.approx(1222.45, rel=1e-4)
-    assert form["cf"] * 1e15 == pytest.approx(272.570, rel=1e-4)
+    assert form["rf"] == pytest.approx(1165.39, rel=0.02)
+    assert form["cf"] * 1e15 == pytest.approx(273.801, rel=0.02)
+    assert form["rf"] == pytest.approx(1165.39, rel=1e-4)
+    assert form["cf"] * 1e15 == pytest.approx(273.801, rel=1e-4)
     # one branch alone instead of the two in series, or Cs left out, misses by far more than 2%
-    assert 1 / (1 / complex(165.594, -262.342)).real != pytest.approx(form["rf"], rel=0.02)
-    assert 86.384 != pytest.approx(form["cf"] * 1e15, rel=0.02)
+    assert 1 / (1 / complex(165.594, -272.341)).real != pytest.approx(form["rf"], rel=0.02)
+    assert 87.616 != pytest.approx(form["cf"] * 1e15, rel=0.02)
 
 
 def test_differential_form_reduces_the_two_substrate_branches_in_series(default_info):

@@ -16,7 +16,7 @@ def params_from_defines(pairs):
         key, sep, text = pair.partition("=")
         if not sep or key not in known:
             raise GeometryError(f"-D {pair!r}: expected NAME=VALUE with NAME one of {', '.join(sorted(known))}")
-        if key == "shape":
+        if key in ("shape", "shield", "shunt"):
             values[key] = text
             continue
         try:

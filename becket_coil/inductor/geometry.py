@@ -20,6 +20,12 @@ class CoilParams:
     link_length: float = 2.0  # rm5 marker along the winding, um
     ring_width: float = 1.0
     ring_gap: float = 2.0  # slit that keeps the guard ring from being a shorted turn
+    shield: str = ""  # "li" draws a patterned ground shield under the winding
+    shield_finger: float = 2.0  # width of a shield finger, um
+    shield_slot: float = 1.0  # gap between fingers, um
+    shunt: str = ""  # "met4" draws a shunt winding under the met5 turns
+    shunt_gap: float = 2.0  # met4 left open before every crossunder, link and port opening, um
+    shunt_via_pitch: float = 20.0  # distance between via4 blocks along the shunt, um
 
 
 @dataclass
@@ -150,6 +156,29 @@ def check_params(params, kit_name=kit.DEFAULT_KIT):
     if ring_gap < gap_needed * NM - 1e-6:
         raise GeometryError(f"ring gap {params.ring_gap} um is below {gap_needed:.3f} um, the spacing of the ring's layers")
 
+    if params.shield not in ("", "li"):
+        raise GeometryError(f"shield {params.shield!r} is not built; use 'li' or leave it empty")
+    if params.shunt not in ("", "met4"):
+        raise GeometryError(f"shunt {params.shunt!r} is not built; use 'met4' or leave it empty")
+    finger = _nm(params.shield_finger, "shield finger", step)
+    slot = _nm(params.shield_slot, "shield slot", step)
+    shunt_gap = _nm(params.shunt_gap, "shunt gap", step)
+    via_pitch = _nm(params.shunt_via_pitch, "shunt via pitch", step)
+    if params.shield:
+        if finger < ring.li_width * NM:
+            raise GeometryError(f"shield finger {params.shield_finger} um is below the li minimum width {ring.li_width} um (li.1)")
+        if slot < ring.li_space * NM:
+            raise GeometryError(f"shield slot {params.shield_slot} um is below the li minimum spacing {ring.li_space} um (li.3)")
+    block = round((2 * metal.via4_size + metal.via4_space + 2 * metal.via4_met5_enclosure) * NM)
+    if params.shunt:
+        if shunt_gap < metal.met4_space * NM:
+            raise GeometryError(f"shunt gap {params.shunt_gap} um is below the met4 minimum spacing {metal.met4_space} um (m4.2)")
+        if via_pitch < block + round(metal.via4_space * NM):
+            raise GeometryError(f"shunt via pitch {params.shunt_via_pitch} um leaves no room between via4 blocks "
+                                f"of {block / NM} um")
+        if width < round((metal.via4_size + 2 * metal.via4_met5_enclosure) * NM):
+            raise GeometryError(f"width W = {params.width} um can't hold a via4 between met5 and the shunt")
+
     crossing = _crossing(width, spacing, metal, grid)
     needed = max(crossing["half_length"], width // 2 + link, width // 2 + spacing) + width
     if params.turns == 1:
@@ -159,7 +188,8 @@ def check_params(params, kit_name=kit.DEFAULT_KIT):
             f"inner length l_in = {params.inner} um is too small for {params.turns} turns of W = {params.width} um: "
             f"the crossings, links and leads need l_in of at least {2 * needed / NM:.2f} um")
     return dict(width=width, spacing=spacing, inner=inner, link=link, ring_width=ring_width,
-                ring_gap=ring_gap, grid=grid, metal=metal, ring=ring, crossing=crossing)
+                ring_gap=ring_gap, grid=grid, metal=metal, ring=ring, crossing=crossing, finger=finger,
+                slot=slot, shunt_gap=shunt_gap, via_pitch=via_pitch, via_block=block)
 
 
 def _crossing(width, spacing, metal, grid):
@@ -410,6 +440,82 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
                             for index, pieces in enumerate(parts)]
                       for net, parts in segments.items()}
 
+    # SHUNT WINDING
+    # met4 under every met5 band, tied by via4 blocks along its length. It stops shunt_gap short of
+    # every crossing, port opening, centre-tap strap and link, so that each piece belongs to one
+    # segment and an opened crossunder still splits its net.
+    shunt = None
+    if params.shunt:
+        openings = windows + [rect(-half - size["link"], y_mid - half, half + size["link"], y_mid + half)]
+        openings += [rect(round(link["x_um"][0] * NM), round(link["y_um"][0] * NM),
+                          round(link["x_um"][1] * NM), round(link["y_um"][1] * NM)) for link in links]
+        shunt_gap = size["shunt_gap"]
+        pieces, blocks = [], []
+        for a in centre:
+            for horizontal, sign in ((True, 1), (True, -1), (False, -1), (False, 1)):
+                across = sign * a
+                band = (rect(-a - half, across - half, a + half, across + half) if horizontal
+                        else rect(across - half, -a - half, across + half, a + half))
+                cuts = []
+                for shape in openings:
+                    xs, ys = [q[0] for q in shape], [q[1] for q in shape]
+                    if _overlap(band, shape):
+                        low, high = (min(xs), max(xs)) if horizontal else (min(ys), max(ys))
+                        cuts.append((low - shunt_gap, high + shunt_gap))
+                for low, high in _subtract((-a - half, a + half), cuts):
+                    if high - low < width:
+                        continue
+                    piece = (rect(low, across - half, high, across + half) if horizontal
+                             else rect(across - half, low, across + half, high))
+                    pieces.append(piece)
+                    straight = (max(low, -a + half), min(high, a - half))
+                    blocks += _via_blocks(straight, across, horizontal, width, size, metal)
+        if not pieces:
+            raise GeometryError("the shunt winding has no piece long enough to draw")
+        for piece in pieces:
+            drawing.add("met4", piece)
+        for via in blocks:
+            drawing.add("via4", via)
+        shunt = dict(layer="met4", gap_um=shunt_gap / NM, vias=len(blocks),
+                     rects_um=[[min(q[0] for q in piece) / NM, min(q[1] for q in piece) / NM,
+                                max(q[0] for q in piece) / NM, max(q[1] for q in piece) / NM] for piece in pieces])
+
+    # GROUND SHIELD
+    # li fingers across the winding, hung on two ribs inside the opening and a spine on the axis,
+    # so that the shield is a tree with no loop. One bottom finger reaches the guard ring, the
+    # shield's only tie to vss.
+    shield = None
+    if params.shield:
+        finger, slot = size["finger"], size["slot"]
+        finger_pitch = finger + slot
+        extent = odm // 2 + half
+        rib = 2 * finger
+        rib_edge = inner // 2 - half
+        shapes = [rect(-extent, rib_edge - rib, extent, rib_edge), rect(-extent, -rib_edge, extent, -rib_edge + rib),
+                  rect(-rib // 2, -rib_edge + rib, rib // 2, rib_edge - rib)]
+        reach = rib_edge - rib - slot
+        count = (2 * reach - finger) // finger_pitch + 1
+        first = -((count - 1) * finger_pitch) // 2
+        first -= first % size["grid"]
+        for index in range(count):
+            y = first + index * finger_pitch
+            shapes += [rect(-extent, y - finger // 2, -rib // 2, y + finger // 2),
+                       rect(rib // 2, y - finger // 2, extent, y + finger // 2)]
+        count = (2 * extent - finger) // finger_pitch + 1
+        first = -((count - 1) * finger_pitch) // 2
+        first -= first % size["grid"]
+        tie = min(range(count), key=lambda index: abs(first + index * finger_pitch))
+        for index in range(count):
+            x = first + index * finger_pitch
+            bottom = -ring_inner - size["ring_width"] // 2 if index == tie else -extent
+            shapes += [rect(x - finger // 2, rib_edge, x + finger // 2, extent),
+                       rect(x - finger // 2, bottom, x + finger // 2, -rib_edge)]
+        for shape in shapes:
+            drawing.add("li", shape)
+        shield = dict(layer="li", finger_um=finger / NM, slot_um=slot / NM, extent_um=extent / NM,
+                      rib_edge_um=rib_edge / NM, rib_um=rib / NM, tie_um=[(first + tie * finger_pitch) / NM,
+                                                                          -ring_inner / NM])
+
     drawing.info.update(
         params=asdict(params),
         kit=kit_name,
@@ -429,5 +535,52 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
         crossing_overlap_um2=(turns - 1) * 2 * width * width / NM ** 2,
         crossing_edge_um=(turns - 1) * 2 * width / NM,
         centre_lines=centre_lines,
+        shunt=shunt,
+        shield=shield,
     )
     return drawing
+
+
+def _overlap(a, b):
+    ax, ay = [q[0] for q in a], [q[1] for q in a]
+    bx, by = [q[0] for q in b], [q[1] for q in b]
+    return min(ax) < max(bx) and min(bx) < max(ax) and min(ay) < max(by) and min(by) < max(ay)
+
+
+def _subtract(span, cuts):
+    """What is left of the interval span once every cut interval is taken out."""
+    left = [span]
+    for low, high in sorted(cuts):
+        kept = []
+        for start, stop in left:
+            if high <= start or low >= stop:
+                kept.append((start, stop))
+                continue
+            if low > start:
+                kept.append((start, low))
+            if high < stop:
+                kept.append((high, stop))
+        left = kept
+    return left
+
+
+def _via_blocks(straight, across, horizontal, width, size, metal):
+    """via4 blocks of two rows across the band, at both ends of a straight run and every pitch between."""
+    low, high = straight
+    block, pitch = size["via_block"], size["via_pitch"]
+    if high - low < block:
+        return []
+    count = max(1, (high - low - block) // pitch)
+    starts = [low + round(index * (high - low - block) / count) for index in range(count + 1)]
+    vias = []
+    enclosure = round(metal.via4_met5_enclosure * NM)
+    cut, space = round(metal.via4_size * NM), round(metal.via4_space * NM)
+    for start in sorted(set(starts)):
+        start -= start % size["grid"]
+        if horizontal:
+            vias += _via_array(start + enclosure, across - width // 2 + enclosure, start + block - enclosure,
+                               across + width // 2 - enclosure, cut, space)
+        else:
+            vias += _via_array(across - width // 2 + enclosure, start + enclosure, across + width // 2 - enclosure,
+                               start + block - enclosure, cut, space)
+    return vias

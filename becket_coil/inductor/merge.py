@@ -172,8 +172,11 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
     chain = find_chain(text, info, ports)
 
     # SERIES BRANCH
-    # Each resistor length is chosen so that the kit resistor on the drawn width gives the model's
-    # squares at every corner. Via resistance rides on the met5 length at this corner's sheet resistance.
+    # Each kit resistor is drawn on the coil's width, and its length is the centre line's times the
+    # layer's AC factor, so the corner's sheet resistance and etch bias give the model's squares. Via
+    # resistance rides on the met5 length at this corner's sheet resistance. Where the shunt runs
+    # under met5, the two layers are two resistors in parallel.
+    conductor = model.conductor
     replaced = {}
     for record_name, (index, name, a, b) in chain.links.items():
         pieces = model.links[record_name][2]
@@ -181,17 +184,24 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
         lines = [f"* {name}: coil pieces {', '.join(pieces)}"]
         for k, piece_name in enumerate(pieces):
             piece = model.pieces[piece_name]
-            start, end = steps[k], steps[k + 1]
-            met5_ohm, met4_ohm, via_ohm = model.resistance[piece_name]
-            inductance = model.inductance.inductance(piece_name)
-            lines.append(f"L{piece_name} {start} {piece_name}_l {inductance:.6e}")
-            met5_length = (met5_ohm + via_ohm) / model.sheet["met5"] * model.met5_width
-            if met4_ohm > 0:
-                met4_length = met4_ohm / model.sheet["met4"] * model.met4_width
-                lines += [f"R{piece_name}_m5 {piece_name}_l {piece_name}_m {MET5} w={width:g} l={met5_length:.4f}",
-                          f"R{piece_name}_m4 {piece_name}_m {end} {MET4} w={width:g} l={met4_length:.4f}"]
-            else:
-                lines.append(f"R{piece_name}_m5 {piece_name}_l {end} {MET5} w={width:g} l={met5_length:.4f}")
+            run = piece.run
+            node = f"{piece_name}_l"
+            lines.append(f"L{piece_name} {steps[k]} {node} {model.inductance.inductance(piece_name):.6e}")
+            plain = run.met5 * conductor.met5_factor + piece.via_ohm / conductor.met5_sheet * conductor.met5_width
+            parts = [(f"R{piece_name}_m5", [(MET5, plain)])] if plain > 0 else []
+            if run.shunted:
+                parts.append((f"R{piece_name}_s", [(MET5, run.shunted * conductor.met5_factor),
+                                                   (MET4, run.shunted * conductor.met4_factor)]))
+            if run.met4:
+                parts.append((f"R{piece_name}_m4", [(MET4, run.met4 * conductor.met4_factor)]))
+            if not parts:
+                raise MergeError(f"coil piece {piece_name} holds no metal")
+            for position, (tag, resistors) in enumerate(parts):
+                end = steps[k + 1] if position == len(parts) - 1 else f"{tag}_e"
+                for number, (model_name, length) in enumerate(resistors):
+                    lines.append(f"{tag}{'' if number == 0 else '_4'} {node} {end} {model_name} "
+                                 f"w={width:g} l={length:.4f}")
+                node = end
         replaced[index] = lines
 
     names = model.inductance.names
@@ -209,8 +219,9 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
         for net, part in model.ground.items():
             node = chain.nodes[net]
             extra += [f"Cmodel_ox_{net} {node} sub_{net} {part.oxide_c:.6e}",
-                      f"Rmodel_sub_{net} sub_{net} {substrate} {part.substrate_r:.6e}",
-                      f"Cmodel_sub_{net} sub_{net} {substrate} {part.substrate_c:.6e}"]
+                      f"Rmodel_sub_{net} sub_{net} {substrate} {part.substrate_r:.6e}"]
+            if part.substrate_c > 0:
+                extra.append(f"Cmodel_sub_{net} sub_{net} {substrate} {part.substrate_c:.6e}")
         for pair, value in sorted(model.between.items(), key=lambda item: sorted(item[0])):
             a, b = sorted(pair)
             extra.append(f"Cmodel_{a}_{b} {chain.nodes[a]} {chain.nodes[b]} {value:.6e}")
@@ -236,8 +247,9 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
             bulk = part.substrate_c * capacitance / part.oxide_c
             tag = fields[0]
             replaced[index] = [f"{tag} {node} {tag}_sub {fields[3]}",
-                               f"R{tag}_sub {tag}_sub {substrate} {resistance:.6e}",
-                               f"C{tag}_bulk {tag}_sub {substrate} {bulk:.6e}"]
+                               f"R{tag}_sub {tag}_sub {substrate} {resistance:.6e}"]
+            if bulk > 0:
+                replaced[index].append(f"C{tag}_bulk {tag}_sub {substrate} {bulk:.6e}")
         missing = sorted(segment_of[node] for node in segment_of if node not in grounded)
         if missing:
             raise MergeError(f"segments {', '.join(missing)} have no capacitance to {substrate} in the netlist")

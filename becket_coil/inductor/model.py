@@ -23,6 +23,7 @@ SUBSTRATE_RESISTIVITY = 0.10  # ohm m
 
 MET5 = "sky130_fd_pr__res_generic_m5"
 MET4 = "sky130_fd_pr__res_generic_m4"
+LI = "sky130_fd_pr__res_generic_l1"
 
 
 def current_sheet_inductance(turns, outer_um, inner_um, shape="square"):
@@ -125,57 +126,219 @@ class CoilModel:
         shunt = 1 / (1 / self.substrate_branch("p", omega) + 1 / self.substrate_branch("n", omega))
         return dict(ls=self.ls, rs=self.rs, cf=self.cs + shunt.imag / omega, rf=1 / shunt.real)
 
-    def record(self):
-        l, q = self.l_q()
-        omega = 2 * math.pi * self.frequency
-        return dict(frequency_hz=self.frequency, ls_h=self.ls, rs_ohm=self.rs, cs_f=self.cs,
-                    l_closed_h=l, q_closed=q, q_bare=omega * self.ls / self.rs,
-                    skin_met5=self.skin_met5, skin_met4=self.skin_met4, crowding_met5=self.crowding_met5,
-                    differential=self.differential(), halves={k: asdict(v) for k, v in self.halves.items()})
+
+# CONDUCTORS AT A CORNER
+@dataclass(frozen=True)
+class Conductors:
+    width: float  # drawn W, um
+    met5_sheet: float  # ohm per square at the corner and temperature
+    met4_sheet: float
+    li_sheet: float
+    met5_factor: float  # AC over DC resistance, the larger of skin effect and crowding
+    met4_factor: float
+    crowding: float  # filament estimate of the winding's AC over DC resistance
+    met5_dw: float  # um taken off each side by the corner's etch bias
+    met4_dw: float
+    via_cut: float  # ohm
+
+    @property
+    def met5_width(self):
+        return self.width - 2 * self.met5_dw
+
+    @property
+    def met4_width(self):
+        return self.width - 2 * self.met4_dw
 
 
-def coil_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT_KIT):
-    """The pi model of a drawn coil from its geometry record (the generator's JSON)."""
-    params = info["params"]
-    width = params["width"]
+def conductors(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT_KIT):
+    width = info["params"]["width"]
     stack = kit.metal_stack(kit_name)
     met5 = kit.sheet_resistor(MET5, corner.res, kit_name)
     met4 = kit.sheet_resistor(MET4, corner.res, kit_name)
     met5_sheet, met4_sheet = met5.at(corner.temp), met4.at(corner.temp)
-    met4_factor = skin_factor(stack.met4_thickness, met4_sheet, frequency)
     crowding = filament_factor(info["turn_centre_half_um"], width, stack.met5_thickness, met5_sheet, frequency)
     # skin effect and crowding across the width describe the same loss, so the larger one is taken
-    met5_factor = max(skin_factor(stack.met5_thickness, met5_sheet, frequency), crowding)
+    return Conductors(width=width, met5_sheet=met5_sheet, met4_sheet=met4_sheet,
+                      li_sheet=kit.sheet_resistor(LI, corner.res, kit_name).at(corner.temp),
+                      met5_factor=max(skin_factor(stack.met5_thickness, met5_sheet, frequency), crowding),
+                      met4_factor=skin_factor(stack.met4_thickness, met4_sheet, frequency), crowding=crowding,
+                      met5_dw=met5.dw, met4_dw=met4.dw, via_cut=stack.via4_resistance)
 
-    # the etch bias dw of the corner narrows every met5 and met4 line, the winding as well as a resistor
-    met5_width = width - 2 * met5.dw
-    met4_width = width - 2 * met4.dw
 
-    # SUBSTRATE BRANCH
+# LENGTHS ALONG THE CENTRE LINE
+@dataclass(frozen=True)
+class Run:
+    met5: float  # um of met5 alone
+    shunted: float  # um of met5 with the met4 shunt under it
+    met4: float  # um of met4 crossunder
+
+    @property
+    def met5_total(self):
+        return self.met5 + self.shunted
+
+
+def covered_length(start, end, rects):
+    """Length of the bar from start to end that lies inside the union of rects (x0, y0, x1, y1), um."""
+    horizontal = start[1] == end[1]
+    axis, across = (0, 1) if horizontal else (1, 0)
+    low, high = sorted((start[axis], end[axis]))
+    spans = sorted((max(low, rect[axis]), min(high, rect[axis + 2])) for rect in rects
+                   if rect[across] <= start[across] <= rect[across + 2])
+    covered, reach = 0.0, low
+    for first, last in spans:
+        first = max(first, reach)
+        if last > first:
+            covered += last - first
+            reach = last
+    return covered
+
+
+def run_of(bars, shunt=None):
+    """Run of a list of bars (layer, start, end), with the shunt's rectangles of the record."""
+    rects = (shunt or {}).get("rects_um", [])
+    met5 = shunted = met4 = 0.0
+    for layer, start, end in bars:
+        length = abs(end[0] - start[0]) + abs(end[1] - start[1])
+        if layer == "met4":
+            met4 += length
+            continue
+        cover = covered_length(start, end, rects) if rects else 0.0
+        shunted += cover
+        met5 += length - cover
+    return Run(met5=met5, shunted=shunted, met4=met4)
+
+
+def resistances(conductor, run):
+    """Resistance of a run in ohm: met5 alone, met5 and the shunt in parallel, and the crossunder."""
+    c = conductor
+    plain = run.met5 / c.met5_width * c.met5_factor * c.met5_sheet
+    shunted = 0.0
+    if run.shunted:
+        top = run.shunted / c.met5_width * c.met5_factor * c.met5_sheet
+        bottom = run.shunted / c.met4_width * c.met4_factor * c.met4_sheet
+        shunted = top * bottom / (top + bottom)
+    return plain, shunted, run.met4 / c.met4_width * c.met4_factor * c.met4_sheet
+
+
+# CAPACITANCE TO GROUND
+def _shield_resistance(info, conductor, bars):
+    """Resistance of the shield that carries a group of bars' displacement current to the axis.
+
+    Under the left and right sides the fingers run straight to the spine. Under the top and bottom
+    sides they run to a rib, which carries the current along to the axis, so the rib's resistance
+    from the group's mean distance is added for the share of the group that lies there.
+    """
+    shield = info["shield"]
+    rib_edge, rib, finger = shield["rib_edge_um"], shield["rib_um"], shield["finger_um"]
+    pitch = finger + shield["slot_um"]
+    conductance = along_rib = distance = total = 0.0
+    for _, start, end in bars:
+        length = abs(end[0] - start[0]) + abs(end[1] - start[1])
+        steps = max(1, round(length))
+        for index in range(steps):
+            t = (index + 0.5) / steps
+            x, y = start[0] + (end[0] - start[0]) * t, start[1] + (end[1] - start[1]) * t
+            piece = length / steps
+            if abs(y) >= rib_edge:
+                run = abs(y) - rib_edge + rib / 2
+                along_rib += piece
+                distance += abs(x) * piece
+            else:
+                run = max(abs(x) - rib / 2, finger)
+            conductance += piece * finger / (pitch * conductor.li_sheet * run)
+            total += piece
+    resistance = 1 / conductance
+    if along_rib:
+        resistance += conductor.li_sheet * (distance / along_rib) / rib * along_rib / total
+    return resistance
+
+
+def ground_branch(info, conductor, bars, facing, crossed=0, kit_name=kit.DEFAULT_KIT):
+    """Oxide capacitance to the substrate or shield of a group of bars, in series with the substrate
+    (resistance and capacitance in parallel) or the shield's fingers. crossed counts the crossings
+    where these bars pass over the other half's crossunder. Returns (oxide F, ohm, F)."""
+    stack = kit.metal_stack(kit_name)
+    width = conductor.width
+    run = run_of(bars, info.get("shunt"))
+    met5_bars = [(layer, start, end) for layer, start, end in bars if layer == "met5"]
+    extent = info["shield"]["extent_um"] if info.get("shield") else None
+
+    def inside(start, end):
+        return extent is not None and max(abs(start[0] + end[0]), abs(start[1] + end[1])) / 2 <= extent
+
+    shielded = sum(abs(e[0] - s[0]) + abs(e[1] - s[1]) for _, s, e in met5_bars if inside(s, e))
+    over_shield = run.met5_total > 0 and shielded > run.met5_total / 2
+    if over_shield:
+        area5, fringe5, area4, fringe4 = (stack.met5_over_li, stack.met5_edge_to_li, stack.met4_over_li,
+                                          stack.met4_edge_to_li)
+    else:
+        area5, fringe5, area4, fringe4 = stack.met5_area, stack.met5_fringe, stack.met4_area, stack.met4_fringe
+    # An edge that faces the other half across S fringes to it, not to the ground below. Where the
+    # shunt runs under met5, both layers' edges fringe down past each other.
+    exposed = max(2 * run.met5_total - facing, 0.0)
+    share = run.shunted / run.met5_total if run.met5_total else 0.0
+    oxide = (run.met5 * width * area5 + run.shunted * width * area4
+             + exposed * (fringe5 + share * fringe4)) * 1e-18
+    # a crossunder faces the ground with its own met4, and hides the met5 of the other half above it
+    oxide += run.met4 * (width * area4 + 2 * fringe4) * 1e-18
+    oxide -= crossed * width * width * area5 * 1e-18
+    area = run.met5_total * width * 1e-12
+    if over_shield:
+        return oxide, _shield_resistance(info, conductor, met5_bars), 0.0
     # the substrate current returns to the guard ring, so its path is the ring distance
     path = info["ring"]["distance_um"] * 1e-6
-    halves = {}
-    for net, half in info["halves"].items():
-        met5_squares = half["met5_length_um"] / met5_width * met5_factor
-        met4_squares = half["met4_length_um"] / met4_width * met4_factor
-        via = sum(stack.via4_resistance / count for count in half["via_arrays"])
-        area = half["met5_area_um2"] * 1e-12
-        # an edge that faces the other half across S fringes to it, not to the substrate
-        exposed = half["met5_perimeter_um"] - info["facing_length_um"]
-        halves[net] = HalfModel(
-            met5_squares=met5_squares, met4_squares=met4_squares, via_ohm=via,
-            resistance=met5_squares * met5_sheet + met4_squares * met4_sheet + via,
-            oxide_c=(half["met5_area_um2"] * stack.met5_area + exposed * stack.met5_fringe) * 1e-18,
-            substrate_r=SUBSTRATE_RESISTIVITY * path / area,
-            substrate_c=EPSILON_SI * area / path)
+    return oxide, SUBSTRATE_RESISTIVITY * path / area, EPSILON_SI * area / path
 
-    # BETWEEN THE HALVES
-    spacing = params["spacing"]
-    sidewall = info["facing_length_um"] * stack.met5_sidewall / (spacing + stack.met5_sidewall_offset)
+
+def record_bars(segments):
+    """(layer, start, end) of every bar of the record's segments, in order."""
+    return [(bar["layer"], tuple(bar["points_um"][0]), tuple(bar["points_um"][1]))
+            for segment in segments for bar in segment["bars"]]
+
+
+def via_ohm(info, half, conductor):
+    return sum(conductor.via_cut / count for crossing in info["crossings"] if crossing["under"] == half
+               for count in crossing["vias"])
+
+
+def between_halves(info, kit_name=kit.DEFAULT_KIT):
+    """Capacitance between the halves, F: facing edges on met5 (and on the shunt) and the crossings."""
+    stack = kit.metal_stack(kit_name)
+    params = info["params"]
+    spacing, width = params["spacing"], params["width"]
+    facing = info["facing_length_um"]
+    sidewall = facing * stack.met5_sidewall / (spacing + stack.met5_sidewall_offset)
+    if info.get("shunt"):
+        run = run_of(record_bars(info["segments"]["p"] + info["segments"]["n"]), info["shunt"])
+        share = run.shunted / run.met5_total
+        sidewall += facing * share * stack.met4_sidewall / (spacing + stack.met4_sidewall_offset)
     overlap = (info["crossing_overlap_um2"] * stack.met5_over_met4
                + info["crossing_edge_um"] * (stack.met5_edge_to_met4 + stack.met4_edge_to_met5))
-    return CoilModel(frequency=frequency, ls=coil_inductance(CoilParams(**params)),
-                     rs=halves["p"].resistance + halves["n"].resistance,
-                     cs=(sidewall + overlap) * 1e-18, halves=halves, skin_met5=met5_factor,
-                     skin_met4=met4_factor, crowding_met5=crowding, rsh_met5=met5_sheet, rsh_met4=met4_sheet,
-                     dw_met5=met5.dw, dw_met4=met4.dw)
+    return (sidewall + overlap) * 1e-18
+
+
+def coil_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT_KIT):
+    """The lumped pi model of a drawn coil from its geometry record (the generator's JSON)."""
+    if "segments" not in info:
+        raise ValueError("the geometry record has no segments; regenerate it with becket_coil.inductor.generate")
+    conductor = conductors(info, corner, frequency, kit_name)
+    halves = {}
+    for net in ("p", "n"):
+        bars = record_bars(info["segments"][net])
+        run = run_of(bars, info.get("shunt"))
+        plain, shunted, crossunder = resistances(conductor, run)
+        vias = via_ohm(info, net, conductor)
+        crossed = 2 * sum(1 for crossing in info["crossings"] if crossing["over"] == net)
+        oxide, substrate_r, substrate_c = ground_branch(info, conductor, bars, info["facing_length_um"], crossed,
+                                                        kit_name)
+        halves[net] = HalfModel(
+            met5_squares=run.met5_total / conductor.met5_width * conductor.met5_factor,
+            met4_squares=run.met4 / conductor.met4_width * conductor.met4_factor, via_ohm=vias,
+            resistance=plain + shunted + crossunder + vias,
+            oxide_c=oxide, substrate_r=substrate_r, substrate_c=substrate_c)
+    return CoilModel(frequency=frequency, ls=coil_inductance(CoilParams(**info["params"])),
+                     rs=halves["p"].resistance + halves["n"].resistance, cs=between_halves(info, kit_name),
+                     halves=halves, skin_met5=conductor.met5_factor, skin_met4=conductor.met4_factor,
+                     crowding_met5=conductor.crowding, rsh_met5=conductor.met5_sheet,
+                     rsh_met4=conductor.met4_sheet, dw_met5=conductor.met5_dw, dw_met4=conductor.met4_dw)
+

@@ -1,11 +1,12 @@
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
 from becket_coil import kit
 from becket_coil.inductor.greenhouse import Bar, segment_matrix, straight_runs
-from becket_coil.inductor.model import EPSILON_SI, MET4, MET5, SUBSTRATE_RESISTIVITY, Corner, coil_model
+from becket_coil.inductor.model import (Conductors, Corner, Run, between_halves, conductors, ground_branch,
+                                        record_bars, resistances, run_of)
 
 HALVES = ("p", "n")
 
@@ -16,12 +17,11 @@ class SegmentError(ValueError):
 
 @dataclass(frozen=True)
 class Piece:
-    """One inductor of the segmented coil, with the resistance of its metal."""
+    """One inductor of the segmented coil, with the metal that carries its current."""
     name: str
     half: str
     bars: tuple  # Bar, along the current from the port towards the centre tap
-    met5_length: float  # um of centre line
-    met4_length: float
+    run: Run  # um of centre line on each kind of metal
     via_ohm: float
 
 
@@ -43,9 +43,7 @@ class SegmentedModel:
     ground: dict  # node -> Ground
     between: dict  # frozenset of two nodes -> F
     segments: dict  # half -> [node of each segment, port first]
-    met5_width: float  # um, the drawn width less the corner's etch bias
-    met4_width: float
-    sheet: dict = field(default_factory=dict)  # layer -> ohm per square at the corner
+    conductor: Conductors
 
     def nodes(self):
         found = []
@@ -65,15 +63,22 @@ class SegmentedModel:
     def series_resistance(self):
         return sum(sum(parts) for parts in self.resistance.values())
 
-    def admittance(self, frequency, drive="single", tank=0.0, capacitance=True):
+    def admittance(self, frequency, drive="single", tank=0.0, capacitance=True, tap=None):
         """Input admittance of the coil solved by nodal analysis.
 
         drive "single" puts 1 V on p with n grounded and the centre tap open, as the ind testbench
-        reads Y11. drive "differential" puts +0.5 V on p and -0.5 V on n with the centre tap open,
-        and returns the current into p per volt between the ports. tank adds a capacitor across
-        the ports, and for the differential drive grounds the centre tap, as the VCO does.
+        reads Y11. drive "differential" puts +0.5 V on p and -0.5 V on n and returns the current
+        into p per volt between the ports. tank adds a capacitor across the ports. The centre tap
+        is grounded ("ground"), as in the VCO, for a differential drive with a tank, and open
+        ("open") otherwise, unless tap says.
         """
-        return _solve(self, frequency, drive, tank, capacitance)[0]
+        if tap is None:
+            tap = "ground" if drive == "differential" and tank else "open"
+        return _solve(self, frequency, drive, tank, capacitance, tap)[0]
+
+    def parallel_resistance(self, frequency):
+        """Differential parallel resistance of the coil at the frequency, centre tap grounded."""
+        return 1 / self.admittance(frequency, "differential", tap="ground").real
 
     def l_q(self, frequency=None):
         f = frequency or self.frequency
@@ -147,8 +152,9 @@ def segmented_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT
                            "becket_coil.inductor.generate")
     params = info["params"]
     width, spacing = params["width"], params["spacing"]
-    lumped = coil_model(info, corner, frequency, kit_name)
+    conductor = conductors(info, corner, frequency, kit_name)
     stack = kit.metal_stack(kit_name)
+    shunt = info.get("shunt")
 
     pieces, links, segments = {}, {}, {}
     path_bars = {}
@@ -164,10 +170,10 @@ def segmented_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT
         path_bars[half] = bars
         segments[half] = [record["net"] for record in records[:-1]]
 
-        # each link carries the second half of the segment before it and the first half of the one after
-        # it, so every segment's node sits at its middle; the lead's node is the port
+        # Each link carries the second half of the segment before it and the first half of the one
+        # after it, so every segment's node sits at its middle. The lead is one piece, so its node
+        # is the port, and the tail beyond the centre-tap link runs to the axis.
         arrays = [count for crossing in info["crossings"] if crossing["under"] == half for count in crossing["vias"]]
-        # pieces: the lead whole, every winding segment in two halves, and the tail to the axis
         named = [(f"{half}lead", bars[0])]
         for index, group in enumerate(bars[1:-1], 1):
             first, second = _split_at_half(group)
@@ -179,28 +185,18 @@ def segmented_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT
             for name, group in carried[index]:
                 if not group:
                     continue
-                ohms, used = _vias(group, arrays, stack.via4_resistance)
+                ohms, used = _vias(group, arrays, conductor.via_cut)
                 arrays = arrays[used:]
-                pieces[name] = Piece(
-                    name=name, half=half, bars=tuple(bar for _, bar in group),
-                    met5_length=sum(bar.length for layer, bar in group if layer == "met5"),
-                    met4_length=sum(bar.length for layer, bar in group if layer == "met4"),
-                    via_ohm=sum(ohms))
+                run = run_of([(layer, bar.start, bar.end) for layer, bar in group], shunt)
+                pieces[name] = Piece(name=name, half=half, bars=tuple(bar for _, bar in group), run=run,
+                                     via_ohm=sum(ohms))
                 names.append(name)
             links[link["name"]] = (link["nets"][0], link["nets"][1], names)
         if arrays:
             raise SegmentError(f"half {half}: {len(arrays)} via arrays lie on no change of layer")
 
     matrix = segment_matrix({name: straight_runs(piece.bars) for name, piece in pieces.items()})
-
-    # RESISTANCE
-    met5 = kit.sheet_resistor(MET5, corner.res, kit_name)
-    met4 = kit.sheet_resistor(MET4, corner.res, kit_name)
-    met5_width, met4_width = width - 2 * met5.dw, width - 2 * met4.dw
-    resistance = {name: (piece.met5_length / met5_width * lumped.skin_met5 * lumped.rsh_met5,
-                         piece.met4_length / met4_width * lumped.skin_met4 * lumped.rsh_met4,
-                         piece.via_ohm)
-                  for name, piece in pieces.items()}
+    resistance = {name: (*resistances(conductor, piece.run), piece.via_ohm) for name, piece in pieces.items()}
 
     # CAPACITANCE
     # per segment, from the same coefficients as the lumped model
@@ -208,8 +204,7 @@ def segmented_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT
     owner = {}
     for half in HALVES:
         for index, bars in enumerate(path_bars[half][:-1]):
-            node = segments[half][index]
-            owner[node] = [bar for layer, bar in bars if layer == "met5"]
+            owner[segments[half][index]] = [bar for layer, bar in bars if layer == "met5"]
     facing = {}
     for p_node in segments["p"]:
         for n_node in segments["n"]:
@@ -220,10 +215,12 @@ def segmented_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT
         raise SegmentError("no segment of p faces one of n, although the record has facing edges")
     # the centre lines stop short of the corners, so the facing lengths are scaled to the drawn total
     scale = info["facing_length_um"] / sum(facing.values()) if facing else 0.0
-    sidewall = stack.met5_sidewall / (spacing + stack.met5_sidewall_offset)
-    between = {pair: length * scale * sidewall * 1e-18 for pair, length in facing.items()}
+    total_facing = info["facing_length_um"]
     crossing_c = (2 * width * width * stack.met5_over_met4
                   + 2 * width * (stack.met5_edge_to_met4 + stack.met4_edge_to_met5)) * 1e-18
+    facing_c = (between_halves(info, kit_name) - len(info["crossings"]) * crossing_c) / total_facing \
+        if total_facing else 0.0
+    between = {pair: length * scale * facing_c for pair, length in facing.items()}
     for k, _ in enumerate(info["crossings"]):
         ends = [segments[half][index] for half in HALVES
                 for index, record in enumerate(info["segments"][half][:-1]) if f"crossing {k}" in _parts(record)]
@@ -232,25 +229,23 @@ def segmented_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT
         pair = frozenset(ends)
         between[pair] = between.get(pair, 0.0) + crossing_c
 
-    path = info["ring"]["distance_um"] * 1e-6
     ground = {}
     for half in HALVES:
-        for node in segments[half]:
-            length = sum(bar.length for bar in owner[node])
-            area = length * width
-            exposed = 2 * length - sum(value for pair, value in facing.items() if node in pair) * scale
-            oxide = (area * stack.met5_area + max(exposed, 0.0) * stack.met5_fringe) * 1e-18
-            ground[node] = Ground(oxide_c=oxide,
-                                  substrate_r=SUBSTRATE_RESISTIVITY * path / (area * 1e-12),
-                                  substrate_c=EPSILON_SI * area * 1e-12 / path)
+        for index, record in enumerate(info["segments"][half][:-1]):
+            node = segments[half][index]
+            faced = sum(value for pair, value in facing.items() if node in pair) * scale
+            crossed = 2 * sum(1 for k, crossing in enumerate(info["crossings"])
+                              if crossing["over"] == half and f"crossing {k}" in _parts(record))
+            oxide, substrate_r, substrate_c = ground_branch(info, conductor, record_bars([record]), faced, crossed,
+                                                            kit_name)
+            ground[node] = Ground(oxide_c=oxide, substrate_r=substrate_r, substrate_c=substrate_c)
     return SegmentedModel(frequency=frequency, pieces=pieces, links=links, inductance=matrix,
                           resistance=resistance, ground=ground, between=between, segments=segments,
-                          met5_width=met5_width, met4_width=met4_width,
-                          sheet={"met5": lumped.rsh_met5, "met4": lumped.rsh_met4})
+                          conductor=conductor)
 
 
 # NODAL ANALYSIS
-def _solve(model, frequency, drive, tank, capacitance):
+def _solve(model, frequency, drive, tank, capacitance, tap="open"):
     omega = 2 * math.pi * frequency
     nodes = model.nodes()
     inner = []
@@ -269,7 +264,7 @@ def _solve(model, frequency, drive, tank, capacitance):
         fixed = {"p": 1.0, "n": 0.0}
     elif drive == "differential":
         fixed = {"p": 0.5, "n": -0.5}
-        if tank:
+        if tap == "ground":
             fixed["ct"] = 0.0
     else:
         raise SegmentError(f"drive {drive!r} is neither 'single' nor 'differential'")
@@ -294,7 +289,11 @@ def _solve(model, frequency, drive, tank, capacitance):
     if tank:
         admit("p", "n", 1j * omega * tank)
 
-    names = model.inductance.names
+    position = {name: i for i, name in enumerate(model.inductance.names)}
+    order = [position[piece] for _, _, piece in branches]
+    henry = np.asarray(model.inductance.henry)[np.ix_(order, order)]
+    rows = slice(count, count + len(branches))
+    matrix[rows, rows] -= 1j * omega * henry
     for row, (a, b, piece) in enumerate(branches):
         k = count + row
         matrix[index[a], k] += 1
@@ -302,8 +301,6 @@ def _solve(model, frequency, drive, tank, capacitance):
         matrix[k, index[a]] += 1
         matrix[k, index[b]] -= 1
         matrix[k, k] -= sum(model.resistance[piece])
-        for column, (_, _, other) in enumerate(branches):
-            matrix[k, count + column] -= 1j * omega * model.inductance.henry[names.index(piece)][names.index(other)]
     for row, (node, value) in enumerate(fixed.items()):
         k = count + len(branches) + row
         matrix[index[node], k] += 1

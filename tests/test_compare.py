@@ -326,10 +326,10 @@ def test_printed_half_circuit_and_gap(capsys):
         line, = [line for line in lines if line.startswith(label + "  ")]
         return line[len(label):].split()[0]
 
-    assert first_cell("our Ls/2 nH") == "5.11"
-    assert first_cell("our 2 Cf fF") == "676"
+    assert first_cell("lumped Ls/2 nH") == "5.11"
+    assert first_cell("lumped 2 Cf fF") == "676"
     assert first_cell("  between the halves fF") == "498"
-    assert first_cell("his Cf / our 2 Cf") == "0.265"
+    assert first_cell("his Cf / lumped 2 Cf") == "0.265"
     assert first_cell("his 1/(2 pi sqrt(Ls Cf)) GHz") == "5.41"
     headings = next(index for index, line in enumerate(lines) if line.startswith("table  row  ") and "Ls nH" in line)
     assert lines[headings + 1].split() == ["half"] * 4 + ["either"] * 2
@@ -338,3 +338,166 @@ def test_printed_half_circuit_and_gap(capsys):
     for line in lines:
         if re.match(r"^(I|II)\s{2,}", line):
             assert line.endswith("drawn square, the text gives no shape")
+
+
+# SEGMENTED COIL
+@pytest.fixture(scope="module")
+def printed_report():
+    return compare.report()
+
+
+def first_cell(text, label):
+    line, = [line for line in text.splitlines() if line.startswith(label + "  ")]
+    return line[len(label):].split()
+
+
+def calls_to(function):
+    calls = []
+
+    def counted(frequency):
+        calls.append(frequency)
+        return function(frequency)
+    return counted, calls
+
+
+@pytest.mark.parametrize("resonant", [3e9, 39.9e9])
+def test_coarse_search_reads_what_the_full_sweep_reads(resonant):
+    admittance, calls = calls_to(lambda frequency: lc(frequency, resonant))
+    found = compare.first_crossing(admittance)
+    assert found == pytest.approx(compare.resonance(SWEEP, lc(SWEEP, resonant)), rel=1e-12)
+    assert found == pytest.approx(resonant, abs=10e6)
+    # one solve per coarse step up to the crossing, and the step itself point by point
+    assert len(calls) <= len(SWEEP) // compare.COARSE + compare.COARSE + 2
+
+
+def test_coarse_search_just_past_the_sweep_finds_nothing():
+    assert compare.first_crossing(lambda frequency: lc(frequency, 40.1e9)) is None
+
+
+def test_coarse_search_of_a_capacitive_start_fails():
+    with pytest.raises(CompareError, match="not inductive"):
+        compare.first_crossing(lambda frequency: 1e-3 + 1j)
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 10.0), (10.0, 1.0)])
+def test_coarse_search_takes_the_first_of_two_crossings(low, high):
+    def admittance(frequency):
+        ghz = frequency / 1e9
+        return 1e-3 + 1j * (low if ghz < 5 else high) * (ghz - 3) * (ghz - 5) * (ghz - 7)
+    assert compare.first_crossing(admittance) == pytest.approx(3e9, abs=10e6)
+
+
+def test_segmented_figures_of_table_one_by_hand():
+    # Table I, ODM 272 um, the coil of test_half_circuit_of_table_one_by_hand.
+    # L: the Greenhouse sum must lie within 3 % of the current sheet's 10.222 nH, so L/2 near 5.111 nH.
+    # Lumped count, with every segment at its port: the oxide to the substrate, 388.68 fF summed over
+    #   segmented_model's segments, sits in series across the ports, so 388.68 / 4 = 97.17 fF, and
+    #   between the halves Cs = 249.086 fF; 2 x (97.17 + 249.086) = 692.51 fF in the half circuit.
+    # Energy weighting: the voltage falls about linearly from the port to the centre tap along each
+    #   half, and facing turns of the two halves lie at about the same place x along their halves, so
+    #   every capacitance sees (1 - x) of what the lumped count gives it, and the mean of (1 - x)^2 is
+    #   1/3. 692.51 / 3 = 230.84 fF. The printed 216 fF is 6 % below it, because the capacitance is not
+    #   spread evenly: the outer edge of the outermost turn, nearest the ports, faces no other turn and
+    #   fringes to the substrate instead.
+    # Fr from the printed L/2 = 5.020 nH and 2 C = 216.3 fF:
+    #   sqrt(5.020e-9 x 216.3e-15) = sqrt(1.08583e-21) = 3.29519e-11 s, 1 / (2 pi x 3.29519e-11) = 4.830 GHz
+    # his Cf / 2 C = 179 / 216.3 = 0.828
+    row = table_one_first_row()
+    half = compare.segmented_half(compare.segmented(row, compare.table_frequency(row)))
+    assert half["ls"] == pytest.approx(5.111, rel=0.03)
+    assert half["counted"] == pytest.approx(692.51, rel=1e-3)
+    assert half["cf"] == pytest.approx(230.84, rel=0.1)
+    assert half["cf"] / half["counted"] == pytest.approx(1 / 3, rel=0.1)
+    assert compare.lc_resonance(5.020, 216.3) == pytest.approx(4.830, rel=1e-3)
+    assert half["fr"] == pytest.approx(4.830, rel=0.03)
+    assert float(row.values["cf"]) / half["cf"] == pytest.approx(0.828, abs=2e-3)
+
+
+def test_printed_segmented_figures(printed_report):
+    assert first_cell(printed_report, "segmented L/2 nH")[0] == "5.02"
+    assert first_cell(printed_report, "segmented 2 C fF")[0] == "216"
+    assert first_cell(printed_report, "segmented Fr differential GHz")[0] == "4.83"
+    assert first_cell(printed_report, "segmented 1/(2 pi sqrt(L C)) GHz")[0] == "4.83"
+    assert first_cell(printed_report, "his Cf / segmented 2 C")[0] == "0.828"
+    # Q only where his table gives one: the four rows of Table I have none, the two of Table II do
+    quality = first_cell(printed_report, "segmented Q differential")
+    assert quality[:4] == ["-"] * 4 and all(cell != "-" for cell in quality[4:]) and len(quality) == 6
+    assert "under differential operation" in printed_report and "no single-ended Fr" in printed_report
+    order = ["Our lumped capacitance, now measured", "His process's dielectric", "The reference ground",
+             "His thicker top metal", "His crossunders"]
+    assert [printed_report.index(text) for text in order] == sorted(printed_report.index(text) for text in order)
+    assert "measurement gives 201 fF\n  and simulation 179 fF, a factor of 1.12" in printed_report
+
+
+def synthetic(number, label, cf, fr):
+    # one coil of Table II, its lumped figures port to port and its segmented figures port to port
+    row = Row("II", number, label, values=dict(turns="6", width="10", spacing="2.8", odm="272",
+                                              ls="5", cf=cf, fr=fr))
+    port = dict(ls=10.0, rs=8.0, cf=100.0, rf=4000.0, fr=3.0, q=3.0, cs=70.0)
+    split = dict(ls=10.0, cf=60.0, ground=24.0, between=36.0, counted=200.0, fr=6.0, q=3.5)
+    return compare.Reading(row, 1e9, None, port, compare.half_circuit(port), split, compare.segmented_half(split))
+
+
+def test_gap_statement_of_round_figures():
+    # Half circuit: L/2 = 5 nH, 2 C = 120 fF, lumped count 400 fF, weighting 120 / 400 = 0.3.
+    # Simulation, Cf 100 fF: the lumped count is 400 / 100 = 4 times his Cf, the weighting takes
+    #   1 / 0.3 = 3.33, which is ln 3.333 / ln 4 = 1.20397 / 1.38629 = 86.8 % of the gap, and
+    #   120 / 100 = 1.20 is left. Measurement, Cf 120 fF: 400 / 120 = 3.33, all of it, 1.00 left.
+    # The oxide to the substrate is 24 / 60 = 40.0 % of C, and his own spread is 120 / 100 = 1.20.
+    # Fr: 6.6 / 6.0 = 1.10 and 6.0 / 6.0 = 1.00; 1/(2 pi sqrt(5 nH x 120 fF)) = 6.4975 GHz, so the
+    #   segmented 6.0 GHz lies 7.7 % from it. sqrt(120 / 100) = 1.10 and sqrt(120 / 120) = 1.00.
+    readings = [synthetic(1, "Simulation", "100", "6.6"), synthetic(2, "Measurement", "120", "6.0")]
+    text = "\n".join(compare.capacitance_gap(readings))
+    flat = " ".join(text.split())
+    assert "segmented coil's C is 0.300 of its lumped count" in flat
+    assert "exceeds his Cf by a factor of 3.33 to 4.00" in flat
+    assert "takes away a factor of 3.33 of it, which is 86.8 to 100 % of the gap" in flat
+    assert "A factor of 1.00 to 1.20 is left, so his Cf is 0.833 to 1.00 of the segmented 2 C" in flat
+    assert "of which 40.0 % is oxide to the substrate" in flat
+    assert "measurement gives 120 fF and simulation 100 fF, a factor of 1.20" in flat
+    assert "His Fr is 1.00 to 1.10 times the segmented coil's differential Fr, which lies within 7.7 %" in flat
+    assert "capacitance a factor of 1.00 to 1.10" in flat
+
+
+@pytest.mark.parametrize("values", [("100", "120"), ("120", "100")])
+def test_repeated_coil_takes_the_highest_and_lowest_in_either_order(values):
+    readings = [synthetic(1, "Simulation", values[0], "6"), synthetic(2, "Measurement", values[1], "6")]
+    high, low = compare.repeated_coil(readings)
+    assert (high.row.values["cf"], low.row.values["cf"]) == ("120", "100")
+
+
+def test_repeated_coil_needs_one_coil_twice():
+    with pytest.raises(CompareError, match="no table gives one drawn coil twice"):
+        compare.repeated_coil([synthetic(1, "Simulation", "100", "6")])
+
+
+def test_segmented_half_of_round_figures():
+    split = dict(ls=10.0, cf=60.0, ground=24.0, between=36.0, counted=200.0, fr=None, q=2.0)
+    assert compare.segmented_half(split) == dict(ls=5.0, cf=120.0, ground=48.0, between=72.0, counted=400.0,
+                                                 fr=None, q=2.0)
+    assert compare.conversion("ls", "L") == "L/2" and compare.conversion("cf", "C") == "2 C"
+    with pytest.raises(CompareError, match="no counted"):
+        compare.segmented_half(dict(ls=10.0, cf=60.0, ground=24.0, between=36.0, fr=None, q=2.0))
+
+
+def test_a_drawn_row_without_segmented_figures_fails():
+    reading = synthetic(1, "Simulation", "100", "6")
+    reading.segmented = reading.segmented_mine = None
+    with pytest.raises(CompareError, match="no segmented figures for II Simulation"):
+        compare.half_circuit_table([reading])
+
+
+def test_a_failing_segmented_model_names_the_row(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise compare.SegmentError("half p has 2 segments")
+    monkeypatch.setattr(compare, "segmented_model", refuse)
+    # a coil no other test draws, so the cache holds no figures for it
+    with pytest.raises(CompareError, match="segmented model of I test: half p has 2 segments"):
+        compare.segmented(yang_row(spacing="3.1"), 2.4e9)
+
+
+def test_a_lumped_count_equal_to_his_cf_leaves_no_gap_to_share():
+    # the synthetic lumped count is 400 fF in the half circuit
+    readings = [synthetic(1, "Simulation", "400", "6.6"), synthetic(2, "Measurement", "120", "6.0")]
+    with pytest.raises(CompareError, match="II Simulation: his Cf equals the lumped count"):
+        compare.capacitance_gap(readings)

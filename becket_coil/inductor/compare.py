@@ -1,5 +1,6 @@
 import argparse
 import csv
+import functools
 import math
 import sys
 from dataclasses import dataclass, field
@@ -11,6 +12,7 @@ from becket_coil import kit
 from becket_coil.inductor.geometry import CoilParams, GeometryError
 from becket_coil.inductor.layout import build
 from becket_coil.inductor.model import SUBSTRATE_RESISTIVITY, Corner, coil_model
+from becket_coil.inductor.segmented import SegmentError, effective_capacitance, lumped_voltages, segmented_model
 from becket_coil.inductor.yparams import YParamError, self_resonance
 
 FIXTURES = Path(__file__).resolve().parent.parent.parent / "tests" / "fixtures"
@@ -20,6 +22,7 @@ COLUMNS = ["table", "row", "label", "quantity", "unit", "frequency_ghz", "value"
 CORNER = Corner("nom", 27.0)
 DEFAULT_FREQUENCY = 2.4e9  # where a table gives no frequency
 SWEEP = np.linspace(10e6, 40e9, 4000)  # 10 MHz steps
+COARSE = 25  # sweep points per step while the segmented coil's resonance is searched for
 GEOMETRY = {"turns": "N", "width": "W", "spacing": "S", "odm": "ODM", "inner": "ID"}
 WORDS = {"shape": {"square", "hexagonal"}, "winding": {"single-layer", "multi-layer"}}
 
@@ -213,22 +216,97 @@ def inner_length(row):
     return round(odm - 2 * turns * width - 2 * (turns - 1) * spacing, 6)
 
 
-def ours(row, frequency):
-    """Our figures for a row whose geometry is complete, or the generator's refusal as text."""
+def coil_params(row):
     turns = float(row.values["turns"])
-    params = CoilParams(turns=int(turns) if turns.is_integer() else turns, width=float(row.values["width"]),
-                        spacing=float(row.values["spacing"]), inner=inner_length(row))
-    try:
-        _, info = build(params)
-    except GeometryError as error:
-        return None, f"refused by the generator: {error}"
-    model = coil_model(info, CORNER, frequency)
+    return CoilParams(turns=int(turns) if turns.is_integer() else turns, width=float(row.values["width"]),
+                      spacing=float(row.values["spacing"]), inner=inner_length(row))
+
+
+# Tables I and II draw the same coil more than once, and the report runs more than once in a test
+# session, so every drawing and both models of it are kept. The cached records and figures are
+# shared, so callers get copies of the figures and must not change a geometry record.
+@functools.lru_cache(maxsize=None)
+def geometry_record(params):
+    _, info = build(params)
+    return info
+
+
+@functools.lru_cache(maxsize=None)
+def _lumped(params, frequency):
+    model = coil_model(geometry_record(params), CORNER, frequency)
     circuit = model.differential()
     admittance = differential_admittance(model, [frequency])[0]
     resonant = resonance(SWEEP, differential_admittance(model, SWEEP))
     return dict(ls=circuit["ls"] * 1e9, rs=circuit["rs"], cf=circuit["cf"] * 1e15, rf=circuit["rf"],
                 fr=None if resonant is None else resonant / 1e9, q=-admittance.imag / admittance.real,
-                cs=model.cs * 1e15), None
+                cs=model.cs * 1e15)
+
+
+def ours(row, frequency):
+    """Our figures for a row whose geometry is complete, or the generator's refusal as text."""
+    try:
+        return dict(_lumped(coil_params(row), frequency)), None
+    except GeometryError as error:
+        return None, f"refused by the generator: {error}"
+
+
+def first_crossing(admittance, frequency=SWEEP, stride=COARSE):
+    """resonance() on the sweep, with admittance(f) solved only where Im Y first turns.
+
+    Im Y is solved at every stride-th point, and then at every point between the last of those
+    below zero and the first at or above it. A pair of crossings closer than one stride is missed.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    picks = list(range(0, len(frequency), stride))
+    if picks[-1] != len(frequency) - 1:
+        picks.append(len(frequency) - 1)
+    below = None
+    for index in picks:
+        if admittance(frequency[index]).imag < 0:
+            below = index
+            continue
+        if below is None:
+            raise CompareError(f"self-resonance: Im Y is not below zero at {frequency[index] / 1e9:g} GHz, "
+                               "the bottom of the sweep, so the coil is not inductive there")
+        window = frequency[below:index + 1]
+        return resonance(window, np.array([admittance(f) for f in window]))
+    return None
+
+
+@functools.lru_cache(maxsize=None)
+def _segmented(params, frequency):
+    model = segmented_model(geometry_record(params), CORNER, frequency)
+    weighted = effective_capacitance(model, "differential")
+    counted = effective_capacitance(model, voltages=lumped_voltages(model, "differential"))
+
+    def differential(f):
+        return model.admittance(f, "differential")
+
+    admittance = differential(frequency)
+    resonant = first_crossing(differential)
+    return dict(ls=model.total_inductance() * 1e9, cf=float(weighted["ground"] + weighted["between"]) * 1e15,
+                ground=float(weighted["ground"]) * 1e15, between=float(weighted["between"]) * 1e15,
+                counted=float(counted["ground"] + counted["between"]) * 1e15,
+                fr=None if resonant is None else float(resonant) / 1e9, q=float(-admittance.imag / admittance.real))
+
+
+def segmented(row, frequency):
+    """The segmented coil's L, energy-weighted C, differential Fr and Q, port to port."""
+    try:
+        return dict(_segmented(coil_params(row), frequency))
+    except SegmentError as error:
+        raise CompareError(f"segmented model of {row.table} {row.label}: {error}") from None
+
+
+def segmented_half(figures):
+    """The segmented coil's port-to-port figures as those of one half, like half_circuit."""
+    missing = [name for name in ("ls", "cf", "ground", "between", "counted", "fr", "q") if name not in figures]
+    if missing:
+        raise CompareError(f"half circuit: no {', '.join(missing)} in the segmented figures")
+    half = dict(figures, ls=figures["ls"] * HALF["ls"])
+    for name in ("cf", "ground", "between", "counted"):
+        half[name] = figures[name] * HALF["cf"]
+    return half
 
 
 def half_circuit(figures):
@@ -244,9 +322,9 @@ def half_circuit(figures):
     return half
 
 
-def conversion(name):
+def conversion(name, symbol=None):
     """How a port-to-port quantity becomes the half circuit's, as printed."""
-    symbol = dict(ls="Ls", rs="Rs", cf="Cf", rf="Rf")[name]
+    symbol = symbol or dict(ls="Ls", rs="Rs", cf="Cf", rf="Rf")[name]
     factor = HALF[name]
     if factor < 1:
         return f"{symbol}/{1 / factor:g}"
@@ -293,6 +371,8 @@ class Reading:
     reason: str = None
     port: dict = None  # ours, port to port
     mine: dict = None  # ours, in the convention of the document's columns
+    segmented: dict = None  # the segmented coil, port to port, where the half circuit is printed
+    segmented_mine: dict = None
 
 
 def evaluate(document, records):
@@ -303,6 +383,9 @@ def evaluate(document, records):
             reading.port, reading.reason = ours(row, reading.frequency)
         if reading.port is not None:
             reading.mine = half_circuit(reading.port) if document.conventions else reading.port
+        if reading.port is not None and document.conventions:
+            reading.segmented = segmented(row, reading.frequency)
+            reading.segmented_mine = segmented_half(reading.segmented)
         readings.append(reading)
     return readings
 
@@ -378,9 +461,39 @@ def half_circuit_intro():
     ]
 
 
+def segmented_intro():
+    step = (SWEEP[1] - SWEEP[0]) * COARSE
+    return [
+        "Below, the drawn rows are also read with segmented_model at the same corner and frequency. It cuts",
+        "each half at its rm5 links and puts every capacitance at its own segment. Its L is the Greenhouse",
+        "sum of the pieces' partial and mutual inductances from p to n. Its C is the capacitance across the",
+        "ports that stores as much energy as all of them do at the voltages the coil itself sets along the",
+        "winding in differential drive (effective_capacitance), with the oxide to the substrate taken",
+        "without the substrate behind it. The lumped count is the same capacitance with every segment at",
+        "its port's voltage (lumped_voltages), which is how a lumped model counts it. L and C are converted",
+        f"to the half circuit like Ls and Cf ({conversion('ls', 'L')} and {conversion('cf', 'C')}).",
+        "",
+        "Yang reads his equivalent circuit under differential operation, with the ports in antiphase",
+        "(section II, for Figure 2 and Table I), and the measurements of Table II are fitted to the same",
+        "circuit. The segmented Fr is therefore read differentially, as the first rising zero crossing of",
+        "Im Y between the ports with the centre tap open, solved by nodal analysis (admittance) on the sweep",
+        f"above. Im Y is solved every {step / 1e6:g} MHz and then at every point of the step in which it first",
+        "turns. The text reads no single-ended Fr, so none is printed. The segmented Q is taken from the",
+        "same differential admittance at the frequency of his Q.",
+    ]
+
+
+def shown(readings):
+    found = [reading for reading in readings if reading.port is not None]
+    missing = [f"{reading.row.table} {reading.row.label}" for reading in found if reading.segmented_mine is None]
+    if missing:
+        raise CompareError(f"no segmented figures for {', '.join(missing)}")
+    return found
+
+
 def half_circuit_table(readings):
     """Our port-to-port figures, their conversion and his figures, one column for every drawn row."""
-    drawn = [reading for reading in readings if reading.port is not None]
+    drawn = shown(readings)
     if not drawn:
         raise CompareError("no row of the document is drawn, so there is no half circuit to print")
 
@@ -399,23 +512,43 @@ def half_circuit_table(readings):
     def printed(label, quantity):
         return [label] + [reading.row.values.get(quantity, "-") for reading in drawn]
 
+    def at_his_frequency(value):
+        return lambda reading: value(reading) if "q" in reading.row.frequency else None
+
     ls, cf = conversion("ls"), conversion("cf")
+    l_half, c_half = conversion("ls", "L"), conversion("cf", "C")
     lines = [
         ["half circuit"] + [f"{reading.row.table} {reading.row.label}" for reading in drawn],
-        line("our Ls port to port nH", lambda reading: reading.port["ls"]),
-        line(f"our {ls} nH", lambda reading: reading.mine["ls"]),
+        line("lumped Ls port to port nH", lambda reading: reading.port["ls"]),
+        line(f"lumped {ls} nH", lambda reading: reading.mine["ls"]),
+        line("segmented L port to port nH", lambda reading: reading.segmented["ls"]),
+        line(f"segmented {l_half} nH", lambda reading: reading.segmented_mine["ls"]),
         printed("his Ls nH", "ls"),
-        line(f"his Ls / our {ls}", lambda reading: ratio(his(reading, "ls"), reading.mine["ls"])),
-        line("our Cf port to port fF", lambda reading: reading.port["cf"]),
-        line(f"our {cf} fF", lambda reading: reading.mine["cf"]),
+        line(f"his Ls / lumped {ls}", lambda reading: ratio(his(reading, "ls"), reading.mine["ls"])),
+        line(f"his Ls / segmented {l_half}", lambda reading: ratio(his(reading, "ls"), reading.segmented_mine["ls"])),
+        line("lumped Cf port to port fF", lambda reading: reading.port["cf"]),
+        line(f"lumped {cf} fF", lambda reading: reading.mine["cf"]),
         line("  between the halves fF", lambda reading: reading.mine["cs"]),
         line("  through the substrate fF", lambda reading: reading.mine["cf"] - reading.mine["cs"]),
+        line(f"segmented {c_half} lumped count fF", lambda reading: reading.segmented_mine["counted"]),
+        line("segmented C port to port fF", lambda reading: reading.segmented["cf"]),
+        line(f"segmented {c_half} fF", lambda reading: reading.segmented_mine["cf"]),
+        line("  between the halves, weighted fF", lambda reading: reading.segmented_mine["between"]),
+        line("  oxide to the substrate, weighted fF", lambda reading: reading.segmented_mine["ground"]),
+        line(f"segmented {c_half} / lumped count", lambda reading: weighting(reading)),
         printed("his Cf fF", "cf"),
-        line(f"his Cf / our {cf}", lambda reading: ratio(his(reading, "cf"), reading.mine["cf"])),
+        line(f"his Cf / lumped {cf}", lambda reading: ratio(his(reading, "cf"), reading.mine["cf"])),
+        line(f"his Cf / segmented {c_half}", lambda reading: ratio(his(reading, "cf"), reading.segmented_mine["cf"])),
         printed("his Fr GHz", "fr"),
         line("his 1/(2 pi sqrt(Ls Cf)) GHz", lambda reading: lc_of_his(reading.row)),
-        ["our Fr GHz"] + [figure(reading.port["fr"]) for reading in drawn],
-        line("his Fr / our Fr", lambda reading: ratio(his(reading, "fr"), reading.port["fr"])),
+        ["lumped Fr GHz"] + [figure(reading.port["fr"]) for reading in drawn],
+        ["segmented Fr differential GHz"] + [figure(reading.segmented["fr"]) for reading in drawn],
+        line("segmented 1/(2 pi sqrt(L C)) GHz", lambda reading: lc_of_segmented(reading)),
+        line("his Fr / lumped Fr", lambda reading: ratio(his(reading, "fr"), reading.port["fr"])),
+        line("his Fr / segmented Fr", lambda reading: ratio(his(reading, "fr"), reading.segmented["fr"])),
+        printed("his Q", "q"),
+        line("lumped Q", at_his_frequency(lambda reading: reading.port["q"])),
+        line("segmented Q differential", at_his_frequency(lambda reading: reading.segmented["q"])),
     ]
     return layout_table(lines)
 
@@ -426,34 +559,112 @@ def lc_of_his(row):
     return lc_resonance(float(row.values["ls"]), float(row.values["cf"]))
 
 
+def lc_of_segmented(reading):
+    return lc_resonance(reading.segmented_mine["ls"], reading.segmented_mine["cf"])
+
+
+def weighting(reading):
+    """The segmented coil's energy-weighted capacitance over its lumped count."""
+    return reading.segmented["cf"] / reading.segmented["counted"]
+
+
+def repeated_coil(readings):
+    """The two rows of one table that give the same coil the highest and the lowest Cf, or an error."""
+    groups = {}
+    for reading in readings:
+        if "cf" in reading.row.values and reading.port is not None:
+            groups.setdefault((reading.row.table, coil_params(reading.row)), []).append(reading)
+
+    def cf(reading):
+        return float(reading.row.values["cf"])
+
+    pairs = [(max(group, key=cf), min(group, key=cf)) for group in groups.values() if len(group) > 1]
+    if not pairs:
+        raise CompareError("no table gives one drawn coil twice with Cf, so his own spread can't be read")
+    return max(pairs, key=lambda pair: cf(pair[0]) / cf(pair[1]))
+
+
+def gap_logarithm(reading):
+    """ln of his Cf over the segmented coil's lumped count, which must differ from it."""
+    gap = math.log(float(reading.row.values["cf"]) / reading.segmented_mine["counted"])
+    if gap == 0:
+        raise CompareError(f"{reading.row.table} {reading.row.label}: his Cf equals the lumped count, "
+                           "so there is no gap to share out")
+    return gap
+
+
 def capacitance_gap(readings):
     """What the half circuit shows, in sentences with the figures filled in."""
-    drawn = [reading for reading in readings if reading.port is not None]
+    drawn = shown(readings)
 
     def given(*quantities):
         return [reading for reading in drawn if all(name in reading.row.values for name in quantities)]
 
-    ls_low, ls_high = span((float(reading.row.values["ls"]) / reading.mine["ls"] for reading in given("ls")), "Ls")
-    cf_low, cf_high = span((float(reading.row.values["cf"]) / reading.mine["cf"] for reading in given("cf")), "Cf")
+    def his(reading, quantity):
+        return float(reading.row.values[quantity])
+
+    ls_low, ls_high = span((his(reading, "ls") / reading.mine["ls"] for reading in given("ls")), "Ls")
+    cf_low, cf_high = span((his(reading, "cf") / reading.mine["cf"] for reading in given("cf")), "Cf")
     resonant = [reading for reading in given("fr") if reading.port["fr"] is not None]
-    fr_low, fr_high = span((float(reading.row.values["fr"]) / reading.port["fr"] for reading in resonant), "Fr")
-    deviation = worst_deviation(((float(reading.row.values["fr"]), lc_of_his(reading.row))
+    fr_low, fr_high = span((his(reading, "fr") / reading.port["fr"] for reading in resonant), "Fr")
+    deviation = worst_deviation(((his(reading, "fr"), lc_of_his(reading.row))
                                  for reading in given("ls", "cf", "fr")), "Ls, Cf and Fr")
+
+    # the segmented coil
+    seg_ls = span((his(reading, "ls") / reading.segmented_mine["ls"] for reading in given("ls")), "Ls")
+    weights = span((weighting(reading) for reading in drawn), "the weighting")
+    counted = span((reading.segmented_mine["counted"] / his(reading, "cf") for reading in given("cf")), "Cf")
+    taken = span((1 / weighting(reading) for reading in given("cf")), "Cf")
+    share = span((math.log(weighting(reading)) / gap_logarithm(reading) for reading in given("cf")), "Cf")
+    left = span((reading.segmented_mine["cf"] / his(reading, "cf") for reading in given("cf")), "Cf")
+    seg_cf = span((his(reading, "cf") / reading.segmented_mine["cf"] for reading in given("cf")), "Cf")
+    ground = span((reading.segmented["ground"] / reading.segmented["cf"] for reading in drawn), "C")
+    split = [reading for reading in given("ls", "cf", "fr") if reading.segmented["fr"] is not None]
+    seg_fr = span((his(reading, "fr") / reading.segmented["fr"] for reading in split), "a segmented Fr")
+    seg_deviation = worst_deviation(((reading.segmented["fr"], lc_of_segmented(reading)) for reading in split),
+                                    "a segmented Fr")
+    from_l = span((math.sqrt(reading.segmented_mine["ls"] / his(reading, "ls")) for reading in split), "Fr")
+    from_c = span((math.sqrt(reading.segmented_mine["cf"] / his(reading, "cf")) for reading in split), "Fr")
+    high, low = repeated_coil(drawn)
+    spread = his(high, "cf") / his(low, "cf")
+    stack = kit.metal_stack()
+
     ls, cf = conversion("ls"), conversion("cf")
+    l_half, c_half = conversion("ls", "L"), conversion("cf", "C")
     return [
-        f"Read this way, his Ls is {between(ls_low, ls_high)} of our {ls}, and his Cf is "
-        f"{between(cf_low, cf_high)} of our {cf}.",
+        f"Read this way, his Ls is {between(ls_low, ls_high)} of our lumped {ls} and {between(*seg_ls)} of the "
+        f"segmented {l_half}.",
+        f"His Cf is {between(cf_low, cf_high)} of our lumped {cf}.",
         f"His Fr lies within {abs(deviation) * 100:.1f} % of 1/(2 pi sqrt(Ls Cf)) of his own Ls and Cf, "
         "so those two are in one convention.",
-        f"Fr does not depend on the convention, and his is {between(fr_low, fr_high)} times ours.",
+        f"Fr does not depend on the convention, and his is {between(fr_low, fr_high)} times our lumped Fr.",
         "",
-        "The capacitance gap is open. We see two candidates, in this order:",
-        "- Our lumped capacitance. The capacitance between the halves and that of the oxide path to the",
-        "  substrate are each counted at the whole port voltage, while in the differential tank the",
-        "  voltage falls linearly along each half to the centre tap. A segmented model of the winding",
-        "  is needed to settle it.",
-        "- His process's dielectric. The text gives neither the height of his top metal over the",
-        "  substrate nor the permittivity of its dielectric, so our kit's stack can't be set beside it.",
+        f"His Fr is {between(*seg_fr)} times the segmented coil's differential Fr, which lies within "
+        f"{abs(seg_deviation) * 100:.1f} % of",
+        "1/(2 pi sqrt(L C)) of its own L and C. Of what is left, the inductance gives a factor of",
+        f"{between(*from_l)} (the square root of the segmented {l_half} over his Ls) and the capacitance a factor "
+        f"of {between(*from_c)}.",
+        "",
+        "The capacitance gap is open, though far narrower. The candidates, with the measured one first:",
+        "- Our lumped capacitance, now measured. With every capacitance at its segment's voltage, the",
+        f"  segmented coil's C is {between(*weights)} of its lumped count. The lumped count exceeds his Cf by a",
+        f"  factor of {between(*counted)}, and the weighting takes away a factor of {between(*taken)} of it, which is",
+        f"  {between(share[0] * 100, share[1] * 100)} % of the gap counted in logarithms. A factor of "
+        f"{between(*left)} is left, so his Cf is",
+        f"  {between(*seg_cf)} of the segmented {c_half}.",
+        "- His process's dielectric. The text gives neither the height of his top metal over the substrate",
+        "  nor the permittivity of its dielectric, so what is left can't be split further. The dielectric",
+        f"  sets both parts of the segmented {c_half}, of which {between(ground[0] * 100, ground[1] * 100)} % "
+        "is oxide to the substrate",
+        "  and the rest lies between the halves.",
+        "- The reference ground. Section II puts the difference between his measured and simulated",
+        f"  capacitance mostly down to the reference ground. For the coil of Table {high.row.table}, "
+        f"{high.row.label.lower()} gives {high.row.values['cf']} fF",
+        f"  and {low.row.label.lower()} {low.row.values['cf']} fF, a factor of {figure(spread)}, "
+        f"against the {between(*left)} left here.",
+        "- His thicker top metal. It raises the capacitance between facing turns over that of our met5",
+        f"  ({stack.met5_thickness:g} um), so it would widen what is left, not close it.",
+        "- His crossunders. Figure 1 is missing, so their number and size can't be set beside ours.",
     ]
 
 
@@ -470,9 +681,9 @@ def report(fixtures=FIXTURES):
         "No figure here is a pass mark, and a difference fails nothing.",
         "",
         "Ours are square differential coils on met5, drawn by layout.build with",
-        "l_in = ODM - 2 N W - 2 (N - 1) S (Yang, equation 1) and read with coil_model at the nominal",
-        f"corner and {CORNER.temp:g} C. Ls, Rs, Cf and Rf are those of the differential equivalent circuit,",
-        "port to port (p to n). They and Q are taken at the frequency of the table's Q,",
+        "l_in = ODM - 2 N W - 2 (N - 1) S (Yang, equation 1) and read with coil_model, the lumped pi model,",
+        f"at the nominal corner and {CORNER.temp:g} C. Ls, Rs, Cf and Rf are those of the differential",
+        "equivalent circuit, port to port (p to n). They and Q are taken at the frequency of the table's Q,",
         f"or at {DEFAULT_FREQUENCY / 1e9:g} GHz where the table gives none.",
         "Fr is the first rising zero crossing of Im Y, where Y is the pi model's differential admittance",
         "(p to n, centre tap open) with its values held at that frequency, swept with numpy from",
@@ -490,7 +701,7 @@ def report(fixtures=FIXTURES):
         if notes:
             out += ["", "Read from the text:"] + notes
         if document.conventions:
-            out += [""] + half_circuit_table(readings) + [""] + capacitance_gap(readings)
+            out += [""] + segmented_intro() + [""] + half_circuit_table(readings) + [""] + capacitance_gap(readings)
     return "\n".join(out)
 
 

@@ -247,9 +247,9 @@ def test_half_circuit_of_table_one_by_hand():
     #   3572 um * 155 aF/um / (2.8 + 0.5) um = 167.776 fF between the sidewalls
     #   1000 um2 * 68.33 aF/um2 + 100 um * (82.82 + 46.98) aF/um = 81.310 fF at the crossings
     #   Cs = 249.086 fF port to port, so 2 Cs = 498.17 fF to the centre tap
-    # his Cf / our 2 Cf = 179 / (2 * 338.118 fF of coil_model) = 179 / 676.24 = 0.2647
-    # Fr: 1 / (2 pi sqrt(5.111 nH * 676.24 fF)) = 2.707 GHz, and the sweep's Fr must agree. Cf in place
-    #   of 2 Cf gives 3.829 GHz, and Ls in place of Ls/2 gives 1.914 GHz.
+    # his Cf / our 2 Cf = 179 / (2 * 342.431 fF of coil_model) = 179 / 684.86 = 0.2614
+    # Fr: 1 / (2 pi sqrt(5.111 nH * 684.86 fF)) = 2.690 GHz, and the sweep's Fr must agree. Cf in place
+    #   of 2 Cf gives 3.804 GHz, and Ls in place of Ls/2 gives 1.902 GHz.
     row = table_one_first_row()
     figures, reason = compare.ours(row, compare.table_frequency(row))
     assert reason is None
@@ -258,10 +258,10 @@ def test_half_circuit_of_table_one_by_hand():
     assert half["ls"] == pytest.approx(5.111, rel=1e-3)
     assert figures["cs"] == pytest.approx(249.086, rel=1e-4)
     assert half["cs"] == pytest.approx(498.17, rel=1e-4)
-    assert half["cf"] == pytest.approx(676.24, rel=1e-4)
-    assert float(row.values["cf"]) / half["cf"] == pytest.approx(0.2647, abs=5e-4)
-    assert compare.lc_resonance(half["ls"], half["cf"]) == pytest.approx(2.707, rel=1e-3)
-    assert half["fr"] == pytest.approx(2.707, rel=0.01)
+    assert half["cf"] == pytest.approx(684.86, rel=1e-4)
+    assert float(row.values["cf"]) / half["cf"] == pytest.approx(0.2614, abs=5e-4)
+    assert compare.lc_resonance(half["ls"], half["cf"]) == pytest.approx(2.690, rel=1e-3)
+    assert half["fr"] == pytest.approx(2.690, rel=0.01)
     assert half["rs"] == pytest.approx(figures["rs"] / 2) and half["rf"] == pytest.approx(figures["rf"] / 2)
     assert half["q"] == figures["q"]
 
@@ -327,9 +327,9 @@ def test_printed_half_circuit_and_gap(capsys):
         return line[len(label):].split()[0]
 
     assert first_cell("lumped Ls/2 nH") == "5.11"
-    assert first_cell("lumped 2 Cf fF") == "676"
+    assert first_cell("lumped 2 Cf fF") == "685"
     assert first_cell("  between the halves fF") == "498"
-    assert first_cell("his Cf / lumped 2 Cf") == "0.265"
+    assert first_cell("his Cf / lumped 2 Cf") == "0.261"
     assert first_cell("his 1/(2 pi sqrt(Ls Cf)) GHz") == "5.41"
     headings = next(index for index, line in enumerate(lines) if line.startswith("table  row  ") and "Ls nH" in line)
     assert lines[headings + 1].split() == ["half"] * 4 + ["either"] * 2
@@ -390,35 +390,35 @@ def test_coarse_search_takes_the_first_of_two_crossings(low, high):
 def test_segmented_figures_of_table_one_by_hand():
     # Table I, ODM 272 um, the coil of test_half_circuit_of_table_one_by_hand.
     # L: the Greenhouse sum must lie within 3 % of the current sheet's 10.222 nH, so L/2 near 5.111 nH.
-    # Lumped count, with every segment at its port: the oxide to the substrate, 388.68 fF summed over
-    #   segmented_model's segments, sits in series across the ports, so 388.68 / 4 = 97.17 fF, and
-    #   between the halves Cs = 249.086 fF; 2 x (97.17 + 249.086) = 692.51 fF in the half circuit.
+    # Lumped count, with every segment at its port: the oxide to the substrate, 410.72 fF summed over
+    #   segmented_model's segments, sits in series across the ports, so 410.72 / 4 = 102.68 fF, and
+    #   between the halves Cs = 249.086 fF; 2 x (102.68 + 249.086) = 703.53 fF in the half circuit.
     # Energy weighting: the voltage falls about linearly from the port to the centre tap along each
     #   half, and facing turns of the two halves lie at about the same place x along their halves, so
     #   every capacitance sees (1 - x) of what the lumped count gives it, and the mean of (1 - x)^2 is
-    #   1/3. 692.51 / 3 = 230.84 fF. The printed 216 fF is 6 % below it, because the capacitance is not
+    #   1/3. 703.53 / 3 = 234.51 fF. The printed 219 fF is 7 % below it, because the capacitance is not
     #   spread evenly: the outer edge of the outermost turn, nearest the ports, faces no other turn and
     #   fringes to the substrate instead.
-    # Fr from the printed L/2 = 5.020 nH and 2 C = 216.3 fF:
-    #   sqrt(5.020e-9 x 216.3e-15) = sqrt(1.08583e-21) = 3.29519e-11 s, 1 / (2 pi x 3.29519e-11) = 4.830 GHz
-    # his Cf / 2 C = 179 / 216.3 = 0.828
+    # Fr from the printed L/2 = 5.020 nH and 2 C = 219.1 fF:
+    #   sqrt(5.020e-9 x 219.1e-15) = 3.31645e-11 s, 1 / (2 pi x 3.31645e-11) = 4.799 GHz
+    # his Cf / 2 C = 179 / 219.1 = 0.817
     row = table_one_first_row()
     half = compare.segmented_half(compare.segmented(row, compare.table_frequency(row)))
     assert half["ls"] == pytest.approx(5.111, rel=0.03)
-    assert half["counted"] == pytest.approx(692.51, rel=1e-3)
-    assert half["cf"] == pytest.approx(230.84, rel=0.1)
+    assert half["counted"] == pytest.approx(703.53, rel=1e-3)
+    assert half["cf"] == pytest.approx(234.51, rel=0.1)
     assert half["cf"] / half["counted"] == pytest.approx(1 / 3, rel=0.1)
-    assert compare.lc_resonance(5.020, 216.3) == pytest.approx(4.830, rel=1e-3)
-    assert half["fr"] == pytest.approx(4.830, rel=0.03)
-    assert float(row.values["cf"]) / half["cf"] == pytest.approx(0.828, abs=2e-3)
+    assert compare.lc_resonance(5.020, 219.1) == pytest.approx(4.799, rel=1e-3)
+    assert half["fr"] == pytest.approx(4.799, rel=0.03)
+    assert float(row.values["cf"]) / half["cf"] == pytest.approx(0.817, abs=2e-3)
 
 
 def test_printed_segmented_figures(printed_report):
     assert first_cell(printed_report, "segmented L/2 nH")[0] == "5.02"
-    assert first_cell(printed_report, "segmented 2 C fF")[0] == "216"
-    assert first_cell(printed_report, "segmented Fr differential GHz")[0] == "4.83"
-    assert first_cell(printed_report, "segmented 1/(2 pi sqrt(L C)) GHz")[0] == "4.83"
-    assert first_cell(printed_report, "his Cf / segmented 2 C")[0] == "0.828"
+    assert first_cell(printed_report, "segmented 2 C fF")[0] == "219"
+    assert first_cell(printed_report, "segmented Fr differential GHz")[0] == "4.82"
+    assert first_cell(printed_report, "segmented 1/(2 pi sqrt(L C)) GHz")[0] == "4.80"
+    assert first_cell(printed_report, "his Cf / segmented 2 C")[0] == "0.817"
     # Q only where his table gives one: the four rows of Table I have none, the two of Table II do
     quality = first_cell(printed_report, "segmented Q differential")
     assert quality[:4] == ["-"] * 4 and all(cell != "-" for cell in quality[4:]) and len(quality) == 6

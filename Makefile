@@ -3,6 +3,10 @@ JOBS ?= $(shell nproc)
 BUILD := build
 CONFIG := signoff/vco.toml
 
+# the models solve small matrices, where more BLAS threads only contend with the parallel runs
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+
 .PHONY: default all gds spice signoff test compare budget check-fixtures clean
 
 default: signoff

@@ -1,5 +1,6 @@
 import json
 import re
+from dataclasses import replace
 
 import klayout.db as db
 import pytest
@@ -8,13 +9,13 @@ from becket_coil.inductor.generate import generate, main
 from becket_coil.inductor.geometry import CoilParams, GeometryError, outer_dimension
 
 SIZES = [
-    CoilParams(turns=1, width=20, spacing=2, inner=100),
-    CoilParams(turns=2, width=30, spacing=2, inner=210),
-    CoilParams(turns=2, width=40, spacing=4, inner=220),
-    CoilParams(turns=3, width=20, spacing=4, inner=160),
-    CoilParams(turns=3, width=30, spacing=2, inner=180),
-    CoilParams(turns=4, width=20, spacing=2, inner=200),
-    CoilParams(turns=4, width=30, spacing=4, inner=240),
+    CoilParams(turns=1, width=20, spacing=2, inner=100, shunt=""),
+    CoilParams(turns=2, width=30, spacing=2, inner=210, shunt=""),
+    CoilParams(turns=2, width=40, spacing=4, inner=220, shunt=""),
+    CoilParams(turns=3, width=20, spacing=4, inner=160, shunt=""),
+    CoilParams(turns=3, width=30, spacing=2, inner=180, shunt=""),
+    CoilParams(turns=4, width=20, spacing=2, inner=200, shunt=""),
+    CoilParams(turns=4, width=30, spacing=4, inner=240, shunt=""),
 ]
 
 
@@ -106,6 +107,8 @@ def test_labels(built):
 
 
 # LIMITS OF THE DEFAULT KIT
+# on the reference coil of the hand calculations, two turns of 30 um around 210 um with no shunt
+REFERENCE = CoilParams(turns=2, width=30, spacing=2, inner=210, shunt="")
 # Half widths must land on the 5 nm grid, so every length moves in 10 nm steps.
 # width and spacing: met5 1.6 um (m5.1, m5.2); link length: met5 width 1.6 um
 # ring width: contacted tap, max(licon 0.17 + 2 x 0.12, mcon 0.17 + 2 x 0.06, licon 0.17 + 2 x li 0.08,
@@ -126,13 +129,13 @@ LIMITS = [
 @pytest.mark.parametrize("name, limit, message", LIMITS, ids=[name for name, _, _ in LIMITS])
 def test_one_step_below_each_limit_is_refused(tmp_path, name, limit, message):
     with pytest.raises(GeometryError, match=re.escape(message)):
-        generate(CoilParams(**{name: round(limit - 0.01, 2)}), tmp_path)
+        generate(replace(REFERENCE, **{name: round(limit - 0.01, 2)}), tmp_path)
     assert list(tmp_path.iterdir()) == []
 
 
 @pytest.mark.parametrize("name, limit, message", LIMITS, ids=[name for name, _, _ in LIMITS])
 def test_each_limit_itself_is_drawn(tmp_path, name, limit, message):
-    views = generate(CoilParams(**{name: limit}), tmp_path)
+    views = generate(replace(REFERENCE, **{name: limit}), tmp_path)
     assert views["gds"].is_file()
 
 
@@ -157,3 +160,42 @@ def test_command_line_refusal(tmp_path, capsys):
     assert main(["-D", "windings=2", "--build", str(tmp_path)]) == 2
     assert main(["-D", "width=wide", "--build", str(tmp_path)]) == 2
     assert list(tmp_path.iterdir()) == []
+
+
+# OPTIONS
+@pytest.mark.parametrize("params", [CoilParams(), CoilParams(turns=3, width=20, spacing=4, inner=160, shield="li"),
+                                    CoilParams(turns=1, width=20, spacing=2, inner=100, shield="li")],
+                         ids=["default", "N3_shunt_shield", "N1_shunt_shield"])
+def test_shunt_pieces_keep_their_gap_and_carry_vias(tmp_path, params):
+    views = generate(params, tmp_path)
+    layout = db.Layout()
+    layout.read(str(views["gds"]))
+    info = json.loads(views["json"].read_text())
+    met4 = region(layout, 71, 20)
+    vias = region(layout, 71, 44)
+    links = region(layout, 72, 13)
+    gap = round(info["shunt"]["gap_um"] * 1000)
+    crossunders = [piece for piece in met4.each() if (db.Region(piece) & db.Region(db.Box(-1, -10**9, 1, 10**9))).count()]
+    assert len(crossunders) == params.turns - 1
+    for piece in met4.each():
+        if piece in crossunders:
+            continue
+        assert not (db.Region(piece) & vias).is_empty(), "a shunt piece carries no via4"
+        assert (db.Region(piece).sized(gap - 5) & links).is_empty(), "a shunt piece runs under or near a link"
+    assert info["shunt"]["vias"] + sum(sum(c["vias"]) for c in info["crossings"]) == vias.count()
+
+
+def test_shield_is_one_tree_tied_once(tmp_path):
+    views = generate(CoilParams(shield="li"), tmp_path)
+    layout = db.Layout()
+    layout.read(str(views["gds"]))
+    info = json.loads(views["json"].read_text())
+    li = region(layout, 67, 20)
+    assert li.count() == 1  # shield and ring joined by the one tie finger
+    inner = round(info["ring"]["inner_half_um"] * 1000)
+    shield = li & db.Region(db.Box(-inner, -inner, inner, inner))
+    assert shield.count() == 1 and shield.holes().is_empty()
+    ring_band = db.Region(db.Box(-inner - 10_000, -inner - 10_000, inner + 10_000, inner + 10_000)) - \
+        db.Region(db.Box(-inner, -inner, inner, inner))
+    ties = (li & ring_band) - (region(layout, 65, 44).sized(10))
+    assert ties.count() <= 1

@@ -12,10 +12,10 @@ from becket_coil.inductor.geometry import CoilParams, outer_dimension
 
 CASES = sorted((Path(__file__).parent / "cases" / "geometry").glob("*.toml"))
 SIZES = [
-    CoilParams(turns=2, width=30, spacing=2, inner=210),
-    CoilParams(turns=3, width=20, spacing=4, inner=160),
-    CoilParams(turns=4, width=20, spacing=2, inner=200),
-    CoilParams(turns=1, width=20, spacing=2, inner=100),
+    CoilParams(turns=2, width=30, spacing=2, inner=210, shunt=""),
+    CoilParams(turns=3, width=20, spacing=4, inner=160, shunt=""),
+    CoilParams(turns=4, width=20, spacing=2, inner=200, shunt=""),
+    CoilParams(turns=1, width=20, spacing=2, inner=100, shunt=""),
 ]
 
 
@@ -88,7 +88,7 @@ def test_recovers_the_generator_parameters(views, params):
 
 
 def test_outer_dimension_by_hand(views):
-    built = views(CoilParams(turns=3, width=20, spacing=4, inner=160))
+    built = views(CoilParams(turns=3, width=20, spacing=4, inner=160, shunt=""))
     # ODM = l_in + 2 N W + 2 (N - 1) S = 160 + 120 + 16
     assert check(built["gds"], built["json"]).figures["odm_um"] == "296"
 
@@ -118,7 +118,7 @@ def test_predominant_tie_takes_the_smaller_value(samples):
 @pytest.mark.parametrize("case", CASES, ids=lambda path: path.stem)
 def test_planted_fault_fails(case, tmp_path, capsys):
     spec = tomllib.loads(case.read_text())
-    built = generate(CoilParams(**spec["params"]), tmp_path / "build")
+    built = generate(CoilParams(**{"shunt": "", **spec["params"]}), tmp_path / "build")
     changed = tmp_path / "changed.gds"
     apply_changes(built["gds"], changed, spec.get("change", []))
     record = tmp_path / "changed.json"

@@ -12,6 +12,10 @@ from becket_coil.inductor.greenhouse import (Bar, GreenhouseError, centre_line_b
                                              winding_inductance)
 from becket_coil.inductor.model import coil_inductance
 
+# the reference coil of the hand calculations: two turns of 30 um around 210 um, no shunt
+REFERENCE = CoilParams(turns=2, width=30, spacing=2, inner=210, shunt="")
+
+
 GDS = {"met5": (72, 20), "met4": (71, 20), "via4": (71, 44)}
 
 
@@ -138,7 +142,7 @@ def test_garbled_record_is_refused():
         total_inductance([])
     with pytest.raises(GreenhouseError, match="holds no bars"):
         segment_matrix({"p turn 0": []})
-    info = dict(draw(CoilParams()).info)
+    info = dict(draw(REFERENCE).info)
     del info["centre_lines"]
     with pytest.raises(GreenhouseError, match="no centre lines"):
         winding_inductance(info)
@@ -154,7 +158,7 @@ def test_garbled_record_is_refused():
 # CENTRE LINES OF THE DRAWN COIL
 SIZES = [
     CoilParams(turns=1, width=20, spacing=2, inner=100),
-    CoilParams(turns=2, width=30, spacing=2, inner=210),
+    REFERENCE,
     CoilParams(turns=2, width=40, spacing=4, inner=220),
     CoilParams(turns=3, width=20, spacing=4, inner=160),
     CoilParams(turns=4, width=20, spacing=2, inner=200),
@@ -226,9 +230,9 @@ def test_centre_line_lengths_against_the_record(built, net):
     pin, strap = params.width / 2, params.width / 2
     assert length["met5"] == pytest.approx(record["met5_length_um"] - pin + strap, abs=1e-6)
     assert length["met4"] == pytest.approx(record["met4_length_um"], abs=1e-6)
-    if net == "p" and params == CoilParams():
+    if net == "p" and params == REFERENCE:
         assert length["met5"] == pytest.approx(1179.0)
-    if net == "n" and params == CoilParams():
+    if net == "n" and params == REFERENCE:
         assert (length["met5"], length["met4"]) == pytest.approx((1083.8, 95.2))
 
 
@@ -276,7 +280,7 @@ def test_halves_are_mirror_images(built):
 # GREENHOUSE AGAINST THE CURRENT SHEET
 # Figures from python3 -m becket_coil.inductor.greenhouse with the sizes' -D values.
 COMPARED = [
-    pytest.param(CoilParams(turns=2, width=30, spacing=2, inner=210), id="N2_W30_S2",
+    pytest.param(REFERENCE, id="N2_W30_S2",
                  marks=pytest.mark.xfail(strict=True, reason="Greenhouse 1.8550 nH against the current sheet "
                                                              "1.9569 nH, -5.21 %")),
     pytest.param(CoilParams(turns=3, width=20, spacing=4, inner=160), id="N3_W20_S4"),
@@ -296,13 +300,13 @@ def test_greenhouse_agrees_with_the_current_sheet(params):
 def test_default_coil_figures():
     # python3 -m becket_coil.inductor.greenhouse, default coil: 1.8550 nH between the terminals,
     # 1.9361 nH pin to pin, against 1.9569 nH of the current sheet
-    info = draw(CoilParams()).info
+    info = draw(REFERENCE).info
     assert winding_inductance(info) * 1e9 == pytest.approx(1.8550, rel=1e-4)
     assert port_inductance(info) * 1e9 == pytest.approx(1.9361, rel=1e-4)
 
 
 def test_segment_matrix_of_the_default_coil():
-    info = draw(CoilParams()).info
+    info = draw(REFERENCE).info
     segments = coil_segments(info, leads=False)
     assert list(segments)[:3] == ["p turn 0", "p crossing 0", "p turn 1"]
     assert list(segments)[-3:] == ["n turn 1", "n crossing 0", "n turn 0"]

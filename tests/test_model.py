@@ -9,11 +9,15 @@ from becket_coil.inductor.model import (Corner, coil_inductance, coil_model, cro
                                         current_sheet_inductance, skin_factor)
 
 
+# the reference coil of the hand calculations: two turns of 30 um around 210 um, no shunt
+REFERENCE = CoilParams(turns=2, width=30, spacing=2, inner=210, shunt="")
+
+
 def test_current_sheet_against_hand_calculation():
     # N 2, W 30, S 2, l_in 210: d_out 334, d_avg 272 um, rho 124/544 = 0.22794
     # 4 pi e-7 * 4 * 272e-6 * 1.27 / 2 * (ln(2.07/0.22794) + 0.18 * 0.22794 + 0.13 * 0.22794^2)
     # = 8.6819e-10 * (2.20613 + 0.04103 + 0.00675) = 1.9568 nH
-    assert coil_inductance(CoilParams(turns=2, width=30, spacing=2, inner=210)) * 1e9 == pytest.approx(1.9568, rel=1e-3)
+    assert coil_inductance(REFERENCE) * 1e9 == pytest.approx(1.9568, rel=1e-3)
 
 
 def test_factor_of_two_and_swapped_diameters_fail_the_hand_value():
@@ -41,7 +45,7 @@ def test_inductance_grows_with_turns():
 
 @pytest.fixture(scope="module")
 def default_info():
-    return build(CoilParams())[1]
+    return build(REFERENCE)[1]
 
 
 def test_skin_factor_at_two_frequencies():

@@ -219,7 +219,7 @@ def inner_length(row):
 def coil_params(row):
     turns = float(row.values["turns"])
     return CoilParams(turns=int(turns) if turns.is_integer() else turns, width=float(row.values["width"]),
-                      spacing=float(row.values["spacing"]), inner=inner_length(row))
+                      spacing=float(row.values["spacing"]), inner=inner_length(row), shunt="")
 
 
 # Tables I and II draw the same coil more than once, and the report runs more than once in a test

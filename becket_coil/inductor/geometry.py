@@ -13,9 +13,9 @@ class GeometryError(ValueError):
 @dataclass(frozen=True)
 class CoilParams:
     turns: int = 2
-    width: float = 30.0  # W, um
+    width: float = 40.0  # W, um
     spacing: float = 2.0  # S, um
-    inner: float = 210.0  # l_in, um
+    inner: float = 269.08  # l_in, um, for a current-sheet Ls of 2.5 nH
     shape: str = "square"
     link_length: float = 2.0  # rm5 marker along the winding, um
     ring_width: float = 1.0
@@ -23,7 +23,7 @@ class CoilParams:
     shield: str = ""  # "li" draws a patterned ground shield under the winding
     shield_finger: float = 2.0  # width of a shield finger, um
     shield_slot: float = 1.0  # gap between fingers, um
-    shunt: str = ""  # "met4" draws a shunt winding under the met5 turns
+    shunt: str = "met4"  # "met4" draws a shunt winding under the met5 turns, "" none
     shunt_gap: float = 2.0  # met4 left open before every crossunder, link and port opening, um
     shunt_via_pitch: float = 20.0  # distance between via4 blocks along the shunt, um
 
@@ -489,7 +489,7 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
         finger, slot = size["finger"], size["slot"]
         finger_pitch = finger + slot
         extent = odm // 2 + half
-        rib = 2 * finger
+        rib = width  # the ribs and the spine carry every finger's current, so they are as wide as a turn
         rib_edge = inner // 2 - half
         shapes = [rect(-extent, rib_edge - rib, extent, rib_edge), rect(-extent, -rib_edge, extent, -rib_edge + rib),
                   rect(-rib // 2, -rib_edge + rib, rib // 2, rib_edge - rib)]

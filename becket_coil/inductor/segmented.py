@@ -67,8 +67,8 @@ class SegmentedModel:
         """Input admittance of the coil solved by nodal analysis.
 
         drive "single" puts 1 V on p with n grounded and the centre tap open, as the ind testbench
-        reads Y11. drive "differential" puts +0.5 V on p and -0.5 V on n and returns the current
-        into p per volt between the ports. tank adds a capacitor across the ports. The centre tap
+        reads Y11. drive "differential" puts +0.5 V on p and -0.5 V on n and returns the mean of the
+        current into p and the current out of n, per volt between the ports. tank adds a capacitor across the ports. The centre tap
         is grounded ("ground"), as in the VCO, for a differential drive with a tank, and open
         ("open") otherwise, unless tap says.
         """
@@ -308,9 +308,12 @@ def _solve(model, frequency, drive, tank, capacitance, tap="open"):
         target[k] = value
     solution = np.linalg.solve(matrix, target)
     # the source's current flows out of the circuit into its positive node
-    source = solution[count + len(branches) + list(fixed).index("p")]
+    into = {node: -solution[count + len(branches) + list(fixed).index(node)] for node in ("p", "n")}
     voltages = {node: solution[index[node]] for node in nodes}
-    return -source / (fixed["p"] - fixed["n"]), voltages
+    if drive == "single":
+        return into["p"], voltages
+    # the halves differ a little, so with the tap grounded the two ports' currents are averaged
+    return (into["p"] - into["n"]) / 2, voltages
 
 
 # ENERGY WEIGHTING

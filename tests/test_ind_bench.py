@@ -81,3 +81,21 @@ def test_bench_fails_on_a_netlist_without_the_capacitance_between_the_halves(tmp
     assert result.returncode != 0
     assert "no capacitance between p and n" in result.stderr
     assert "c_ratio" not in result.stdout
+
+
+def test_budget_figures_against_the_bench(tmp_path):
+    # the budget reads the self-resonance and Q from the segmented closed form, the bench from the
+    # merged extraction of the same coil, so the two differ only by Magic's capacitance
+    import json
+
+    from becket_coil.inductor.budget import single_ended_resonance
+    from becket_coil.inductor.segmented import segmented_model
+    result = run_bench(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    model = segmented_model(json.loads((FIXTURES / "ind_diff.json").read_text()))
+    assert single_ended_resonance(model) / 1e9 == pytest.approx(values["srf_ghz"], rel=0.1)
+    assert model.l_q()[1] == pytest.approx(values["q_2g4"], rel=0.1)
+    # half the self-resonance, or Q from the lumped model, would be caught
+    assert single_ended_resonance(model) / 2e9 != pytest.approx(values["srf_ghz"], rel=0.1)
+    assert values["q_lumped"] != pytest.approx(values["q_2g4"], rel=0.1)

@@ -300,6 +300,31 @@ A reading of the tank changes, worked by hand, found these cases.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - T1
+     - A shield and a shunt add capacitance, so a coil of 2.4 nH and W 40 um over an li shield
+       would fall below the 4.8 GHz of ind_srf, which is met and gates CI.
+     - high
+     - The budget reads the self-resonance as the ind testbench does, with every option's
+       capacitance, and takes 4.8 GHz as a hard limit. Over an li shield, every coil of 40 um at
+       2.5 nH does fall below it (4.66 GHz alone, 3.95 GHz with the shunt). The chosen coil, with
+       the met4 shunt and no shield, reads 8.24 GHz in the budget and 7.81 GHz at least in the
+       signoff run of commit dbbe789.
+     - ``make budget`` (table in the inductor notes); ind_srf at every corner;
+       ``tests/test_ind_bench.py`` (the budget's self-resonance and Q against the bench).
+   * - T3
+     - A shunt under the turn that feeds a crossunder would run into the crossunder's met4, so an
+       opened crossunder would stay joined through the shunt and LVS would pass.
+     - medium
+     - Every shunt piece ends 2 um short of every crossing, link, port opening and centre-tap strap,
+       and the geometry check requires that gap.
+     - The crossunder_open fault entries on the chosen, shunted coil (lvs and the geometry check);
+       the geometry case with the gap closed; ``tests/test_geometry.py``.
+   * - T5
+     - A closed guard ring is a shorted turn that reflects 10% to 30% more loss into the coil.
+     - medium
+     - Already fixed. The ring has one slit through tap, li and met1, and the shield's one tie to
+       the ring closes no loop.
+     - The geometry check's ring cases and the shield cases.
    * - T4
      - A ground capacitance lumped at the port stores about three times its energy in the
        differential tank, and the facing turns about four times, so over a shield the tank holds

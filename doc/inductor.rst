@@ -2,10 +2,13 @@ Tank inductor ind_diff
 ======================
 
 The tank inductor is a square, centre-tapped symmetric spiral on met5, drawn by
-``becket_coil/inductor``. We size it from the tank budget of the VCO. The default coil has two turns
-of 30 um width at 2 um spacing around an opening of 210 um, so its outer dimension is
-ODM = l_in + 2 N W + 2 (N - 1) S = 334 um. The current-sheet expression of Mohan et al. gives
-Ls = 1.957 nH for it (square coefficients 1.27, 2.07, 0.18, 0.13).
+``becket_coil/inductor``. We size it from the tank budget of the VCO (below). The default coil has
+two turns of 40 um width at 2 um spacing around an opening of 269.08 um, with a met4 shunt winding
+under the turns, so its outer dimension is ODM = l_in + 2 N W + 2 (N - 1) S = 433.08 um. The
+current-sheet expression of Mohan et al. (Simple accurate expressions for planar spiral
+inductances) gives Ls = 2.500 nH for it (square coefficients 1.27, 2.07, 0.18, 0.13). The hand
+calculations of the tests use a reference coil of two turns of 30 um around 210 um with no shunt
+(ODM 334 um, Ls 1.957 nH), the default before the budget chose the present one.
 
 Drawing
 -------
@@ -13,16 +16,29 @@ Drawing
 - Each turn is split into a left and a right half. The halves change turn at crossings that
   alternate between the top and the bottom side, so that N turns have N - 1 crossings.
 - At a crossing, one path stays on met5 and the other passes under it on met4, with a via4 array
-  at each end (162 cuts of 0.8 um at 0.8 um spacing for W = 30 um). Both paths jog at the centre
+  at each end (300 cuts of 0.8 um at 0.8 um spacing for W = 40 um). Both paths jog at the centre
   line, so met5 and met4 are mirror images about the axis through the ports and the centre tap.
 - The jogs are Manhattan, so every shape of the coil is a rectangle or an L and every
   met5-met4 overlap is a rectangle whose capacitance follows the area and edge terms of Magic's
   technology file. The jog overlaps twice the area of a diagonal crossing (two W by W squares).
 - The ports p and n leave the outer turn at the bottom. The centre tap leaves between them for one
   and two turns and points into the opening for more turns.
-- A 2 um long met5 segment at the centre-tap end of each half is marked with the metal resistor
-  layer (72/13). Magic extracts the two as ``sky130_fd_pr__res_generic_m5``, which is what the
-  schematic holds, so an opened crossunder splits a net and fails LVS.
+- 2 um long met5 segments along each half are marked with the metal resistor layer (72/13). Magic
+  extracts them as ``sky130_fd_pr__res_generic_m5``, which is what the schematic holds, so an
+  opened crossunder splits a net and fails LVS. They cut the winding into segments (below).
+- The shunt winding (``shunt = "met4"``, the default) is met4 under every met5 band, tied to it by
+  via4 blocks of two rows across the band at both ends of every straight run and at most 20 um
+  apart. It stops 2 um short of every crossing, the port opening, the centre-tap strap and every
+  link, so each piece belongs to one segment, and an opened crossunder still splits its net (case
+  T3). The default coil has 22 shunt pieces and 5600 via4 in them.
+- The patterned ground shield (``shield = "li"``) is li under the winding: a rib of width W inside
+  the opening at the top and at the bottom, a spine of width W on the axis joining them, horizontal
+  fingers from the spine out under the left and right sides, and vertical fingers from the ribs out
+  under the top and bottom sides (2 um fingers, 1 um slots). One bottom finger on the axis runs on
+  to the guard ring, the shield's only tie to vss. The shield is a tree, so no loop can carry an
+  image current. We chose li over poly because its sheet resistance (12.3 ohm/sq against about
+  48 ohm/sq) costs less loss in the fingers, and its capacitance to met5 is only 11% higher
+  (8.03 against 7.21 aF/um2 in Magic's technology file). The budget leaves it out of the default.
 - The p+ guard ring on tap, li and met1 lies 2 W from the winding and is tied to vss. It is cut by
   a 2 um slit on the left side through every layer, so it can't carry a loop current that would
   reflect loss into the tank.
@@ -169,6 +185,63 @@ correction. ind_srf, ind_l_vs_closed_form (0.46% at most), ind_q_vs_closed_form 
 and winding_c_ratio are met at every corner of that run. The stretch row ind_q (at least 8) is
 met only at tt_rclo_1v7_m40 (8.94) and is least at tt_rchi_1v9_125 (4.93).
 
+Figures of the default coil
+---------------------------
+
+The default coil (N = 2, W = 40 um, S = 2 um, l_in = 269.08 um, met4 shunt, no shield) signs off
+with drc, lvs and pex outright. The figures below come from ``signoff run signoff/vco.toml``
+(signoff 1.6c) on the tree of commit dbbe789. The parallel resistance is the budget's, from
+``make budget`` on the same tree. The coil has no shield, so its ground branch is the substrate
+branch, which the lumped form reduces to Rf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - tt_rchi_1v9_125
+   * - current-sheet Ls (nH)
+     - 2.500
+     - 2.500
+   * - Greenhouse Ls of the pieces (nH)
+     - 2.513
+     - 2.513
+   * - Rs at 2.4 GHz (ohm)
+     - 2.03
+     - 2.98
+   * - Cf and Rf of the lumped form (fF, ohm)
+     - 459, 520
+     - 459, 520
+   * - L from Y11 at 2.4 GHz (nH)
+     - 2.978
+     - 2.989
+   * - Q from Y11 at 2.4 GHz
+     - 5.30
+     - 4.56
+   * - omega Ls / Rs
+     - 18.7
+     - 12.7
+   * - self-resonance, n grounded (GHz)
+     - 7.82
+     - 7.82
+   * - self-resonance, differential (GHz)
+     - 9.10
+     - 9.10
+   * - 1.8 pF tank on the extraction (GHz)
+     - 2.283
+     - 2.280
+   * - R_d of the budget at 2.03 GHz (ohm)
+     - 394
+     - 291
+
+ind_srf (7.81 GHz at least), ind_l_vs_closed_form (1.54% at most), ind_q_vs_closed_form (6.24% at
+most) and winding_c_ratio (1.45) hold at all 25 corners of that run, and crossunder_open and
+met5_spacing_cut are still caught. The stretch row ind_q (at least 8) is missed at every corner,
+from 4.56 at tt_rchi_1v9_125 to 5.96 at tt_rclo_1v7_m40. Q read with port n grounded puts the whole
+port voltage on the substrate branch of p, so it lies far below omega Ls / Rs. In the differential
+tank the substrate branch sits at the segments' voltages, and it costs about 18% of R_d at the
+worst point (291 ohm against 353 ohm for the metal alone, the segmented model without capacitance).
+
 Second method for Ls
 --------------------
 
@@ -206,62 +279,87 @@ the bar formula is poor for stubs shorter than their width.
 Tank budget
 -----------
 
-``make budget`` draws coils of one to three turns and 10 um to 40 um width at S = 2 um, with l_in
-set for a current-sheet Ls of 2.0 nH and 2.5 nH, and prints the differential parallel resistance
-Rd = (omega Ls)^2 / Rs in parallel with Rf at 2.4 GHz. The amplitude row needs about 196 ohm at
-4 mA at tt_rchi_1v9_125 before the bank and varactor losses. The figures below are from
-``make budget`` on the tree of commit d709a56.
+With the NMOS-only core the differential amplitude is about (4/pi) I R_d / 2, so 0.5 V at 3.8 mA
+needs a tank parallel resistance R_d of about 207 ohm. The coil is about 80% of the tank's loss, so
+it alone must give about 260 ohm at the worst point, the low end of the range (about 2.03 GHz) at
+tt_rchi_1v9_125. ``make budget`` draws coils of one to three turns, W of 20, 30 and 40 um at
+S = 2 um, with l_in set for a current-sheet Ls of 2.0, 2.25 and 2.5 nH, with and without the shunt
+and the shield, and prints the differential parallel resistance of the segmented model (centre tap
+grounded) at 2.4 GHz and 2.03 GHz at tt and tt_rchi_1v9_125, Q, and the self-resonance with port n
+grounded as the ind testbench reads it. The 28 sizes that can't be drawn are printed with the
+generator's reason (mostly three turns, whose crossings need more opening). The rows below are the
+two-turn coils at 2.5 nH from ``make budget`` on the tree of commit dbbe789.
 
 .. list-table::
    :header-rows: 1
 
-   * - Ls (nH)
-     - N
+   * - Option
      - W (um)
      - ODM (um)
-     - Rd at tt (ohm)
-     - Rd at tt_rchi_1v9_125 (ohm)
-     - Cf (fF)
-   * - 2.0
-     - 2
-     - 20
-     - 289
-     - 205
-     - 144
-     - 179
-   * - 2.0
-     - 2
+     - R_d at tt, 2.4 GHz (ohm)
+     - R_d at tt_rchi_1v9_125, 2.03 GHz (ohm)
+     - self-resonance (GHz)
+   * - plain
      - 30
-     - 338
-     - 239
-     - 174
-     - 275
-   * - 2.0
-     - 2
+     - 385.7
+     - 350
+     - 191
+     - 9.86
+   * - plain
      - 40
-     - 383
-     - 249
-     - 188
+     - 433.1
+     - 390
+     - 222
+     - 8.46
+   * - met4 shunt
+     - 30
+     - 385.7
+     - 451
+     - 260
+     - 9.46
+   * - met4 shunt
+     - 40
+     - 433.1
+     - 474
+     - 291
+     - 8.24
+   * - li shield
+     - 30
+     - 385.7
      - 391
-   * - 2.5
-     - 2
-     - 30
-     - 386
-     - 290
-     - 217
-     - 301
-   * - 2.5
-     - 2
+     - 200
+     - 5.56
+   * - li shield
      - 40
-     - 433
-     - 289
-     - 226
-     - 420
+     - 433.1
+     - 465
+     - 241
+     - 4.66
+   * - met4 shunt and li shield
+     - 30
+     - 385.7
+     - 554
+     - 286
+     - 4.67
+   * - met4 shunt and li shield
+     - 40
+     - 433.1
+     - 624
+     - 334
+     - 3.95
 
-No coil of 2 nH reaches 196 ohm at the hot corner with this model, and the substrate branch
-(Rf of about 1.2 kohm) costs about a fifth of Rd. The default coil keeps 2 nH and W = 30 um,
-for now. For the VCO we see two levers: a larger L, where 2.5 nH at W = 30 um gives
-217 ohm, and a patterned shield under the coil that takes the substrate out of the loss.
+The shunt lowers the metal's resistance by about a third and raises R_d by about 30%. The shield
+takes the substrate out of the loss, but its capacitance to the winding is then lossless, and the
+self-resonance as the ind testbench reads it falls by about 40%, below the 4.8 GHz of ind_srf for
+every shielded coil of 40 um at 2.5 nH (case T1). The choice rule takes the largest R_d at the
+worst point among the coils with a self-resonance of at least 4.8 GHz and a current-sheet Ls of at
+most 2.5 nH. It gives the met4 shunt, N = 2, W = 40 um, l_in = 269.08 um, with R_d = 291 ohm and a
+self-resonance of 8.24 GHz, 72% above the limit and well past the 10% aim. That is the default.
+Its R_d of 291 ohm is 12% above the 260 ohm that the coil's share of 207 ohm asks for.
+
+The segmented model matters here. The lumped model of the earlier budget (commit d709a56) put
+R_d of the 2 nH, 30 um plain coil at 174 ohm at tt_rchi_1v9_125 and 2.4 GHz, where the segmented
+model gives 194 ohm, because the substrate branch no longer sits at the port voltage.
 
 Known limits
 ------------

@@ -27,14 +27,19 @@ which runs the geometry check on the built coil, pytest, and then the whole sign
 ## Generators
 
 The differential inductor is drawn by `python3 -m becket_coil.inductor.generate`, which takes the
-size as `-D turns=2 -D width=30 -D spacing=2 -D inner=210` (um) and writes
-`build/gds/ind_diff.gds`, its geometry in `build/gds/ind_diff.json` and its schematic in
-`build/spice/ind_diff.spice`. A size that can't be drawn within the kit's rules is refused with an
-error and nothing is written.
+size as `-D turns=2 -D width=40 -D spacing=2 -D inner=269.08` (um) and the options as
+`-D shunt=met4` (a met4 shunt winding under the turns, the default) and `-D shield=li` (a patterned
+li ground shield); `-D shunt=` turns the shunt off. It writes `build/gds/ind_diff.gds`, its geometry
+in `build/gds/ind_diff.json` and its schematic in `build/spice/ind_diff.spice`. A size that can't be
+drawn within the kit's rules is refused with an error and nothing is written.
 
 `python3 -m becket_coil.checks.geometry build/gds/ind_diff.gds --expect build/gds/ind_diff.json`
-recovers N, W, S and ODM from the drawn met5, checks every crossunder's via arrays and the slit
-guard ring, and compares them with the generator's record.
+measures every side of the drawn met5, checks every crossunder's via arrays, the shunt and the
+shield, and the slit guard ring, and compares them with the generator's record.
+
+`python3 -m becket_coil.inductor.greenhouse -D ...` prints the Greenhouse inductance of a drawn coil
+beside the current-sheet value. `make budget` prints the tank budget over sizes and options and the
+coil it chooses.
 
 ## Testbenches
 
@@ -42,9 +47,9 @@ guard ring, and compares them with the generator's record.
 |---|---|---|
 | `ind` (`benches/ind.py`) | ind_diff | self-resonance, L and Q from Y11 at 2.4 GHz and their distance from the closed form, and the ratio of extracted to modelled winding capacitance |
 
-The `ind` bench merges the coil model into signoff's extraction (`becket_coil/inductor/merge.py`)
-and runs an ngspice AC sweep at each corner. The design of the coil, its model and its figures are
-in `doc/inductor.rst`.
+The `ind` bench merges the segmented coil model into signoff's extraction
+(`becket_coil/inductor/merge.py`) and runs ngspice AC sweeps at each corner. The design of the coil,
+its model and its figures are in `doc/inductor.rst`.
 
 ## Comparison with the reference documents
 
@@ -52,7 +57,11 @@ in `doc/inductor.rst`.
 coil model. These are Tables I to V of Yang, Design Considerations of Differential Inductors in CMOS
 Technology for RFIC, and Tables 1 to 4 of Xue et al., Layout Design and Optimization of RF Spiral
 Inductors on Silicon Substrate. Their processes differ from sky130, so the comparison shows trends
-and magnitudes only, and nothing fails on a difference. A size that our generator can't draw is
+and magnitudes only, and nothing fails on a difference. Yang's figures are read as the half circuit
+from one port to the centre tap, so ours are converted as Ls/2, Rs/2, 2 Cf and Rf/2 beside them,
+with the segmented model's inductance, energy-weighted capacitance and differential self-resonance.
+What is left of the capacitance gap is printed and stated as open. Rows whose shape the text does
+not give are drawn square and marked so. A size that our generator can't draw is
 printed with the documents' figures and the reason.
 
 The tables are read from `tests/fixtures/yang_tables.csv` and `tests/fixtures/xue_tables.csv`. These

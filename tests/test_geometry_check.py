@@ -1,6 +1,7 @@
 import json
 import re
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -12,15 +13,20 @@ from becket_coil.inductor.geometry import CoilParams, outer_dimension
 
 CASES = sorted((Path(__file__).parent / "cases" / "geometry").glob("*.toml"))
 SIZES = [
-    CoilParams(turns=2, width=30, spacing=2, inner=210),
-    CoilParams(turns=3, width=20, spacing=4, inner=160),
-    CoilParams(turns=4, width=20, spacing=2, inner=200),
-    CoilParams(turns=1, width=20, spacing=2, inner=100),
+    CoilParams(turns=2, width=30, spacing=2, inner=210, shunt=""),
+    CoilParams(turns=3, width=20, spacing=4, inner=160, shunt=""),
+    CoilParams(turns=4, width=20, spacing=2, inner=200, shunt=""),
+    CoilParams(turns=1, width=20, spacing=2, inner=100, shunt=""),
 ]
+OPTIONS = ([replace(size, shunt="met4") for size in SIZES] + [replace(size, shield="li") for size in SIZES]
+           + [replace(SIZES[0], shunt="met4", shield="li"),
+              CoilParams(turns=2, width=40, spacing=2, inner=269.08, shunt="met4")])
+BOTH = OPTIONS[8]
 
 
 def size_id(params):
-    return f"N{params.turns}_W{params.width:g}_S{params.spacing:g}_L{params.inner:g}"
+    options = "".join(f"_{value}" for value in (params.shunt, params.shield) if value)
+    return f"N{params.turns}_W{params.width:g}_S{params.spacing:g}_L{params.inner:g}{options}"
 
 
 @pytest.fixture(scope="module")
@@ -88,7 +94,7 @@ def test_recovers_the_generator_parameters(views, params):
 
 
 def test_outer_dimension_by_hand(views):
-    built = views(CoilParams(turns=3, width=20, spacing=4, inner=160))
+    built = views(CoilParams(turns=3, width=20, spacing=4, inner=160, shunt=""))
     # ODM = l_in + 2 N W + 2 (N - 1) S = 160 + 120 + 16
     assert check(built["gds"], built["json"]).figures["odm_um"] == "296"
 
@@ -100,6 +106,130 @@ def test_command_line_prints_every_figure(views, capsys):
     assert "odm_um = 334" in lines
     assert "vias_min_per_end = 162" in lines
     assert "ring_slits = 1" in lines
+    assert not [line for line in lines if line.startswith(("shunt_", "shield_"))]
+
+
+# SHUNT AND SHIELD
+def edited(built, tmp_path, edit):
+    record = json.loads(built["json"].read_text())
+    edit(record)
+    path = tmp_path / "ind_diff.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def shield_fingers(shield):
+    """Fingers of the recorded shield, each row holding as many as fit at the finger pitch."""
+    finger, slot, extent, rib_edge, rib = (round(shield[f"{name}_um"] * 1000)
+                                           for name in ("finger", "slot", "extent", "rib_edge", "rib"))
+    pitch = finger + slot
+    across = (2 * extent - finger) // pitch + 1  # top and bottom, from rib to extent
+    along = (2 * (rib_edge - rib - slot) - finger) // pitch + 1  # left and right, between the ribs
+    return 2 * across + 2 * along
+
+
+@pytest.mark.parametrize("params", OPTIONS, ids=size_id)
+def test_passes_with_each_option(views, params):
+    built = views(params)
+    result = check(built["gds"], built["json"])
+    assert result.passed, result.problems
+    assert result.figures["n_turns"] == params.turns
+    assert result.figures["crossunders"] == params.turns - 1
+    assert result.figures["ring_distance_um"] == um(2 * params.width)
+    assert result.figures["ring_slits"] == 1
+    assert ("shunt_pieces" in result.figures) == bool(params.shunt)
+    assert ("shield_fingers" in result.figures) == bool(params.shield)
+    if params.shunt:
+        assert result.figures["shunt_pieces"] > 0
+        assert result.figures["shunt_vias"] == built["info"]["shunt"]["vias"]
+    if params.shield:
+        assert result.figures["shield_fingers"] == shield_fingers(built["info"]["shield"])
+        assert result.figures["shield_ties"] == 1
+
+
+def test_option_figures_by_hand(views, capsys):
+    built = views(BOTH)
+    assert main([str(built["gds"]), "--expect", str(built["json"])]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    # Each opening cuts a turn's loop once. Turn 0 has the crossing, the port and six links, and
+    # turn 1 the crossing, the centre-tap strap and four links, so 8 + 6 pieces.
+    assert "shunt_pieces = 14" in lines
+    assert f"shunt_vias = {built['info']['shunt']['vias']}" in lines
+    # At a pitch of 3 um, (2 x 182 - 2) // 3 + 1 = 121 fingers fit on the top and on the bottom, and
+    # (2 x (90 - rib - 1) - 2) // 3 + 1 on each side between the ribs, 57 for ribs of 4 um.
+    rib = round(built["info"]["shield"]["rib_um"])
+    assert f"shield_fingers = {2 * 121 + 2 * ((2 * (90 - rib - 1) - 2) // 3 + 1)}" in lines
+    assert "shield_ties = 1" in lines
+    assert "ring_distance_um = 60" in lines
+
+
+# Turn 0's bottom run, from the corner at x = -137 um to the link gap at -95 um, holds only its two
+# end blocks of via4. Their cuts are 42 - 2 x 2.71 = 36.58 um apart (block 3.02 um, enclosure 0.31 um),
+# the widest step of the default shunt.
+@pytest.mark.parametrize("pitch, passes", [(18.29, True), (18.285, False)])
+def test_shunt_via_step_limit_is_twice_the_pitch(views, tmp_path, pitch, passes):
+    built = views(BOTH)
+    record = edited(built, tmp_path, lambda record: record["params"].update(shunt_via_pitch=pitch))
+    result = check(built["gds"], record)
+    assert result.passed == passes, result.problems
+    if not passes:
+        assert ("shunt piece 1 (met4 x -167 to -95 um, y -167 to -3 um) has via4 36.58 um apart on the bottom "
+                "side at x -134.29 to -97.71 um, more than twice the recorded pitch of 18.285 um") in result.problems
+
+
+# With the end block at x -51.62 to -48.6 um gone, the last cut of the piece before the crossing
+# ends at -73.96 + 3.02 - 0.31 = -71.25 um, 22.65 um short of the piece's end.
+@pytest.mark.parametrize("pitch, passes", [(22.65, True), (22.645, False)])
+def test_shunt_via_end_limit_is_the_pitch(views, tmp_path, pitch, passes):
+    built = views(BOTH)
+    changed = tmp_path / "changed.gds"
+    apply_changes(built["gds"], changed, [dict(action="remove", layers=[[71, 44]], box_um=[-52.0, 137.0, -48.6, 167.0])])
+
+    def edit(record):
+        record["params"]["shunt_via_pitch"] = pitch
+        record["shunt"]["vias"] -= 36  # the block's 2 x 18 cuts
+    result = check(changed, edited(built, tmp_path, edit))
+    assert result.passed == passes, result.problems
+    if not passes:
+        assert ("shunt piece 13 (met4 x -96.3 to -48.6 um, y 137 to 167 um) has no via4 within the recorded pitch "
+                "of 22.645 um of its end at x = -48.6 um on the top side") in result.problems
+
+
+def test_shield_gap_at_the_limit_passes(views, tmp_path):
+    # the slot between the top fingers at x 29 to 31 and 32 to 34 um widened to 2.5 um
+    built = views(BOTH)
+    changed = tmp_path / "changed.gds"
+    apply_changes(built["gds"], changed, [dict(action="remove", layers=[[67, 20]], box_um=[32.0, 120.0, 33.5, 150.0])])
+    result = check(changed, built["json"])
+    assert result.passed, result.problems
+
+
+@pytest.mark.parametrize("crossing", [0, 1])
+def test_crossing_window_is_the_widest_recorded(views, tmp_path, crossing):
+    built = views(OPTIONS[1])
+    record = edited(built, tmp_path, lambda record: record["crossings"][crossing].update(half_length_um=40.0))
+    result = check(built["gds"], record)
+    assert result.passed, result.problems
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda record: record.pop("shunt"), "'shunt' is missing"),
+    (lambda record: record.pop("shield"), "'shield' is missing"),
+    (lambda record: record.update(shunt="met4"), "'shunt' is 'met4', neither null nor a table"),
+    (lambda record: record["shunt"].pop("gap_um"), "'shunt.gap_um' is missing"),
+    (lambda record: record["shunt"].update(gap_um=0), "'shunt.gap_um' is 0, not a positive length"),
+    (lambda record: record["shunt"].update(vias=-1), "'shunt.vias' is -1, not a count of via4"),
+    (lambda record: record["shunt"].update(rects_um={}), "'shunt.rects_um' is not a list"),
+    (lambda record: record["shunt"]["rects_um"][0].pop(), "'shunt.rects_um.0' is not [left, bottom, right, top]"),
+    (lambda record: record["params"].pop("shunt_via_pitch"), "'params.shunt_via_pitch' is missing"),
+    (lambda record: record["shield"].pop("extent_um"), "'shield.extent_um' is missing"),
+    (lambda record: record["shield"].update(slot_um="wide"), "'shield.slot_um' is 'wide', not a number"),
+    (lambda record: record["shield"].update(rib_um=-4), "'shield.rib_um' is -4, not a positive length"),
+])
+def test_garbled_option_record_fails(views, tmp_path, edit, says):
+    built = views(BOTH)
+    with pytest.raises(InputError, match=re.escape(says)):
+        check(built["gds"], edited(built, tmp_path, edit))
 
 
 # PREDOMINANT FIGURE
@@ -118,7 +248,7 @@ def test_predominant_tie_takes_the_smaller_value(samples):
 @pytest.mark.parametrize("case", CASES, ids=lambda path: path.stem)
 def test_planted_fault_fails(case, tmp_path, capsys):
     spec = tomllib.loads(case.read_text())
-    built = generate(CoilParams(**spec["params"]), tmp_path / "build")
+    built = generate(CoilParams(**{"shunt": "", **spec["params"]}), tmp_path / "build")
     changed = tmp_path / "changed.gds"
     apply_changes(built["gds"], changed, spec.get("change", []))
     record = tmp_path / "changed.json"

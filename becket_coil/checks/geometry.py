@@ -13,6 +13,7 @@ LAYERS = kit.GDS_LAYERS
 RING_LAYERS = ("tap", "li", "met1")
 FIGURES = ("n_turns", "width_um", "spacing_um", "inner_um", "odm_um", "crossunders", "vias_min_per_end",
            "ring_distance_um", "ring_slits")
+OPTION_FIGURES = ("shunt_pieces", "shunt_vias", "shield_fingers", "shield_ties")  # printed only when found
 
 
 class InputError(Exception):
@@ -29,7 +30,8 @@ class Result:
         return not self.problems
 
     def lines(self):
-        return [f"{name} = {self.figures.get(name, 'not recovered')}" for name in FIGURES]
+        return ([f"{name} = {self.figures.get(name, 'not recovered')}" for name in FIGURES]
+                + [f"{name} = {self.figures[name]}" for name in OPTION_FIGURES if name in self.figures])
 
 
 def um(nm):
@@ -39,6 +41,14 @@ def um(nm):
 def layer_name(name):
     number, datatype = LAYERS[name]
     return f"{name} ({number}/{datatype})"
+
+
+def span(box):
+    return f"x {um(box.left)} to {um(box.right)} um, y {um(box.bottom)} to {um(box.top)} um"
+
+
+def square(half):
+    return db.Region(db.Box(-half, -half, half, half))
 
 
 # INPUTS
@@ -128,18 +138,62 @@ def read_expected(path):
     # central zone of crossings, centre-tap links and port leads, left out of the side strips
     # The other links only mark the met5 of a band, so the slices measure through them.
     reaches = [_nm(record, f"crossings.{index}.half_length_um", path) for index in range(len(crossings))]
+    expected["window"] = max(reaches, default=0)
+    expected["tap_links"] = []
     for index, link in enumerate(_list(record, "links", path)):
         nets = link.get("nets") if isinstance(link, dict) else None
         if not isinstance(nets, list):
             raise InputError(f"{path}: 'links[{index}].nets' is not a list of nets")
         if "ct" in nets:
-            reaches += [abs(_nm(record, f"links.{index}.x_um.{end}", path)) for end in (0, 1)]
+            xs = [_nm(record, f"links.{index}.x_um.{end}", path) for end in (0, 1)]
+            ys = [_nm(record, f"links.{index}.y_um.{end}", path) for end in (0, 1)]
+            reaches += [abs(x) for x in xs]
+            expected["tap_links"].append(db.Box(min(xs), min(ys), max(xs), max(ys)))
     pins = _field(record, "pins", path)
     if not isinstance(pins, dict) or not pins:
         raise InputError(f"{path}: 'pins' is not a table of pin positions")
     reaches += [abs(_nm(record, f"pins.{name}.0", path)) + expected["width"] // 2 for name in pins]
     expected["zone"] = max(reaches)
+
+    expected["shunt"] = _shunt(record, path)
+    expected["shield"] = _shield(record, path)
     return expected
+
+
+def _option(record, name, path):
+    value = _field(record, name, path)
+    if value is not None and not isinstance(value, dict):
+        raise InputError(f"{path}: '{name}' is {value!r}, neither null nor a table")
+    return value
+
+
+def _positive(record, dotted, path):
+    value = _nm(record, dotted, path)
+    if value <= 0:
+        raise InputError(f"{path}: '{dotted}' is {value / 1000:g}, not a positive length")
+    return value
+
+
+def _shunt(record, path):
+    if _option(record, "shunt", path) is None:
+        return None
+    vias = _field(record, "shunt.vias", path)
+    if isinstance(vias, bool) or not isinstance(vias, int) or vias < 0:
+        raise InputError(f"{path}: 'shunt.vias' is {vias!r}, not a count of via4")
+    rects = db.Region()
+    for index in range(len(_list(record, "shunt.rects_um", path))):
+        if len(_list(record, f"shunt.rects_um.{index}", path)) != 4:
+            raise InputError(f"{path}: 'shunt.rects_um.{index}' is not [left, bottom, right, top]")
+        rects.insert(db.Box(*(_nm(record, f"shunt.rects_um.{index}.{corner}", path) for corner in range(4))))
+    return dict(gap=_positive(record, "shunt.gap_um", path), pitch=_positive(record, "params.shunt_via_pitch", path),
+                vias=vias, rects=rects.merged())
+
+
+def _shield(record, path):
+    if _option(record, "shield", path) is None:
+        return None
+    return {name: _positive(record, f"shield.{name}_um", path)
+            for name in ("finger", "slot", "extent", "rib_edge", "rib")}
 
 
 # WINDING
@@ -361,14 +415,52 @@ def recover_winding(met5, expected, result):
     return drawn
 
 
+# MET4
+def turn_bands(turns, width, spacing, inner):
+    """Inner and outer half size of every turn's band, outermost first."""
+    bands = []
+    for turn in range(turns):
+        low = round(inner / 2 + (turns - 1 - turn) * (width + spacing))
+        bands.append((low, low + round(width)))
+    return bands
+
+
+def sort_met4(met4, bands, window, result):
+    """A crossunder joins two turn bands at a crossing. Every other met4 must lie under a single band."""
+    rings = [square(high) - square(low) for low, high in bands]
+    bounds = met4.bbox()
+    central = db.Region(db.Box(-window, bounds.bottom, window, bounds.top)) if window else db.Region()
+    crossunders, pieces = [], []
+    for polygon in sorted(met4.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
+        shape = db.Region(polygon)
+        under = [turn for turn, ring in enumerate(rings) if not (shape & ring).is_empty()]
+        if len(under) > 1 and not (shape & central).is_empty():
+            crossunders.append(shape)
+        elif len(under) > 1:
+            result.problems.append(f"met4 at {span(shape.bbox())} joins turns {under[0]} and {under[-1]} away from "
+                                   "every crossing")
+        elif under:
+            pieces.append((under[0], shape))
+        else:
+            result.problems.append(f"met4 at {span(shape.bbox())} lies under no turn of the winding")
+    return crossunders, pieces, central
+
+
 # CROSSUNDERS
-def recover_crossunders(met4, via4, met5, result):
-    ends = []
-    for index, piece in enumerate(sorted(met4.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)), 1):
-        box = piece.bbox()
+def recover_crossunders(crossunders, central, met4, via4, met5, shunt_found, result):
+    ends, cores, joined = [], [], db.Region()
+    for index, shape in enumerate(crossunders, 1):
+        core = (shape & central).merged()
+        box = core.bbox()
         where = (f"crossunder {index} (met4 x {um(box.left)} to {um(box.right)} um, "
                  f"y {um(box.bottom)} to {um(box.top)} um)")
-        vias = via4.interacting(db.Region(piece))
+        beyond = shape - central
+        if not beyond.is_empty():
+            joined += beyond
+            result.problems.append(f"{where} runs on past its crossing window (|x| <= {um(central.bbox().right)} um) "
+                                   f"into met4 at {span(beyond.bbox())}, so the shunt winding joins it and would hide "
+                                   "an opened crossunder from LVS")
+        vias = via4.interacting(core)
         along_x = box.width() >= box.height()
         middle = box.center().x if along_x else box.center().y
         counts = [0, 0]
@@ -386,13 +478,219 @@ def recover_crossunders(met4, via4, met5, result):
                                    f"its {ends_named[1]} end")
         if not (vias - met5).is_empty():
             result.problems.append(f"{where} has via4 that does not land on met5")
+        cores.append(core)
     stray = via4.not_interacting(met4)
     if not stray.is_empty():
         count = stray.count()
-        result.problems.append(f"{count} via4 {'lies' if count == 1 else 'lie'} outside every met4 crossunder")
-    result.figures["crossunders"] = met4.count()
+        result.problems.append(f"{count} via4 {'lies' if count == 1 else 'lie'} outside every met4 crossunder"
+                               + (" and shunt piece" if shunt_found else ""))
+    result.figures["crossunders"] = len(crossunders)
     result.figures["vias_min_per_end"] = min(ends) if ends else "none"
-    return ends
+    return ends, cores, joined
+
+
+# SHUNT WINDING
+def _along(box, width):
+    """Axis of the band that a link interrupts, found from the link being W wide across it."""
+    if box.height() == width and box.width() != width:
+        return "x"
+    if box.width() == width and box.height() != width:
+        return "y"
+    return "xy"
+
+
+def _spans(intervals):
+    merged = []
+    for low, high in sorted(intervals):
+        if merged and low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    return merged
+
+
+def check_runs(where, piece, vias, band, pitch, result):
+    """via4 along every straight run of a shunt piece, corners left out.
+
+    The generator puts a block at both ends of a run and spreads the rest over the whole number of
+    pitches that fit, so neighbouring blocks stand between one and two pitches apart. A run with no
+    via4 passes only when it is no longer than a pitch, because it is then tied through its corner.
+    """
+    low, high = band
+    strips = (("bottom", db.Box(-low, -high, low, -low), "x"), ("top", db.Box(-low, low, low, high), "x"),
+              ("left", db.Box(-high, -low, -low, low), "y"), ("right", db.Box(low, -low, high, low), "y"))
+    for side, strip, axis in strips:
+        for run in (piece & db.Region(strip)).merged().each():
+            box = run.bbox()
+            start, stop = (box.left, box.right) if axis == "x" else (box.bottom, box.top)
+            spans = _spans(((via.bbox().left, via.bbox().right) if axis == "x" else (via.bbox().bottom, via.bbox().top))
+                           for via in vias.interacting(db.Region(run)).each())
+            if not spans:
+                if stop - start > pitch:
+                    result.problems.append(f"{where} has no via4 along its {side} run, {axis} {um(start)} to "
+                                           f"{um(stop)} um")
+                continue
+            for end, distance in ((start, spans[0][0] - start), (stop, stop - spans[-1][1])):
+                if distance > pitch:
+                    result.problems.append(f"{where} has no via4 within the recorded pitch of {um(pitch)} um of its "
+                                           f"end at {axis} = {um(end)} um on the {side} side")
+            for (_, left), (right, _) in zip(spans, spans[1:]):
+                if right - left > 2 * pitch:
+                    result.problems.append(f"{where} has via4 {um(right - left)} um apart on the {side} side at "
+                                           f"{axis} {um(left)} to {um(right)} um, more than twice the recorded pitch "
+                                           f"of {um(pitch)} um")
+
+
+def _shortfall(piece, obstacle, axis, gap):
+    """Distance along the band from a shunt piece to an obstacle, or None when it is the gap or more."""
+    grown = obstacle.sized(db.Vector(gap if "x" in axis else 0, gap if "y" in axis else 0))
+    near = piece & grown
+    if near.is_empty():
+        return None
+    if not (piece & obstacle).is_empty():
+        return 0
+    reach, box = near.bbox(), obstacle.bbox()
+    dx = max(reach.left - box.right, box.left - reach.right, 0)
+    dy = max(reach.bottom - box.top, box.bottom - reach.top, 0)
+    return max(dx, dy)
+
+
+def check_shunt(pieces, cores, joined, regions, expected, bands, width, result):
+    shunt = expected["shunt"]
+    drawn = joined.dup()
+    for _, piece in pieces:
+        drawn += piece
+    vias = regions["via4"].interacting(drawn)
+    if pieces or shunt:
+        result.figures["shunt_pieces"] = len(pieces)
+        result.figures["shunt_vias"] = vias.count()
+    if shunt is None:
+        if pieces:
+            result.problems.append(f"{len(pieces)} met4 piece{'s lie' if len(pieces) > 1 else ' lies'} under a "
+                                   f"single turn, within {span(drawn.bbox())}, but the record has no shunt winding")
+        return
+    if not pieces:
+        result.problems.append("the record has a met4 shunt winding, but no met4 lies under a single turn")
+        return
+
+    # obstacles the shunt must stop short of, with the axis of their band
+    obstacles = []
+    for index, core in enumerate(cores, 1):
+        centre = core.bbox().center()
+        obstacles.append((f"crossunder {index}", core, "x" if abs(centre.y) >= abs(centre.x) else "y"))
+    if regions["met5_res"].is_empty():
+        result.problems.append(f"no {layer_name('met5_res')} shapes, so the shunt's gap to the links cannot be checked")
+    for link in regions["met5_res"].each():
+        box = link.bbox()
+        obstacles.append((f"the rm5 link at {span(box)}", db.Region(link), _along(box, width)))
+    links = expected["tap_links"]
+    if not links:
+        result.problems.append("the record has no centre-tap link, so the shunt's gap to the centre-tap strap "
+                               "cannot be checked")
+    else:
+        strap = db.Region()
+        for box in links:
+            strap.insert(box)
+        reach = strap.bbox()
+        axis = "x" if all(box.bottom == reach.bottom and box.top == reach.top for box in links) else \
+            "y" if all(box.left == reach.left and box.right == reach.right for box in links) else "xy"
+        obstacles.append(("the centre-tap strap", db.Region(reach) - strap, axis))
+
+    gap = shunt["gap"]
+    for index, (turn, piece) in enumerate(pieces, 1):
+        where = f"shunt piece {index} (met4 {span(piece.bbox())})"
+        outside = piece - regions["met5"]
+        if not outside.is_empty():
+            result.problems.append(f"{where} has {outside.area() / 1e6:.6g} um2 outside met5, within "
+                                   f"{span(outside.bbox())}")
+        on_piece = regions["via4"].interacting(piece)
+        if on_piece.is_empty():
+            result.problems.append(f"{where} carries no via4")
+        else:
+            if not (on_piece - regions["met5"]).is_empty():
+                result.problems.append(f"{where} has via4 that does not land on met5")
+            check_runs(where, piece, on_piece, bands[turn], shunt["pitch"], result)
+        for name, obstacle, axis in obstacles:
+            distance = _shortfall(piece, obstacle, axis, gap)
+            if distance == 0 and not name.startswith("crossunder"):
+                result.problems.append(f"{where} runs under {name}")
+            elif distance is not None:
+                result.problems.append(f"{where} ends {um(distance)} um from {name}, less than the recorded gap of "
+                                       f"{um(gap)} um")
+
+    difference = drawn.merged() ^ shunt["rects"]
+    if not difference.is_empty():
+        result.problems.append(f"the shunt's met4 differs from the record's rectangles by "
+                               f"{difference.area() / 1e6:.6g} um2, within {span(difference.bbox())}")
+
+
+# GROUND SHIELD
+def split_li(regions, expected):
+    """Shield and ring parts of li.
+
+    li within W of the coil's outer edge belongs to the shield. li farther out that reaches it before
+    the ring's inner edge on tap and met1 is one of its ties, and the rest is the ring.
+    """
+    li = regions["li"]
+    edge = expected["odm"] // 2 + expected["width"]
+    inside = li & square(edge)
+    frame = regions["tap"] + regions["met1"]
+    reach = opening(frame) if not frame.is_empty() else 0
+    band = ((li & square(reach)) - square(edge)).merged() if reach > edge else db.Region()
+    hanging = band.interacting(inside)
+    ring = ((li - square(edge)) - hanging).merged()
+    return (inside + hanging).merged(), ring, hanging.interacting(ring)
+
+
+def check_shield(shield, ties, expected, result):
+    spec = expected["shield"]
+    if spec is None:
+        if not shield.is_empty():
+            result.problems.append(f"{shield.area() / 1e6:.6g} um2 of li lies inside the guard ring, within "
+                                   f"{span(shield.bbox())}, but the record has no shield")
+        return
+    ribs = (db.Region(db.Box(-spec["extent"], spec["rib_edge"] - spec["rib"], spec["extent"], spec["rib_edge"]))
+            + db.Region(db.Box(-spec["extent"], -spec["rib_edge"], spec["extent"], -spec["rib_edge"] + spec["rib"]))
+            + db.Region(db.Box(-spec["rib"] // 2, -spec["rib_edge"], spec["rib"] // 2, spec["rib_edge"])))
+    result.figures["shield_fingers"] = (shield - ribs).merged().count()
+    result.figures["shield_ties"] = ties.count()
+    if shield.is_empty():
+        result.problems.append("the record has an li ground shield, but no li lies inside the guard ring")
+        return
+
+    loops = shield.holes()
+    if not loops.is_empty():
+        result.problems.append(f"the li shield closes {loops.count()} loop{'s' if loops.count() > 1 else ''} "
+                               f"around {span(loops.bbox())}, so eddy current can circulate in it")
+
+    extent = spec["extent"]
+    core = shield & square(extent)
+    box = core.bbox() if not core.is_empty() else db.Box(0, 0, 0, 0)
+    for side, reach in (("left", -box.left), ("right", box.right), ("bottom", -box.bottom), ("top", box.top)):
+        if reach < extent:
+            result.problems.append(f"the li shield reaches {um(reach)} um from the centre on the {side}, short of "
+                                   f"the recorded extent of {um(extent)} um")
+
+    # The fingers are centred in their row, so the slot beside the last one can grow by up to half
+    # a finger pitch. One missing finger leaves two slots and a finger, which is wider.
+    widest = spec["slot"] + (spec["finger"] + spec["slot"]) / 2
+    footprint = (square(extent) - square(spec["rib_edge"])).transformed(db.ICplxTrans(float(FINE)))
+    open_area = (footprint - shield.transformed(db.ICplxTrans(float(FINE)))).merged()
+    open_area = open_area.sized(-round(widest)).sized(round(widest)) & footprint
+    if not open_area.is_empty():
+        box = open_area.bbox()
+        result.problems.append(f"the li shield leaves {open_area.area() / FINE ** 2 / 1e6:.6g} um2 uncovered in gaps "
+                               f"wider than a slot and half a finger pitch ({um(widest)} um), within x "
+                               f"{fine_um(box.left)} to {fine_um(box.right)} um, y {fine_um(box.bottom)} to "
+                               f"{fine_um(box.top)} um")
+
+    if ties.is_empty():
+        result.problems.append("the li shield has no tie to the guard ring's li, so it floats")
+    elif ties.count() > 1:
+        places = ", ".join(f"({um(tie.bbox().center().x)}, {um(tie.bbox().center().y)})"
+                           for tie in sorted(ties.each(), key=lambda tie: (tie.bbox().left, tie.bbox().bottom)))
+        result.problems.append(f"the li shield is tied to the guard ring's li at {ties.count()} places {places} um, "
+                               "expected exactly one, so shield and ring close a loop")
 
 
 # GUARD RING
@@ -429,10 +727,11 @@ def ring_distance(ring, box):
     return nearest
 
 
-def check_ring(regions, winding, result):
+def check_ring(regions, winding, shielded, result):
     for name in RING_LAYERS + ("psdm", "licon", "mcon"):
         if regions[name].is_empty():
-            result.problems.append(f"no {layer_name(name)} shapes, so the guard ring is missing on {name}")
+            beside = " outside the shield" if shielded and name == "li" else " shapes"
+            result.problems.append(f"no {layer_name(name)}{beside}, so the guard ring is missing on {name}")
     if not regions["tap"].is_empty() and not (regions["tap"] - regions["psdm"]).is_empty():
         result.problems.append("tap lies outside psdm, so the guard ring is not a p+ tap")
     if winding is None:
@@ -484,22 +783,37 @@ def check(gds, expect):
                for name, pair in LAYERS.items()}
     result = Result()
     winding = recover_winding(regions["met5"], expected, result)
-    ends = recover_crossunders(regions["met4"], regions["via4"], regions["met5"], result)
-    distance = check_ring(regions, winding, result)
+
+    # met4 sorted by the bands of the drawn winding, or of the record when none was recovered
+    figures = winding or dict(turns=expected["n_turns"], width=expected["width"], spacing=expected["spacing"],
+                              inner=expected["inner"])
+    bands = turn_bands(figures["turns"], figures["width"], figures["spacing"], figures["inner"])
+    crossunders, pieces, central = sort_met4(regions["met4"], bands, expected["window"], result)
+    ends, cores, joined = recover_crossunders(crossunders, central, regions["met4"], regions["via4"], regions["met5"],
+                                              bool(pieces), result)
+    check_shunt(pieces, cores, joined, regions, expected, bands, round(figures["width"]), result)
+
+    shield, ring_li, ties = split_li(regions, expected)
+    check_shield(shield, ties, expected, result)
+    distance = check_ring(dict(regions, li=ring_li), winding, not shield.is_empty(), result)
 
     # COMPARISON WITH THE RECORD
     drawn = {}
     if winding:
         drawn.update(n_turns=winding["turns"], width=winding["width"], spacing=winding["spacing"],
                      inner=winding["inner"], odm=winding["odm"])
-        if regions["met4"].count() != winding["turns"] - 1:
-            result.problems.append(f"{regions['met4'].count()} met4 crossunders for N = {winding['turns']} turns, "
+        if len(crossunders) != winding["turns"] - 1:
+            result.problems.append(f"{len(crossunders)} met4 crossunders for N = {winding['turns']} turns, "
                                    f"expected {winding['turns'] - 1}")
-    drawn.update(crossunders=regions["met4"].count(), vias=sorted(ends))
+    drawn.update(crossunders=len(crossunders), vias=sorted(ends))
     if distance is not None:
         drawn["ring_distance"] = distance
+    if expected["shunt"] and pieces:
+        drawn["shunt_vias"] = result.figures["shunt_vias"]
+        expected["shunt_vias"] = expected["shunt"]["vias"]
     labels = dict(n_turns="n_turns", width="width W", spacing="spacing S", inner="l_in", odm="ODM",
-                  crossunders="crossunders", vias="via4 per crossunder end", ring_distance="ring distance")
+                  crossunders="crossunders", vias="via4 per crossunder end", ring_distance="ring distance",
+                  shunt_vias="shunt via4")
     for key, value in drawn.items():
         want = expected[key]
         if value == want:

@@ -27,10 +27,10 @@ Drawing
   extracts them as ``sky130_fd_pr__res_generic_m5``, which is what the schematic holds, so an
   opened crossunder splits a net and fails LVS. They cut the winding into segments (below).
 - The shunt winding (``shunt = "met4"``, the default) is met4 under every met5 band, tied to it by
-  via4 blocks of two rows across the band at both ends of every straight run and at most 20 um
-  apart. It stops 2 um short of every crossing, the port opening, the centre-tap strap and every
+  via4 blocks of two rows across the band at both ends of every straight run, starting at most
+  20 um apart. It stops 2 um short of every crossing, the port opening, the centre-tap strap and every
   link, so each piece belongs to one segment, and an opened crossunder still splits its net (case
-  T3). The default coil has 22 shunt pieces and 5600 via4 in them.
+  T3). The default coil has 22 shunt rectangles, which join at the corners into 14 pieces, and 6700 via4 in them.
 - The patterned ground shield (``shield = "li"``) is li under the winding: a rib of width W inside
   the opening at the top and at the bottom, a spine of width W on the axis joining them, horizontal
   fingers from the spine out under the left and right sides, and vertical fingers from the ribs out
@@ -388,7 +388,13 @@ zone of the crossings, the port leads and the centre-tap links, whose extent com
 The corner squares are compared with an ideal square winding built from the recovered figures.
 The check then finds every crossunder with an equal via4 array at each end, and confirms that the
 guard ring surrounds the coil at 2 W or more with exactly one slit through tap, li and met1. It
-compares everything with the generator's record. ``make test`` runs it on the built coil. For the
+compares everything with the generator's record. met4 under two turn bands inside the crossing
+window is a crossunder, and met4 under one band is a shunt piece. Every shunt piece must lie under
+met5, carry via4 within half a pitch of each end and at most a pitch apart, and stop the recorded
+gap short of every crossunder, link and the centre-tap strap, so a shunt that would hide an opened
+crossunder fails (case T3). The li shield inside the ring must have no loop, reach its recorded
+extent, and be tied to the ring's li at exactly one place, and the ring's slit and distance are
+measured on the ring alone. ``make test`` runs it on the built coil. For the
 default coil it recovers N = 2, W = 30 um, S = 2 um, ODM = 334 um, one crossunder with 162 cuts at
 each end, a ring distance of 60 um and one slit. Every failure branch has a planted case in
 ``tests/cases/geometry/`` that must fail with its own message.

@@ -416,7 +416,7 @@ def test_segmented_figures_of_table_one_by_hand():
 def test_printed_segmented_figures(printed_report):
     assert first_cell(printed_report, "segmented L/2 nH")[0] == "5.02"
     assert first_cell(printed_report, "segmented 2 C fF")[0] == "219"
-    assert first_cell(printed_report, "segmented Fr differential GHz")[0] == "4.82"
+    assert first_cell(printed_report, "segmented Fr differential GHz")[0] == "4.83"
     assert first_cell(printed_report, "segmented 1/(2 pi sqrt(L C)) GHz")[0] == "4.80"
     assert first_cell(printed_report, "his Cf / segmented 2 C")[0] == "0.817"
     # Q only where his table gives one: the four rows of Table I have none, the two of Table II do

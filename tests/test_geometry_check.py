@@ -163,24 +163,25 @@ def test_option_figures_by_hand(views, capsys):
     assert "ring_distance_um = 60" in lines
 
 
-# Turn 0's bottom run, from the corner at x = -137 um to the link gap at -95 um, holds only its two
-# end blocks of via4. Their cuts are 42 - 2 x 2.71 = 36.58 um apart (block 3.02 um, enclosure 0.31 um),
-# the widest step of the default shunt.
-@pytest.mark.parametrize("pitch, passes", [(18.29, True), (18.285, False)])
-def test_shunt_via_step_limit_is_twice_the_pitch(views, tmp_path, pitch, passes):
+# Blocks of via4 start at most one pitch apart along a run, so the cuts of neighbouring blocks are at
+# most a pitch less a block (3.02 um) apart. The widest step of this coil is on the left run of piece
+# 5, between the cuts at y -23.11 and -5.71 um: 17.4 um.
+@pytest.mark.parametrize("pitch, passes", [(17.4, True), (17.395, False)])
+def test_shunt_via_step_limit_is_the_pitch(views, tmp_path, pitch, passes):
     built = views(BOTH)
     record = edited(built, tmp_path, lambda record: record["params"].update(shunt_via_pitch=pitch))
     result = check(built["gds"], record)
     assert result.passed == passes, result.problems
     if not passes:
-        assert ("shunt piece 1 (met4 x -167 to -95 um, y -167 to -3 um) has via4 36.58 um apart on the bottom "
-                "side at x -134.29 to -97.71 um, more than twice the recorded pitch of 18.285 um") in result.problems
+        assert ("shunt piece 5 (met4 x -135 to -19 um, y -135 to -3 um) has via4 17.4 um apart on the left "
+                "side at y -23.11 to -5.71 um, more than the recorded pitch of 17.395 um") in result.problems
 
 
 # With the end block at x -51.62 to -48.6 um gone, the last cut of the piece before the crossing
-# ends at -73.96 + 3.02 - 0.31 = -71.25 um, 22.65 um short of the piece's end.
-@pytest.mark.parametrize("pitch, passes", [(22.65, True), (22.645, False)])
-def test_shunt_via_end_limit_is_the_pitch(views, tmp_path, pitch, passes):
+# ends at -66.205 + 1.6 + 0.8 = -63.805 um, 15.205 um short of the piece's end, which passes a pitch
+# whose half is at least that.
+@pytest.mark.parametrize("pitch, passes", [(30.41, True), (30.405, False)])
+def test_shunt_via_end_limit_is_half_the_pitch(views, tmp_path, pitch, passes):
     built = views(BOTH)
     changed = tmp_path / "changed.gds"
     apply_changes(built["gds"], changed, [dict(action="remove", layers=[[71, 44]], box_um=[-52.0, 137.0, -48.6, 167.0])])
@@ -191,8 +192,8 @@ def test_shunt_via_end_limit_is_the_pitch(views, tmp_path, pitch, passes):
     result = check(changed, edited(built, tmp_path, edit))
     assert result.passed == passes, result.problems
     if not passes:
-        assert ("shunt piece 13 (met4 x -96.3 to -48.6 um, y 137 to 167 um) has no via4 within the recorded pitch "
-                "of 22.645 um of its end at x = -48.6 um on the top side") in result.problems
+        assert ("shunt piece 13 (met4 x -96.3 to -48.6 um, y 137 to 167 um) has no via4 within half the recorded "
+                "pitch of 30.405 um of its end at x = -48.6 um on the top side") in result.problems
 
 
 def test_shield_gap_at_the_limit_passes(views, tmp_path):

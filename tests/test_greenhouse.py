@@ -325,7 +325,7 @@ def test_segment_matrix_of_the_default_coil():
 
 
 def test_command_line(capsys):
-    assert main([]) == 0
+    assert main(["-D", "width=30", "-D", "inner=210"]) == 0
     output = capsys.readouterr().out
     assert "1.8550 nH" in output and "1.9569 nH" in output and "-5.21 %" in output
     assert main(["-D", "turns=0"]) == 2

@@ -512,9 +512,9 @@ def _spans(intervals):
 def check_runs(where, piece, vias, band, pitch, result):
     """via4 along every straight run of a shunt piece, corners left out.
 
-    The generator puts a block at both ends of a run and spreads the rest over the whole number of
-    pitches that fit, so neighbouring blocks stand between one and two pitches apart. A run with no
-    via4 passes only when it is no longer than a pitch, because it is then tied through its corner.
+    The generator puts a block at both ends of a run and spreads the rest so that neighbouring blocks
+    start at most one pitch apart, so an end block missing leaves more than half a pitch bare. A run with no via4 passes only when it is no longer than a pitch,
+    because it is then tied through its corner.
     """
     low, high = band
     strips = (("bottom", db.Box(-low, -high, low, -low), "x"), ("top", db.Box(-low, low, low, high), "x"),
@@ -531,13 +531,13 @@ def check_runs(where, piece, vias, band, pitch, result):
                                            f"{um(stop)} um")
                 continue
             for end, distance in ((start, spans[0][0] - start), (stop, stop - spans[-1][1])):
-                if distance > pitch:
-                    result.problems.append(f"{where} has no via4 within the recorded pitch of {um(pitch)} um of its "
-                                           f"end at {axis} = {um(end)} um on the {side} side")
+                if distance > pitch / 2:
+                    result.problems.append(f"{where} has no via4 within half the recorded pitch of {um(pitch)} um "
+                                           f"of its end at {axis} = {um(end)} um on the {side} side")
             for (_, left), (right, _) in zip(spans, spans[1:]):
-                if right - left > 2 * pitch:
+                if right - left > pitch:
                     result.problems.append(f"{where} has via4 {um(right - left)} um apart on the {side} side at "
-                                           f"{axis} {um(left)} to {um(right)} um, more than twice the recorded pitch "
+                                           f"{axis} {um(left)} to {um(right)} um, more than the recorded pitch "
                                            f"of {um(pitch)} um")
 
 

@@ -570,7 +570,7 @@ def _via_blocks(straight, across, horizontal, width, size, metal):
     block, pitch = size["via_block"], size["via_pitch"]
     if high - low < block:
         return []
-    count = max(1, (high - low - block) // pitch)
+    count = max(1, -(-(high - low - block) // pitch))  # blocks at most one pitch apart
     starts = [low + round(index * (high - low - block) / count) for index in range(count + 1)]
     vias = []
     enclosure = round(metal.via4_met5_enclosure * NM)

@@ -1,4 +1,4 @@
-says = "shunt piece 13 (met4 x -96.3 to -48.6 um, y 137 to 167 um) has no via4 within the recorded pitch of 20 um of its end at x = -48.6 um on the top side"
+says = "shunt piece 13 (met4 x -96.3 to -48.6 um, y 137 to 167 um) has no via4 within half the recorded pitch of 20 um of its end at x = -48.6 um on the top side"
 
 [params]
 turns = 2

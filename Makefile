@@ -13,7 +13,12 @@ default: signoff
 
 all: gds spice
 
-gds spice: $(BUILD)/gds/ind_diff.gds
+gds: $(BUILD)/gds/ind_diff.gds
+
+spice: $(BUILD)/gds/ind_diff.gds $(BUILD)/spice/vco_core.spice
+
+$(BUILD)/spice/vco_core.spice: $(BUILD)/gds/ind_diff.gds becket_coil/cells/*.py templates/spice/vco_core.spice.j2
+	$(PYTHON) -m becket_coil.cells.vco --build $(BUILD)
 
 $(BUILD)/gds/ind_diff.gds: becket_coil/inductor/*.py becket_coil/kit.py templates/spice/ind_diff.spice.j2
 	$(PYTHON) -m becket_coil.inductor.generate --build $(BUILD)

@@ -102,10 +102,10 @@ def test_merged_netlist_keeps_every_other_card():
             assert f"{fields[0]} {fields[1]} {fields[0]}_sub {fields[3]}" in cards
         else:
             assert line in cards
-    pieces = len(model.pieces)
-    assert pieces == 2 * (1 + 2 * 6 + 1)
-    assert sum(card.startswith("L") for card in cards) == pieces
-    assert sum(card.startswith("K") for card in cards) <= pieces * (pieces - 1) // 2
+    assert len(model.pieces) == 2 * (1 + 2 * 6 + 1)
+    # the pieces of one link carry one current and are written as one inductor
+    assert sum(card.startswith("L") for card in cards) == len(LINKS) == 14
+    assert sum(card.startswith("K") for card in cards) <= 14 * 13 // 2
     # the middle of segment n4 falls on its crossunder, so both its pieces hold met4 and one via array
     assert sum(" sky130_fd_pr__res_generic_m4 " in card for card in cards) == 2
     assert model.pieces["n4a"].via_ohm == pytest.approx(model.pieces["n4b"].via_ohm) and model.pieces["n4a"].via_ohm > 0
@@ -113,12 +113,17 @@ def test_merged_netlist_keeps_every_other_card():
 
 def test_coupling_cards_are_the_greenhouse_matrix():
     merged, model, _ = merge(EXTRACTED, INFO)
-    coupling = {tuple(card.split()[1:3]): float(card.split()[3]) for card in merged.splitlines()
-                if card.startswith("K")}
-    # pieces of the two halves on the same side of the coil run the same way round, so they aid
-    value = coupling[("Lp2b", "Ln5a")] if ("Lp2b", "Ln5a") in coupling else coupling[("Ln5a", "Lp2b")]
-    assert value == pytest.approx(model.inductance.coupling("p2b", "n5a"), abs=1e-6)
-    assert all(abs(k) < 1 for k in coupling.values())
+    cards = {card.split()[0]: card.split() for card in merged.splitlines() if card[:1] in "LK"}
+    # link p2 carries pieces p2b and p3a, link n5 carries n5b and n6a; each inductor is the sum of its
+    # pieces' matrix, and the coupling is the sum of the cross terms over the two inductors
+    henry = model.inductance
+    own = {"p2": ("p2b", "p3a"), "n5": ("n5b", "n6a")}
+    total = {link: sum(henry.mutual(a, b) for a in pieces for b in pieces) for link, pieces in own.items()}
+    assert float(cards["Lp2"][3]) == pytest.approx(total["p2"], rel=1e-5)
+    mutual = sum(henry.mutual(a, b) for a in own["p2"] for b in own["n5"])
+    card = cards.get("Kp2_n5") or cards.get("Kn5_p2")
+    assert float(card[3]) == pytest.approx(mutual / math.sqrt(total["p2"] * total["n5"]), abs=1e-5)
+    assert all(abs(float(fields[3])) < 1 for name, fields in cards.items() if name.startswith("K"))
 
 
 def test_schematic_without_ends_is_refused():

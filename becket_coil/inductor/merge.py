@@ -176,39 +176,47 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
     # layer's AC factor, so the corner's sheet resistance and etch bias give the model's squares. Via
     # resistance rides on the met5 length at this corner's sheet resistance. Where the shunt runs
     # under met5, the two layers are two resistors in parallel.
+    # The pieces that replace one link carry one current, so they are written as one inductor whose
+    # self and mutual inductances are the sums over their pieces. That keeps the K cards few.
     conductor = model.conductor
+    henry = model.inductance.henry
+    position = {piece: i for i, piece in enumerate(model.inductance.names)}
+    members = {record_name: [position[piece] for piece in model.links[record_name][2]] for record_name in chain.links}
     replaced = {}
     for record_name, (index, name, a, b) in chain.links.items():
         pieces = model.links[record_name][2]
-        steps = [a] + [f"{name}_{k}" for k in range(1, len(pieces))] + [b]
-        lines = [f"* {name}: coil pieces {', '.join(pieces)}"]
-        for k, piece_name in enumerate(pieces):
+        inductance = sum(henry[i][j] for i in members[record_name] for j in members[record_name])
+        node = f"{record_name}_l"
+        lines = [f"* {name}: coil pieces {', '.join(pieces)}",
+                 f"L{record_name} {a} {node} {inductance:.6e}"]
+        parts = []
+        for piece_name in pieces:
             piece = model.pieces[piece_name]
             run = piece.run
-            node = f"{piece_name}_l"
-            lines.append(f"L{piece_name} {steps[k]} {node} {model.inductance.inductance(piece_name):.6e}")
             plain = run.met5 * conductor.met5_factor + piece.via_ohm / conductor.met5_sheet * conductor.met5_width
-            parts = [(f"R{piece_name}_m5", [(MET5, plain)])] if plain > 0 else []
+            if plain > 0:
+                parts.append((f"R{piece_name}_m5", [(MET5, plain)]))
             if run.shunted:
                 parts.append((f"R{piece_name}_s", [(MET5, run.shunted * conductor.met5_factor),
                                                    (MET4, run.shunted * conductor.met4_factor)]))
             if run.met4:
                 parts.append((f"R{piece_name}_m4", [(MET4, run.met4 * conductor.met4_factor)]))
-            if not parts:
-                raise MergeError(f"coil piece {piece_name} holds no metal")
-            for position, (tag, resistors) in enumerate(parts):
-                end = steps[k + 1] if position == len(parts) - 1 else f"{tag}_e"
-                for number, (model_name, length) in enumerate(resistors):
-                    lines.append(f"{tag}{'' if number == 0 else '_4'} {node} {end} {model_name} "
-                                 f"w={width:g} l={length:.4f}")
-                node = end
+        if not parts:
+            raise MergeError(f"link {record_name} carries no metal")
+        for step, (tag, resistors) in enumerate(parts):
+            end = b if step == len(parts) - 1 else f"{tag}_e"
+            for number, (model_name, length) in enumerate(resistors):
+                lines.append(f"{tag}{'' if number == 0 else '_4'} {node} {end} {model_name} w={width:g} l={length:.4f}")
+            node = end
         replaced[index] = lines
 
-    names = model.inductance.names
+    names = list(chain.links)
     coupling = []
     for i, first in enumerate(names):
         for second in names[i + 1:]:
-            value = model.inductance.coupling(first, second)
+            mutual = sum(henry[x][y] for x in members[first] for y in members[second])
+            own = [sum(henry[x][y] for x in members[name] for y in members[name]) for name in (first, second)]
+            value = mutual / (own[0] * own[1]) ** 0.5
             if abs(value) >= COUPLING_FLOOR:
                 coupling.append(f"K{first}_{second} L{first} L{second} {value:.6f}")
 
@@ -254,12 +262,14 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
         if missing:
             raise MergeError(f"segments {', '.join(missing)} have no capacitance to {substrate} in the netlist")
 
+    # the coupling and the model's capacitances close the subcircuit that holds the links
+    first_link = min(index for index, *_ in chain.links.values())
     out = []
     extra = coupling + extra
     for index, card in enumerate(cards):
         if index in replaced:
             out += replaced[index]
-        elif extra and card.split()[:1] and card.split()[0].lower() == ".ends":
+        elif extra and index > first_link and card.split()[:1] and card.split()[0].lower() == ".ends":
             out += extra + [card]
             extra = []
         else:

@@ -1,0 +1,148 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+WINDOW = 20  # cycles
+SETTLED = 0.01  # largest change between the window's halves
+FLOOR = 0.010  # V, least settled amplitude
+START = 0.9  # share of the settled envelope that t_start waits for
+
+
+class WaveformError(RuntimeError):
+    pass
+
+
+# INPUT
+def read_columns(path, names):
+    """The columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path} is missing; the simulation wrote no waveform")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise WaveformError(f"{path} is empty")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise WaveformError(f"{path}:1 has no column {', '.join(missing)} (header: {' '.join(header)})")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(header):
+            raise WaveformError(f"{path}:{number} is not {len(header)} numbers: {line.strip()[:80]!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise WaveformError(f"{path} holds {len(rows)} sample, too few for a waveform")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise WaveformError(f"{path}: time does not rise strictly")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+# CYCLES
+def rising_crossings(time, signal):
+    """Times where the signal rises through zero, interpolated linearly."""
+    below = signal[:-1] < 0
+    above = signal[1:] >= 0
+    index = np.flatnonzero(below & above)
+    a, b = signal[index], signal[index + 1]
+    return time[index] + (time[index + 1] - time[index]) * (-a / (b - a))
+
+
+def envelopes(time, signal, crossings):
+    """Half the peak-to-peak of each whole cycle between consecutive rising crossings."""
+    values = []
+    for start, stop in zip(crossings[:-1], crossings[1:]):
+        inside = (time >= start) & (time <= stop)
+        part = signal[inside]
+        values.append((part.max() - part.min()) / 2 if part.size else 0.0)
+    return np.array(values)
+
+
+def mean_over(time, signal, start, stop):
+    """Time average of a sampled signal from start to stop, trapezoids with the ends interpolated."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+@dataclass
+class Oscillation:
+    settled: bool
+    reason: str  # why a run is not settled, or ""
+    amplitude: float  # V, half the peak-to-peak of the differential voltage over the window
+    t_start: float  # s from the edge
+    frequency: float = math.nan  # Hz, settled runs only
+    current: float = math.nan  # A, settled runs only
+
+    def figures(self, frequency_name):
+        """The lines the osc testbench prints, in the units of the specification's rows."""
+        lines = {}
+        if self.settled:
+            lines[frequency_name] = self.frequency / 1e9
+            lines["i_core_ma"] = self.current * 1e3
+        lines["amp_diff_v"] = self.amplitude
+        lines["t_start_ns"] = self.t_start * 1e9
+        return lines
+
+
+def measure(time, differential, supply_current, edge, window=WINDOW):
+    """Frequency, amplitude, current and start-up time of a run, or why it is not settled.
+
+    The window is the last `window` whole cycles. A run is settled when the envelope and the mean
+    supply current of the window's two halves differ by less than 1% and the envelope is at least
+    10 mV. An unsettled run gives the time from the edge to the end of the run as its start-up time.
+    """
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    supply_current = np.asarray(supply_current, dtype=float)
+    if not (time.shape == differential.shape == supply_current.shape) or time.ndim != 1:
+        raise WaveformError("time, voltage and current must be 1-D arrays of one length")
+    if not time[0] <= edge < time[-1]:
+        raise WaveformError(f"the edge at {edge * 1e9:g} ns lies outside the run, {time[0] * 1e9:g} ns "
+                            f"to {time[-1] * 1e9:g} ns")
+    after = time >= edge
+    run = time[-1] - edge
+    crossings = rising_crossings(time[after], differential[after])
+
+    if len(crossings) < 2 * window + 1:
+        tail = time >= time[-1] - run / 10
+        amplitude = float((differential[tail].max() - differential[tail].min()) / 2)
+        return Oscillation(False, f"{max(len(crossings) - 1, 0)} whole cycles after the edge, fewer than "
+                                  f"{2 * window}", amplitude, run)
+
+    cycles = envelopes(time, differential, crossings)
+    last = crossings[-window - 1:]
+    half = window // 2
+    first_half = cycles[-window:-half].mean()
+    second_half = cycles[-half:].mean()
+    amplitude = float((differential[(time >= last[0]) & (time <= last[-1])].max()
+                       - differential[(time >= last[0]) & (time <= last[-1])].min()) / 2)
+    current = mean_over(time, supply_current, last[0], last[-1])
+    current_first = mean_over(time, supply_current, last[0], last[half])
+    current_second = mean_over(time, supply_current, last[half], last[-1])
+
+    reason = ""
+    if amplitude < FLOOR:
+        reason = f"the envelope is {amplitude * 1e3:.2f} mV, below {FLOOR * 1e3:g} mV"
+    elif abs(second_half - first_half) > SETTLED * second_half:
+        reason = (f"the envelope moves from {first_half:.4g} V to {second_half:.4g} V between the halves "
+                  f"of the last {window} cycles")
+    elif abs(current_second - current_first) > SETTLED * abs(current_second):
+        reason = (f"the supply current moves from {current_first * 1e3:.4g} mA to {current_second * 1e3:.4g} mA "
+                  f"between the halves of the last {window} cycles")
+    if reason:
+        return Oscillation(False, reason, amplitude, run)
+
+    low = np.flatnonzero(cycles < START * amplitude)
+    started = crossings[low[-1] + 1] if len(low) else crossings[0]
+    return Oscillation(True, "", amplitude, started - edge, frequency=window / (last[-1] - last[0]),
+                       current=current)

@@ -1,0 +1,115 @@
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+from becket_coil.inductor.merge import MergeError, capacitances, find_chain, merge
+from becket_coil.inductor.model import Corner
+from becket_coil.spice import SpiceError, run_ngspice
+from becket_coil.waveform import WaveformError, measure, read_columns
+
+GEOMETRY = Path("build/gds/ind_diff.json")
+RES_CORNERS = {"high": "high", "low": "low", "nom": "nom", "typ": "nom", "": "nom"}
+BITS = 4
+EDGE = 2e-9  # s, 50% point of the en_osc edge
+RISE = 0.1e-9
+AFTER_EDGE = 125e-9  # the 100 ns limit, two 20-cycle windows at 2 GHz, and five loop time constants
+STEP = 5e-12  # s, largest time step; the frequency lies within 0.05% of a 2 ps run (tests/test_osc_bench.py)
+SEED_STEP = 50e-12  # s, time step of the random seed current, every one a breakpoint
+SEED_R = 250.0  # ohm, the tank's parallel resistance that the seed is sized for
+LOAD = 25e-15  # F on each tank node
+BOLTZMANN = 1.380649e-23
+VCTRL_MARGIN = 0.2  # V, vctrl runs from this to vdd less it
+
+# the low end of the range: every bank bit on and the varactor at its largest capacitance
+ENDS = (("f_low_ghz", (1 << BITS) - 1, "low"), ("f_high_ghz", 0, "high"))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise BenchError(f"${name} is not set; the osc bench runs under signoff")
+    return value
+
+
+def seed_sigma(temp_c):
+    """Standard deviation of the seed current: white noise of 4kT/R, whose voltage across the tank
+    has the variance kT/C, held for SEED_STEP, so its one-sided density 2 sigma^2 step is 4kT/R."""
+    kelvin = temp_c + 273.15
+    return math.sqrt(2 * BOLTZMANN * kelvin / (SEED_R * SEED_STEP))
+
+
+def deck(header, cells, vdd, temp, code, vctrl, name="osc"):
+    bits = " ".join(f"code{k}" for k in range(BITS))
+    lines = [f"* osc testbench, code {code}, vctrl {vctrl:g} V", f".include {header}", f".include {cells}",
+             f"vvdd vdd 0 {vdd:g}", f"ven_bias en_bias 0 {vdd:g}",
+             f"ven_osc en_osc 0 pwl(0 0 {EDGE - RISE / 2:.4e} 0 {EDGE + RISE / 2:.4e} {vdd:g})",
+             f"vvctrl vctrl 0 {vctrl:g}"]
+    lines += [f"vcode{k} code{k} 0 {vdd if (code >> k) & 1 else 0:g}" for k in range(BITS)]
+    lines += [f"xvco vdd 0 en_bias en_osc {bits} vctrl outp outn vco_core",
+              f"cloadp outp 0 {LOAD:g}", f"cloadn outn 0 {LOAD:g}",
+              f"iseed outp outn dc 0 trrandom(2 {SEED_STEP:g} 0 {seed_sigma(temp):.4e} 0)",
+              ".options method=trap reltol=1e-4",
+              # a first guess at the tank's level keeps Newton's first pass out of the varactor's cosh
+              # overflow, which ngspice reports as an error before gmin stepping finds the point
+              ".nodeset v(outp)=0.3 v(outn)=0.3",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {STEP:g} {EDGE + AFTER_EDGE:.4e} 0 {STEP:g}",
+              f"wrdata {name}.data v(outp) v(outn) i(vvdd)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def merged_cells(netlist, info, corner):
+    """The netlist with the coil model merged in: its capacitances on a schematic, Magic's kept on an
+    extraction, which the capacitor cards on the coil's segments tell apart."""
+    chain = find_chain(netlist, info)
+    between = capacitances(netlist)
+    nodes = set(chain.nodes.values())
+    touched = {node for pair in between for node in pair if node in nodes}
+    if touched and touched != nodes:
+        raise BenchError(f"only {len(touched)} of the coil's {len(nodes)} nets carry capacitance in the netlist")
+    text, _, _ = merge(netlist, info, corner, schematic=not touched)
+    return text
+
+
+def main():
+    res = environment("SIGNOFF_RES")
+    if res not in RES_CORNERS:
+        raise BenchError(f"SIGNOFF_RES = {res!r} is not a resistor corner")
+    temp = float(environment("SIGNOFF_TEMP"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    workdir = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
+    info = json.loads(GEOMETRY.read_text())
+
+    cells = workdir / "merged.spice"
+    cells.write_text(merged_cells(netlist, info, Corner(RES_CORNERS[res], temp)))
+    vctrl = {"low": VCTRL_MARGIN, "high": vdd - VCTRL_MARGIN}
+    printed = []
+    for name, code, end in ENDS:
+        run = name.split("_")[1]
+        data = workdir / f"{run}.data"
+        data.unlink(missing_ok=True)
+        run_ngspice(deck(header, cells, vdd, temp, code, vctrl[end], run), workdir, name=run)
+        columns = read_columns(data, ["time", "v(outp)", "v(outn)", "i(vvdd)"])
+        result = measure(columns["time"], columns["v(outp)"] - columns["v(outn)"], -columns["i(vvdd)"], EDGE)
+        if not result.settled:
+            print(f"osc: the {end} end (code {code}) is not settled: {result.reason}", file=sys.stderr)
+        printed += [(key, value) for key, value in result.figures(name).items()]
+    for key, value in printed:
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MergeError, SpiceError, WaveformError, OSError, ValueError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,144 @@
+{%- set n = "sky130_fd_pr__nfet_01v8" -%}
+{%- set nl = "sky130_fd_pr__nfet_01v8_lvt" -%}
+{%- set nv = "sky130_fd_pr__nfet_03v3_nvt" -%}
+{%- set p = "sky130_fd_pr__pfet_01v8" -%}
+{%- set pl = "sky130_fd_pr__pfet_01v8_lvt" -%}
+{%- set mim = "sky130_fd_pr__cap_mim_m3_1" -%}
+{%- set xhigh = "sky130_fd_pr__res_xhigh_po" -%}
+{%- set pnp = "sky130_fd_pr__pnp_05v5_W0p68L0p68" -%}
+* vco_core: cross-coupled NMOS LC oscillator with its bias and amplitude loop
+{%- if "nmos_xpair" in cells %}
+
+* CROSS-COUPLED PAIR
+.subckt nmos_xpair outp outn vss
+xa outp outn vss vss {{ n }} w={{ v.pair_w }} l={{ v.pair_l }} nf={{ v.pair_nf }}
+xb outn outp vss vss {{ n }} w={{ v.pair_w }} l={{ v.pair_l }} nf={{ v.pair_nf }}
+.ends nmos_xpair
+{%- endif %}
+{%- if "cap_bank" in cells %}
+
+* SWITCHED CAPACITOR BANK
+* Bit k has 2^k unit MIMs on each side. Its bottom plates switch to vss through an nfet, and when
+* the bit is off a weak pull-up, enabled only while the core runs, holds them at vdd.
+.subckt cap_bank outp outn {% for k in range(v.bits) %}code{{ k }} {% endfor %}run_b vdd vss
+xfp outp vss {{ mim }} w={{ v.fixed_w }} l={{ v.fixed_w }}
+xfn outn vss {{ mim }} w={{ v.fixed_w }} l={{ v.fixed_w }}
+{%- for k in range(v.bits) %}
+{%- for side in ("p", "n") %}
+{%- for unit in range(2 ** k) %}
+xc{{ k }}{{ side }}{{ unit }} out{{ side }} b{{ k }}{{ side }} {{ mim }} w={{ v.unit_w }} l={{ v.unit_w }}
+{%- endfor %}
+xs{{ k }}{{ side }} b{{ k }}{{ side }} code{{ k }} vss vss {{ n }} w={{ v.switch_w * 2 ** k }} l={{ v.switch_l }} nf={{ (v.switch_w * 2 ** k / v.switch_finger) | int }}
+xu{{ k }}{{ side }} b{{ k }}{{ side }} code{{ k }} u{{ k }}{{ side }} vdd {{ p }} w=0.42 l=2
+xe{{ k }}{{ side }} u{{ k }}{{ side }} run_b vdd vdd {{ p }} w=0.42 l=0.15
+{%- endfor %}
+{%- endfor %}
+.ends cap_bank
+{%- endif %}
+{%- if "varactor" in cells %}
+
+* VARACTOR PAIR
+.subckt varactor outp outn vctrl vss
+xvp outp vctrl vss {{ "sky130_fd_pr__cap_var_lvt" }} w={{ v.var_w }} l={{ v.var_l }} vm={{ v.var_fingers }}
+xvn outn vctrl vss {{ "sky130_fd_pr__cap_var_lvt" }} w={{ v.var_w }} l={{ v.var_l }} vm={{ v.var_fingers }}
+.ends varactor
+{%- endif %}
+{%- if "ptat_bias" in cells %}
+
+* PTAT REFERENCE
+* The core forces dVbe of a 1:8 pnp pair across r1, and a second branch copies Vbe across r2, so
+* the outputs can mix a PTAT and a CTAT current. en_bias low pulls both gate lines to vdd and
+* leaves the start-up circuit unpowered.
+.subckt ptat_bias en_bias nd dn vdd vss
+xq1 vss vss qa {{ pnp }}
+{%- for unit in range(v.pnp_ratio) %}
+xq2_{{ unit }} vss vss qb2 {{ pnp }}
+{%- endfor %}
+xr1 qb qb2 vss {{ xhigh }} w={{ v.r1_w }} l={{ v.r1_l }}
+xmn1 na na qa vss {{ nl }} w={{ v.core_n_w }} l={{ v.core_l }}
+xmn2 pg na qb vss {{ nl }} w={{ v.core_n_w }} l={{ v.core_l }}
+xmp1 na pg vdd vdd {{ pl }} w={{ v.core_p_w }} l={{ v.core_l }}
+xmp2 pg pg vdd vdd {{ pl }} w={{ v.core_p_w }} l={{ v.core_l }}
+xmn3 pc na qc vss {{ nl }} w={{ v.core_n_w }} l={{ v.core_l }}
+xr2 qc vss vss {{ xhigh }} w={{ v.r2_w }} l={{ v.r2_l }}
+xmp3 pc pc vdd vdd {{ pl }} w={{ v.core_p_w }} l={{ v.core_l }}
+xoffp pg en_bias vdd vdd {{ p }} w=1 l=0.15
+xoffc pc en_bias vdd vdd {{ p }} w=1 l=0.15
+* start-up: a copy of the PTAT current against a weak sink; while the copy is the weaker, an
+* inverter powered from en_bias turns on the nfet that pulls pg down
+xsc sx pg vdd vdd {{ pl }} w={{ v.core_p_w * 4 }} l={{ v.core_l }}
+xsw sx en_bias vss vss {{ n }} w=0.5 l=20
+xsp su sx en_bias en_bias {{ p }} w=0.42 l=1
+xsn su sx vss vss {{ n }} w=0.42 l=1
+xms pg su vss vss {{ n }} w=0.42 l=1
+* tail reference: one PTAT and one CTAT unit
+xo1a nd pg vdd vdd {{ pl }} w={{ v.core_p_w }} l={{ v.core_l }}
+xo1b nd pc vdd vdd {{ pl }} w={{ v.core_p_w }} l={{ v.core_l }}
+* loop bias: a fifth of a PTAT unit with a CTAT unit, flat over temperature
+xo2a dn pg vdd vdd {{ pl }} w={{ v.core_p_w / 5 }} l={{ v.core_l }}
+xo2b dn pc vdd vdd {{ pl }} w={{ v.core_p_w }} l={{ v.core_l }}
+.ends ptat_bias
+{%- endif %}
+{%- if "pmos_mirror" in cells %}
+
+* TAIL MIRROR
+* The reference current, less what the amplitude loop takes, is copied from nd to g and then
+* tail_ratio-fold into the centre tap, each copy a finger of the reference's size. The gate line stays biased in standby, and the run switch in series
+* with the tail starts the core at once.
+.subckt pmos_mirror nd en_bias run_b ct vdd vss
+xdn nd nd vss vss {{ n }} w={{ v.sink_w }} l={{ v.sink_l }}
+xns g nd ns vss {{ n }} w={{ v.sink_w * v.sink_ratio }} l={{ v.sink_l }} nf={{ v.sink_ratio }}
+xnen ns en_bias vss vss {{ n }} w=10 l=0.15
+xoff g en_bias vdd vdd {{ p }} w=1 l=0.15
+xref g g vdd vdd {{ p }} w={{ v.tail_w }} l={{ v.tail_l }}
+xt td g vdd vdd {{ p }} w={{ v.tail_w * v.tail_ratio }} l={{ v.tail_l }} nf={{ v.tail_ratio }}
+xrun ct run_b td vdd {{ p }} w={{ v.run_w }} l=0.15 nf={{ (v.run_w / 5) | int }}
+.ends pmos_mirror
+{%- endif %}
+{%- if "amp_loop" in cells %}
+
+* AMPLITUDE LOOP
+* Native followers hold the tank's peak on s and the centre tap's level on r. The peak, lowered by
+* the threshold drop across rset, and r are low-passed alike, which sets the loop's dominant pole,
+* and a steering pair takes the excess from the tail reference at nd.
+.subckt amp_loop outp outn ct nd dn run_b vdd vss
+xd1 vdd outp s vss {{ nv }} w={{ v.follower_w }} l={{ v.follower_l }}
+xd2 vdd outn s vss {{ nv }} w={{ v.follower_w }} l={{ v.follower_l }}
+xd3 vdd ct r vss {{ nv }} w={{ v.follower_w }} l={{ v.follower_l }}
+xch s vss {{ mim }} w={{ v.hold_w }} l={{ v.hold_w }}
+xcr r vss {{ mim }} w={{ v.replica_w }} l={{ v.replica_w }}
+xrset s s2 vss {{ xhigh }} w={{ v.rset_w }} l={{ v.rset_l }}
+xdnd dn dn vss vss {{ n }} w=2 l=1
+xsd1 s2 dn vss vss {{ n }} w={{ v.detector_sink_w }} l=1
+xsd2 r dn vss vss {{ n }} w={{ v.detector_sink_w }} l=1
+xst t dn vss vss {{ n }} w={{ v.steer_tail_w }} l=1
+xrf1 s2 s3 vss {{ xhigh }} w={{ v.filter_r_w }} l={{ v.filter_r_l }}
+xrf2 r r3 vss {{ xhigh }} w={{ v.filter_r_w }} l={{ v.filter_r_l }}
+xcf1 s3 vss {{ mim }} w={{ v.filter_c_w }} l={{ v.filter_c_w }}
+xcf2 r3 vss {{ mim }} w={{ v.filter_c_w }} l={{ v.filter_c_w }}
+xa1 pd s3 t vss {{ nl }} w={{ v.steer_w }} l={{ v.steer_l }}
+xa2 vdd r3 t vss {{ nl }} w={{ v.steer_w }} l={{ v.steer_l }}
+xpd pd pd vdd vdd {{ pl }} w=4 l=1
+xpd2 x pd vdd vdd {{ pl }} w=4 l=1
+xx x x vss vss {{ n }} w=2 l=1
+xxr x run_b vss vss {{ n }} w=1 l=0.15
+{%- for unit in range(v.steal_ratio) %}
+xxs{{ unit }} nd x vss vss {{ n }} w=2 l=1
+{%- endfor %}
+.ends amp_loop
+{%- endif %}
+{%- if "vco_core" in cells %}
+
+* VCO CORE
+.subckt vco_core vdd vss en_bias en_osc {% for k in range(v.bits) %}code{{ k }} {% endfor %}vctrl outp outn
+xrunp run_b en_osc vdd vdd {{ p }} w=1 l=0.15
+xrunn run_b en_osc vss vss {{ n }} w=0.5 l=0.15
+xcoil outp ct outn vss ind_diff
+xpair outp outn vss nmos_xpair
+xbank outp outn {% for k in range(v.bits) %}code{{ k }} {% endfor %}run_b vdd vss cap_bank
+xvar outp outn vctrl vss varactor
+xbias en_bias nd dn vdd vss ptat_bias
+xtail nd en_bias run_b ct vdd vss pmos_mirror
+xloop outp outn ct nd dn run_b vdd vss amp_loop
+.ends vco_core
+{%- endif %}

@@ -37,16 +37,33 @@ def _quote(lines):
     return "\n".join(shown)
 
 
+_RECOVERED = re.compile(r"stepping completed|transient op finished successfully", re.I)
+_NEXT_ANALYSIS = re.compile(r"^Doing analysis at|^Initial Transient Solution|^No\. of Data Rows", re.I)
+
+
 def log_errors(log):
-    """Lines of the log that report an error, each with its indented continuation lines."""
+    """Lines of the log that report an error, each with its indented continuation lines.
+
+    A singular matrix met while gmin or source stepping searches for the operating point is not an
+    error when that stepping, or the transient op that ngspice falls back to, then completes, because
+    the point it finds is a true solution.
+    """
+    lines = log.splitlines()
     found = []
     quoting = False
-    for line in log.splitlines():
+    for index, line in enumerate(lines):
         if quoting and line[:1].isspace() and line.strip():
             found.append(line)
             continue
         # the title echo is skipped because a deck title may well contain the word "error"
         quoting = bool(_LOG_ERROR.search(line)) and not line.startswith("Circuit:")
+        if quoting and "singular matrix" in line.lower():
+            for later in lines[index + 1:]:
+                if _RECOVERED.search(later):
+                    quoting = False
+                    break
+                if _NEXT_ANALYSIS.search(later) or _LOG_ERROR.search(later):
+                    break
         if quoting:
             found.append(line)
     return found

@@ -98,14 +98,17 @@ def measure(time, differential, supply_current, edge, window=WINDOW):
     """Frequency, amplitude, current and start-up time of a run, or why it is not settled.
 
     The window is the last `window` whole cycles. A run is settled when the envelope and the mean
-    supply current of the window's two halves differ by less than 1% and the envelope is at least
-    10 mV. An unsettled run gives the time from the edge to the end of the run as its start-up time.
+    supply current differ by less than 1% between the window's two halves and between the window and
+    the one before it, and the envelope is at least 10 mV. An unsettled run gives the time from the
+    edge to the end of the run as its start-up time.
     """
     time = np.asarray(time, dtype=float)
     differential = np.asarray(differential, dtype=float)
     supply_current = np.asarray(supply_current, dtype=float)
-    if not (time.shape == differential.shape == supply_current.shape) or time.ndim != 1:
-        raise WaveformError("time, voltage and current must be 1-D arrays of one length")
+    if not (time.shape == differential.shape == supply_current.shape) or time.ndim != 1 or len(time) < 2:
+        raise WaveformError("time, voltage and current must be 1-D arrays of one length, two samples at least")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(differential)) and np.all(np.isfinite(supply_current))):
+        raise WaveformError("the waveform holds a value that is not finite")
     if not time[0] <= edge < time[-1]:
         raise WaveformError(f"the edge at {edge * 1e9:g} ns lies outside the run, {time[0] * 1e9:g} ns "
                             f"to {time[-1] * 1e9:g} ns")
@@ -119,26 +122,32 @@ def measure(time, differential, supply_current, edge, window=WINDOW):
         return Oscillation(False, f"{max(len(crossings) - 1, 0)} whole cycles after the edge, fewer than "
                                   f"{2 * window}", amplitude, run)
 
+    # The last window is measured, and it is compared with its own halves and with the window before
+    # it, so a slow creep that barely moves within one window still shows.
     cycles = envelopes(time, differential, crossings)
     last = crossings[-window - 1:]
+    previous = crossings[-2 * window - 1:-window]
     half = window // 2
-    first_half = cycles[-window:-half].mean()
-    second_half = cycles[-half:].mean()
-    amplitude = float((differential[(time >= last[0]) & (time <= last[-1])].max()
-                       - differential[(time >= last[0]) & (time <= last[-1])].min()) / 2)
+    inside = (time >= last[0]) & (time <= last[-1])
+    amplitude = float((differential[inside].max() - differential[inside].min()) / 2)
     current = mean_over(time, supply_current, last[0], last[-1])
-    current_first = mean_over(time, supply_current, last[0], last[half])
-    current_second = mean_over(time, supply_current, last[half], last[-1])
+    pairs = {
+        "envelope": ((cycles[-window:-half].mean(), cycles[-half:].mean()),
+                     (cycles[-2 * window:-window].mean(), cycles[-window:].mean())),
+        "supply current": ((mean_over(time, supply_current, last[0], last[half]),
+                            mean_over(time, supply_current, last[half], last[-1])),
+                           (mean_over(time, supply_current, previous[0], previous[-1]), current)),
+    }
 
     reason = ""
     if amplitude < FLOOR:
         reason = f"the envelope is {amplitude * 1e3:.2f} mV, below {FLOOR * 1e3:g} mV"
-    elif abs(second_half - first_half) > SETTLED * second_half:
-        reason = (f"the envelope moves from {first_half:.4g} V to {second_half:.4g} V between the halves "
-                  f"of the last {window} cycles")
-    elif abs(current_second - current_first) > SETTLED * abs(current_second):
-        reason = (f"the supply current moves from {current_first * 1e3:.4g} mA to {current_second * 1e3:.4g} mA "
-                  f"between the halves of the last {window} cycles")
+    for quantity, comparisons in pairs.items():
+        for (before, after), span in zip(comparisons, ("the halves of the last", "the last two")):
+            if not reason and abs(after - before) >= SETTLED * abs(after):
+                reason = (f"the {quantity} moves from {before:.4g} to {after:.4g} between {span} "
+                          f"{window}-cycle windows" if span == "the last two" else
+                          f"the {quantity} moves from {before:.4g} to {after:.4g} between {span} {window} cycles")
     if reason:
         return Oscillation(False, reason, amplitude, run)
 

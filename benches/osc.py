@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import os
@@ -58,6 +59,8 @@ def deck(header, cells, vdd, temp, code, vctrl, name="osc"):
               # a first guess at the tank's level keeps Newton's first pass out of the varactor's cosh
               # overflow, which ngspice reports as an error before gmin stepping finds the point
               ".nodeset v(outp)=0.3 v(outn)=0.3",
+              # the fast cold corners need finer gmin steps to find the operating point
+              ".options gminsteps=100",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP:g} {EDGE + AFTER_EDGE:.4e} 0 {STEP:g}",
               f"wrdata {name}.data v(outp) v(outn) i(vvdd)", ".endc", ".end", ""]
@@ -77,7 +80,12 @@ def merged_cells(netlist, info, corner):
     return text
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The osc testbench, run by signoff at each corner and sample")
+    parser.add_argument("--ends", choices=("both", "low"), default="both",
+                        help="low runs the low-frequency end alone, as the Monte Carlo rows ask")
+    args = parser.parse_args(argv)
+    ends = ENDS if args.ends == "both" else ENDS[:1]
     res = environment("SIGNOFF_RES")
     if res not in RES_CORNERS:
         raise BenchError(f"SIGNOFF_RES = {res!r} is not a resistor corner")
@@ -92,7 +100,7 @@ def main():
     cells.write_text(merged_cells(netlist, info, Corner(RES_CORNERS[res], temp)))
     vctrl = {"low": VCTRL_MARGIN, "high": vdd - VCTRL_MARGIN}
     printed = []
-    for name, code, end in ENDS:
+    for name, code, end in ends:
         run = name.split("_")[1]
         data = workdir / f"{run}.data"
         data.unlink(missing_ok=True)

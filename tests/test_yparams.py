@@ -265,6 +265,21 @@ def test_log_scan():
     assert spice.log_errors("Note: Simulation executed from .control section") == []
 
 
+def test_singular_matrix_is_an_error_unless_stepping_recovers():
+    recovered = "\n".join(["Note: Starting source stepping", "Warning: singular matrix:  check node xv.p2", "",
+                           "Note: Source stepping completed", "Doing analysis at TEMP = -40.000000"])
+    assert log_errors(recovered) == []
+    fallback = "\n".join(["Warning: singular matrix:  check node xv.p2", "Warning: source stepping failed",
+                          "Note: Transient op started", "Note: Transient op finished successfully"])
+    assert log_errors(fallback) == []
+    stuck = "\n".join(["Note: Starting source stepping", "Warning: singular matrix:  check node xv.p2",
+                       "Doing analysis at TEMP = -40.000000", "No. of Data Rows : 1"])
+    assert log_errors(stuck) == ["Warning: singular matrix:  check node xv.p2"]
+    failed = "\n".join(["Warning: singular matrix:  check node xv.p2", "Error: source stepping failed",
+                        "Note: Source stepping completed"])
+    assert "Warning: singular matrix:  check node xv.p2" in log_errors(failed)
+
+
 def test_quote_keeps_twelve_lines():
     assert spice._quote([f"Error {n}" for n in range(12)]).count("\n") == 11
     quoted = spice._quote([f"Error {n}" for n in range(13)]).splitlines()

@@ -8,6 +8,9 @@ from becket_coil import spice
 CELLS = ("nmos_xpair", "cap_bank", "varactor", "ptat_bias", "pmos_mirror", "amp_loop", "vco_core")
 
 
+OPTIONAL = ("loop_ptat",)  # may be zero
+
+
 class VcoError(ValueError):
     pass
 
@@ -46,7 +49,10 @@ class VcoParams:
     sink_ratio: int = 4
     tail_w: float = 4.0
     tail_l: float = 0.5
-    tail_ratio: int = 90
+    tail_ratio: int = 104
+    tail_ptat: float = 1.0  # PTAT units in the tail reference
+    tail_ctat: float = 0.5  # CTAT units
+    loop_ptat: float = 0.0  # PTAT units beside one CTAT unit in the loop's bias
     run_w: float = 200.0
 
     # amplitude loop
@@ -55,21 +61,24 @@ class VcoParams:
     hold_w: float = 10.0  # MIM side, 0.2 pF
     replica_w: float = 22.0  # MIM side, 1 pF
     rset_w: float = 0.35
-    rset_l: float = 3.0
+    rset_l: float = 3.6
     detector_sink_w: float = 4.0
     steer_tail_w: float = 4.0
     filter_r_w: float = 0.35
-    filter_r_l: float = 8.75
+    filter_r_l: float = 4.4  # about 30 kohm
     filter_c_w: float = 14.0  # MIM side, 0.4 pF
+    zero_r_l: float = 1.3  # about 9 kohm under each filter capacitor
     steer_w: float = 4.0
     steer_l: float = 0.5
+    steer_mirror_w: float = 2.0  # the steered current is copied at steer_mirror_w / 4
     steal_ratio: int = 1
 
 
 def check(params):
     for item in fields(params):
         value = getattr(params, item.name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0 or (
+                value == 0 and item.name not in OPTIONAL):
             raise VcoError(f"{item.name} must be a positive number, not {value!r}")
         if item.type is int and not isinstance(value, int):
             raise VcoError(f"{item.name} must be a whole number, not {value!r}")

@@ -64,6 +64,12 @@ xr2 qc vss vss {{ xhigh }} w={{ v.r2_w }} l={{ v.r2_l }}
 xmp3 pc pc vdd vdd {{ pl }} w={{ v.core_p_w }} l={{ v.core_l }}
 xoffp pg en_bias vdd vdd {{ p }} w=1 l=0.15
 xoffc pc en_bias vdd vdd {{ p }} w=1 l=0.15
+* powered down, the nfet gates and both outputs are held at vss, so nothing leaks through them
+xinvp enb en_bias vdd vdd {{ p }} w=0.42 l=0.15
+xinvn enb en_bias vss vss {{ n }} w=0.42 l=0.15
+xoffa na enb vss vss {{ n }} w=0.42 l=0.15
+xoffd nd enb vss vss {{ n }} w=0.42 l=0.15
+xoffl dn enb vss vss {{ n }} w=0.42 l=0.15
 * start-up: a copy of the PTAT current against a weak sink; while the copy is the weaker, an
 * inverter powered from en_bias turns on the nfet that pulls pg down
 xsc sx pg vdd vdd {{ pl }} w={{ v.core_p_w * 4 }} l={{ v.core_l }}
@@ -71,11 +77,14 @@ xsw sx en_bias vss vss {{ n }} w=0.5 l=20
 xsp su sx en_bias en_bias {{ p }} w=0.42 l=1
 xsn su sx vss vss {{ n }} w=0.42 l=1
 xms pg su vss vss {{ n }} w=0.42 l=1
-* tail reference: one PTAT and one CTAT unit
-xo1a nd pg vdd vdd {{ pl }} w={{ v.core_p_w }} l={{ v.core_l }}
-xo1b nd pc vdd vdd {{ pl }} w={{ v.core_p_w }} l={{ v.core_l }}
-* loop bias: a fifth of a PTAT unit with a CTAT unit, flat over temperature
-xo2a dn pg vdd vdd {{ pl }} w={{ v.core_p_w / 5 }} l={{ v.core_l }}
+* tail reference: mostly PTAT, so that the most the tail can give follows the tank's loss over
+* temperature and the amplitude loop has little to take away at the cold corners
+xo1a nd pg vdd vdd {{ pl }} w={{ v.core_p_w * v.tail_ptat }} l={{ v.core_l }}
+xo1b nd pc vdd vdd {{ pl }} w={{ v.core_p_w * v.tail_ctat }} l={{ v.core_l }}
+* loop bias: CTAT, because the detector's own offset rises with temperature
+{%- if v.loop_ptat > 0 %}
+xo2a dn pg vdd vdd {{ pl }} w={{ v.core_p_w * v.loop_ptat }} l={{ v.core_l }}
+{%- endif %}
 xo2b dn pc vdd vdd {{ pl }} w={{ v.core_p_w }} l={{ v.core_l }}
 .ends ptat_bias
 {%- endif %}
@@ -99,8 +108,9 @@ xrun ct run_b td vdd {{ p }} w={{ v.run_w }} l=0.15 nf={{ (v.run_w / 5) | int }}
 
 * AMPLITUDE LOOP
 * Native followers hold the tank's peak on s and the centre tap's level on r. The peak, lowered by
-* the threshold drop across rset, and r are low-passed alike, which sets the loop's dominant pole,
-* and a steering pair takes the excess from the tail reference at nd.
+* the threshold drop across rset, and r are low-passed alike, which sets the loop's dominant pole.
+* The resistor under each filter capacitor puts a zero near the pole of the tail's gate line, so the
+* loop settles without ringing. A steering pair takes the excess from the tail reference at nd.
 .subckt amp_loop outp outn ct nd dn run_b vdd vss
 xd1 vdd outp s vss {{ nv }} w={{ v.follower_w }} l={{ v.follower_l }}
 xd2 vdd outn s vss {{ nv }} w={{ v.follower_w }} l={{ v.follower_l }}
@@ -114,12 +124,14 @@ xsd2 r dn vss vss {{ n }} w={{ v.detector_sink_w }} l=1
 xst t dn vss vss {{ n }} w={{ v.steer_tail_w }} l=1
 xrf1 s2 s3 vss {{ xhigh }} w={{ v.filter_r_w }} l={{ v.filter_r_l }}
 xrf2 r r3 vss {{ xhigh }} w={{ v.filter_r_w }} l={{ v.filter_r_l }}
-xcf1 s3 vss {{ mim }} w={{ v.filter_c_w }} l={{ v.filter_c_w }}
-xcf2 r3 vss {{ mim }} w={{ v.filter_c_w }} l={{ v.filter_c_w }}
+xcf1 s3 z1 {{ mim }} w={{ v.filter_c_w }} l={{ v.filter_c_w }}
+xcf2 r3 z2 {{ mim }} w={{ v.filter_c_w }} l={{ v.filter_c_w }}
+xrz1 z1 vss vss {{ xhigh }} w={{ v.filter_r_w }} l={{ v.zero_r_l }}
+xrz2 z2 vss vss {{ xhigh }} w={{ v.filter_r_w }} l={{ v.zero_r_l }}
 xa1 pd s3 t vss {{ nl }} w={{ v.steer_w }} l={{ v.steer_l }}
 xa2 vdd r3 t vss {{ nl }} w={{ v.steer_w }} l={{ v.steer_l }}
 xpd pd pd vdd vdd {{ pl }} w=4 l=1
-xpd2 x pd vdd vdd {{ pl }} w=4 l=1
+xpd2 x pd vdd vdd {{ pl }} w={{ v.steer_mirror_w }} l=1
 xx x x vss vss {{ n }} w=2 l=1
 xxr x run_b vss vss {{ n }} w=1 l=0.15
 {%- for unit in range(v.steal_ratio) %}

@@ -1,4 +1,6 @@
 import argparse
+import math
+import re
 import sys
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
@@ -9,6 +11,7 @@ CELLS = ("nmos_xpair", "cap_bank", "varactor", "ptat_bias", "pmos_mirror", "amp_
 
 
 OPTIONAL = ("loop_ptat",)  # may be zero
+COIL_PORTS = re.compile(r"^\.subckt\s+ind_diff\s+p\s+ct\s+n\s+vss\s*$.*^\.ends\s+ind_diff\s*$", re.M | re.S | re.I)
 
 
 class VcoError(ValueError):
@@ -80,10 +83,17 @@ def check(params):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0 or (
                 value == 0 and item.name not in OPTIONAL):
             raise VcoError(f"{item.name} must be a positive number, not {value!r}")
+        if not math.isfinite(value):
+            raise VcoError(f"{item.name} must be a finite number, not {value!r}")
         if item.type is int and not isinstance(value, int):
             raise VcoError(f"{item.name} must be a whole number, not {value!r}")
     if params.bits > 6:
         raise VcoError(f"bits = {params.bits} draws {2 ** params.bits - 1} units a side; at most 6 bits are built")
+    # the template truncates nf, so a width that is not a whole number of fingers would widen every finger
+    fingers = int(params.switch_w / params.switch_finger)
+    if not math.isclose(fingers * params.switch_finger, params.switch_w):
+        raise VcoError(f"switch_w = {params.switch_w} um is not a whole number of switch_finger = "
+                       f"{params.switch_finger} um fingers")
     return params
 
 
@@ -104,7 +114,8 @@ def params_from_defines(pairs):
         try:
             values[key] = int(text) if known[key] is int else float(text)
         except ValueError:
-            raise VcoError(f"-D {pair!r}: {text!r} is not a number") from None
+            kind = "whole number" if known[key] is int else "number"
+            raise VcoError(f"-D {pair!r}: {text!r} is not a {kind}") from None
     return VcoParams(**values)
 
 
@@ -119,7 +130,10 @@ def main(argv=None):
         params = params_from_defines(args.define)
         if not coil.is_file():
             raise VcoError(f"{coil} is missing; draw the coil first")
-        text = schematic(params, coil.read_text())
+        coil_text = coil.read_text()
+        if not COIL_PORTS.search(coil_text):
+            raise VcoError(f"{coil} does not hold .subckt ind_diff p ct n vss through .ends ind_diff")
+        text = schematic(params, coil_text)
     except VcoError as error:
         print(f"vco_core: {error}", file=sys.stderr)
         return 2

@@ -16,8 +16,9 @@ BITS = 4
 EDGE = 2e-9  # s, 50% point of the en_osc edge
 RISE = 0.1e-9
 AFTER_EDGE = 125e-9  # the 100 ns limit, two 20-cycle windows at 2 GHz, and five loop time constants
-STEP = 5e-12  # s, largest time step; the frequency lies within 0.05% of a 2 ps run (tests/test_osc_bench.py)
-SEED_STEP = 50e-12  # s, time step of the random seed current, every one a breakpoint
+STEP = 6e-12  # s, largest time step; the frequency lies within 0.05% of a 2 ps run (tests/test_osc_bench.py)
+SEED_STEP = 200e-12  # s, time step of the random seed current, every one a breakpoint
+SEED_FREQUENCY = 2.4e9  # Hz, where the held seed's density is brought back to 4kT/R
 SEED_R = 250.0  # ohm, the tank's parallel resistance that the seed is sized for
 LOAD = 25e-15  # F on each tank node
 BOLTZMANN = 1.380649e-23
@@ -40,9 +41,11 @@ def environment(name):
 
 def seed_sigma(temp_c):
     """Standard deviation of the seed current: white noise of 4kT/R, whose voltage across the tank
-    has the variance kT/C, held for SEED_STEP, so its one-sided density 2 sigma^2 step is 4kT/R."""
+    has the variance kT/C. A level held for SEED_STEP has the one-sided density 2 sigma^2 step
+    sinc^2(f step), which is raised back to 4kT/R at SEED_FREQUENCY."""
     kelvin = temp_c + 273.15
-    return math.sqrt(2 * BOLTZMANN * kelvin / (SEED_R * SEED_STEP))
+    hold = math.sin(math.pi * SEED_FREQUENCY * SEED_STEP) / (math.pi * SEED_FREQUENCY * SEED_STEP)
+    return math.sqrt(2 * BOLTZMANN * kelvin / (SEED_R * SEED_STEP)) / hold
 
 
 def deck(header, cells, vdd, temp, code, vctrl, name="osc"):

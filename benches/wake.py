@@ -10,7 +10,8 @@ from becket_coil.waveform import WaveformError, read_columns
 EDGE = 100e-9  # s, 50% point of the en_bias edge
 BAND = 0.01  # the bias must stay within 1% of its final value
 FINAL = 0.05  # share of the run, at its end, whose mean is the final value
-STANDBY = re.compile(r"^i_standby_ua\s*=\s*(\S+)\s*$", re.M)
+STANDBY = re.compile(r"^i_mirror_standby_ua\s*=\s*(\S+)\s*$", re.M)
+COLUMN = "i_mirror"  # the drain current of the mirror's diode, as the deck writes it
 
 
 class WakeError(RuntimeError):
@@ -29,11 +30,18 @@ def wake(time, current, edge=EDGE, band=BAND, final_share=FINAL):
     current = np.asarray(current, dtype=float)
     if time.ndim != 1 or time.shape != current.shape or len(time) < 10:
         raise WakeError("time and current must be 1-D arrays of one length, ten samples at least")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise WakeError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise WakeError("the time column does not rise from sample to sample")
     if not time[0] <= edge < time[-1]:
         raise WakeError(f"the edge at {edge * 1e9:g} ns lies outside the run")
     span = time[-1] - edge
     last = time >= time[-1] - final_share * span
     before = (time >= time[-1] - 2 * final_share * span) & ~last
+    for name, share in (("final", last), ("the one before the final", before)):
+        if not share.any():
+            raise WakeError(f"the share {name} (each {final_share:g} of the run after the edge) holds no sample")
     final = float(current[last].mean())
     if final <= 0:
         raise WakeError(f"the final bias current is {final * 1e6:.4g} uA, not positive")
@@ -48,13 +56,15 @@ def wake(time, current, edge=EDGE, band=BAND, final_share=FINAL):
 def standby_current(log):
     found = STANDBY.findall(log)
     if len(found) != 1:
-        raise WakeError(f"the run log holds {len(found)} lines 'i_standby_ua = number', expected one")
+        raise WakeError(f"the run log holds {len(found)} lines 'i_mirror_standby_ua = number', expected one")
     try:
         value = float(found[0]) * 1e-6
     except ValueError:
-        raise WakeError(f"i_standby_ua = {found[0]!r} is not a number") from None
+        raise WakeError(f"i_mirror_standby_ua = {found[0]!r} is not a number") from None
+    if not np.isfinite(value):
+        raise WakeError(f"i_mirror_standby_ua = {found[0]!r} is not finite")
     if value <= 0:
-        raise WakeError(f"the standby current is {value * 1e6:.4g} uA, not positive")
+        raise WakeError(f"the mirror's standby current is {value * 1e6:.4g} uA, not positive")
     return value
 
 
@@ -66,12 +76,13 @@ def main():
     log = folder / "run.log"
     if not log.is_file():
         raise WakeError(f"{log} is missing")
-    columns = read_columns(folder / "wake.data", ["time", "i(vvdd)"])
-    t_wake, final, settled = wake(columns["time"], -columns["i(vvdd)"])
+    standby = standby_current(log.read_text())
+    columns = read_columns(folder / "wake.data", ["time", COLUMN])
+    t_wake, final, settled = wake(columns["time"], columns[COLUMN])
     if not settled:
         print("wake: the bias current is still moving at the end of the run", file=sys.stderr)
     print(f"t_wake_us = {t_wake * 1e6:.6g}")
-    print(f"bias_ratio = {final / standby_current(log.read_text()):.6g}")
+    print(f"bias_ratio = {final / standby:.6g}")
     return 0
 
 

@@ -20,11 +20,15 @@ cloadn outn 0 25f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the current the mirror is given is the drain current of its diode, xdn in pmos_mirror, which is
+* all the bias output there is; the schematic names it, so the deck runs on the schematic only
+save i(vvdd) @m.xvco.xtail.xdn.msky130_fd_pr__nfet_01v8[id]
 op
-let standby = -i(vvdd) * 1e6
-echo "i_standby_ua = $&standby"
+let standby = @m.xvco.xtail.xdn.msky130_fd_pr__nfet_01v8[id] * 1e6
+echo "i_mirror_standby_ua = $&standby"
 * 8 us in 4 ns steps at most, so a reference that starts after 5 us is still seen settling
 tran 1n 8u 0 4n
-wrdata wake.data i(vvdd)
+let i_mirror = @m.xvco.xtail.xdn.msky130_fd_pr__nfet_01v8[id]
+wrdata wake.data i_mirror
 .endc
 .end

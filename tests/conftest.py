@@ -1,4 +1,5 @@
 import os
+import shutil
 
 import pytest
 
@@ -7,3 +8,20 @@ import pytest
 def _kit_present():
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set; the tests read rules from the sky130A kit")
+
+
+@pytest.fixture(autouse=True, scope="session")
+def _kit_spiceinit(tmp_path_factory):
+    # ngspice must run in the kit's compatibility mode (ngbehavior=hsa), as it does under signoff,
+    # or the same deck reads a few percent apart; a copy of the kit's spinit is read as .spiceinit
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        yield
+        return
+    spinit = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "ngspice", "spinit")
+    if not os.path.isfile(spinit):
+        pytest.fail(f"{spinit} is missing; the tests run ngspice with the kit's initialisation")
+    folder = tmp_path_factory.mktemp("spiceinit")
+    shutil.copyfile(spinit, folder / ".spiceinit")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    yield
+    del os.environ["SPICE_USERINIT_DIR"]

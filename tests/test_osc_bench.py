@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import signal
@@ -13,7 +14,7 @@ import pytest
 
 from becket_coil.spice import log_errors
 from becket_coil.waveform import measure, read_columns
-from benches.osc import EDGE, STEP
+from benches.osc import EDGE, SEED_FREQUENCY, SEED_R, SEED_STEP, STEP, seed_sigma
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = {row["figure"].removeprefix("osc."): (row.get("min", -np.inf), row.get("max", np.inf))
@@ -92,6 +93,22 @@ def test_bench_without_the_coil_geometry(built, tmp_path):
     assert result.returncode != 0
     assert "ind_diff.json" in result.stderr
     assert result.stdout == ""
+
+
+# SEED
+def test_seed_level_by_hand():
+    # 2 k T / (R step) at 27 C = 2 x 1.380649e-23 x 300.15 / (250 x 200e-12) = 1.65761e-13 A^2, so
+    # 4.07137e-7 A, and the hold's sinc at 2.4 GHz is sin(0.48 pi) / (0.48 pi) = 0.998027 / 1.507964
+    # = 0.661837, which raises it to 6.15163e-7 A
+    assert seed_sigma(27.0) == pytest.approx(6.15163e-7, rel=1e-5)
+
+
+@pytest.mark.parametrize("temp_c", [-40.0, 125.0])
+def test_seed_density_at_the_tank(temp_c):
+    # the held level's one-sided density at 2.4 GHz, 2 sigma^2 step sinc^2, is 4kT/R
+    x = math.pi * SEED_FREQUENCY * SEED_STEP
+    density = 2 * seed_sigma(temp_c) ** 2 * SEED_STEP * (math.sin(x) / x) ** 2
+    assert density == pytest.approx(4 * 1.380649e-23 * (temp_c + 273.15) / SEED_R, rel=1e-12)
 
 
 # ONE RUN AT TT

@@ -157,6 +157,17 @@ def test_switch_width_must_hold_whole_fingers(build, capsys):
     assert "switch_finger" in error
 
 
+@pytest.mark.parametrize("run_w", [202.0, 4.0])
+def test_run_switch_must_hold_whole_fingers(build, capsys, run_w):
+    # 202 um / 5 um = 40.4 fingers, and 4 um is less than one finger
+    error = refused(build, capsys, f"run_w={run_w}")
+    assert f"run_w = {run_w} um is not a whole number of 5 um fingers" in error
+
+
+def test_negative_loop_ptat_names_zero_as_allowed(build, capsys):
+    assert "loop_ptat must be zero or more" in refused(build, capsys, "loop_ptat=-1")
+
+
 def test_missing_coil_is_refused(tmp_path, capsys):
     error = refused(tmp_path, capsys)
     assert "ind_diff.spice is missing" in error
@@ -283,8 +294,9 @@ def test_netlist_loads_with_the_kit(build, tmp_path):
         "vvdd vdd 0 1.8", "vvss vss 0 0", "ven_bias en_bias 0 1.8", "ven_osc en_osc 0 1.8", "vvctrl vctrl 0 0.9",
         *(f"vcode{k} code{k} 0 0" for k in range(4)),
         f"xvco {PORTS} vco_core",
-        # a first guess at the tank level keeps Newton out of the varactor's cosh overflow
-        ".nodeset v(outp)=0.3 v(outn)=0.3",
+        # a first guess near the running tank's level (0.83 V here) keeps Newton out of the
+        # varactor's cosh overflow, which a guess of 0.3 V no longer does
+        ".nodeset v(outp)=0.8 v(outn)=0.8",
         ".control", "set num_threads=1", "op", "print v(outp) v(outn)", ".endc", ".end", ""])
     assert "xo2a" in cells
     log = run_ngspice(deck, tmp_path / "op", name="op")

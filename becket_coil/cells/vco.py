@@ -11,6 +11,7 @@ CELLS = ("nmos_xpair", "cap_bank", "varactor", "ptat_bias", "pmos_mirror", "amp_
 
 
 OPTIONAL = ("loop_ptat",)  # may be zero
+RUN_FINGER = 5.0  # um, finger of the tail's run switch
 COIL_PORTS = re.compile(r"^\.subckt\s+ind_diff\s+p\s+ct\s+n\s+vss\s*$.*^\.ends\s+ind_diff\s*$", re.M | re.S | re.I)
 
 
@@ -82,7 +83,8 @@ def check(params):
         value = getattr(params, item.name)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0 or (
                 value == 0 and item.name not in OPTIONAL):
-            raise VcoError(f"{item.name} must be a positive number, not {value!r}")
+            least = "zero or more" if item.name in OPTIONAL else "a positive number"
+            raise VcoError(f"{item.name} must be {least}, not {value!r}")
         if not math.isfinite(value):
             raise VcoError(f"{item.name} must be a finite number, not {value!r}")
         if item.type is int and not isinstance(value, int):
@@ -94,13 +96,16 @@ def check(params):
     if not math.isclose(fingers * params.switch_finger, params.switch_w):
         raise VcoError(f"switch_w = {params.switch_w} um is not a whole number of switch_finger = "
                        f"{params.switch_finger} um fingers")
+    fingers = int(params.run_w / RUN_FINGER)
+    if fingers < 1 or not math.isclose(fingers * RUN_FINGER, params.run_w):
+        raise VcoError(f"run_w = {params.run_w} um is not a whole number of {RUN_FINGER:g} um fingers")
     return params
 
 
 def schematic(params=VcoParams(), coil=""):
     """The vco_core netlist: every cell's subcircuit and the coil's, ready for signoff."""
     check(params)
-    text = spice.render("spice/vco_core.spice.j2", v=params, cells=CELLS)
+    text = spice.render("spice/vco_core.spice.j2", v=params, cells=CELLS, run_finger=RUN_FINGER)
     return text + "\n" + coil.strip() + "\n"
 
 

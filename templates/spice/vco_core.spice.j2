@@ -74,6 +74,7 @@ xoffl dn enb vss vss {{ n }} w=0.42 l=0.15
 * inverter powered from en_bias turns on the nfet that pulls pg down
 xsc sx pg vdd vdd {{ pl }} w={{ v.core_p_w * 4 }} l={{ v.core_l }}
 xsw sx en_bias vss vss {{ n }} w=0.5 l=20
+xoffs sx enb vss vss {{ n }} w=0.42 l=0.15
 xsp su sx en_bias en_bias {{ p }} w=0.42 l=1
 xsn su sx vss vss {{ n }} w=0.42 l=1
 xms pg su vss vss {{ n }} w=0.42 l=1
@@ -101,7 +102,7 @@ xnen ns en_bias vss vss {{ n }} w=10 l=0.15
 xoff g en_bias vdd vdd {{ p }} w=1 l=0.15
 xref g g vdd vdd {{ p }} w={{ v.tail_w }} l={{ v.tail_l }}
 xt td g vdd vdd {{ p }} w={{ v.tail_w * v.tail_ratio }} l={{ v.tail_l }} nf={{ v.tail_ratio }}
-xrun ct run_b td vdd {{ p }} w={{ v.run_w }} l=0.15 nf={{ (v.run_w / 5) | int }}
+xrun ct run_b td vdd {{ p }} w={{ v.run_w }} l=0.15 nf={{ (v.run_w / run_finger) | int }}
 .ends pmos_mirror
 {%- endif %}
 {%- if "amp_loop" in cells %}
@@ -143,8 +144,13 @@ xxs{{ unit }} nd x vss vss {{ n }} w=2 l=1
 
 * VCO CORE
 .subckt vco_core vdd vss en_bias en_osc {% for k in range(v.bits) %}code{{ k }} {% endfor %}vctrl outp outn
+* the core runs only with both enables high, so the illegal state is a sleep for it
 xrunp run_b en_osc vdd vdd {{ p }} w=1 l=0.15
-xrunn run_b en_osc vss vss {{ n }} w=0.5 l=0.15
+xrunq run_b en_bias vdd vdd {{ p }} w=1 l=0.15
+xrunn run_b en_osc runm vss {{ n }} w=1 l=0.15
+xrunm runm en_bias vss vss {{ n }} w=1 l=0.15
+* while the core is off the tank is held at vss rather than left to leakage
+xidle ct run_b vss vss {{ n }} w=1 l=0.15
 xcoil outp ct outn vss ind_diff
 xpair outp outn vss nmos_xpair
 xbank outp outn {% for k in range(v.bits) %}code{{ k }} {% endfor %}run_b vdd vss cap_bank

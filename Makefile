@@ -7,7 +7,7 @@ CONFIG := signoff/vco.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: default all gds spice signoff test compare budget check-fixtures clean
+.PHONY: default all gds spice signoff test compare budget mc loop-share check-fixtures clean
 
 default: signoff
 
@@ -36,6 +36,16 @@ compare:
 
 budget:
 	$(PYTHON) -m becket_coil.inductor.budget
+
+# the long Monte Carlo run of the osc_mc bench, outside CI
+MC_SAMPLES ?= 300
+mc: spice
+	signoff sim $(CONFIG) osc_mc --schematic --samples $(MC_SAMPLES) -j $(JOBS) --out $(BUILD)/signoff/mc
+	$(PYTHON) -m benches.mc_summary $(BUILD)/signoff/mc/spec/values.csv
+
+# the amplitude loop's share of the tail reference at every corner, rerun from the last signoff run
+loop-share:
+	SPICE_USERINIT_DIR=$(BUILD)/signoff/vco/spice $(PYTHON) -m benches.loop_share $(BUILD)/signoff/vco/spec/osc -j $(JOBS)
 
 # the reference text lies outside the repository, so this runs by hand with REFERENCES=folder
 check-fixtures:

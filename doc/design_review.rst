@@ -23,8 +23,10 @@ part is not built yet names the bench or block that will cover it, and its open 
        than 1% between its halves and is at least 10 mV. An unsettled run prints the whole time
        after the edge as ``t_start_ns``, prints no frequency and exits 0. The seed is a trrandom
        current at about the kT/C noise of the tank.
-     - Not built. The osc bench with pytest on synthetic waveforms, and the pair_w_quarter fault
-       entry.
+     - ``benches/osc.py`` with ``becket_coil/waveform.py``: ``tests/test_waveform.py`` (settling,
+       growing, ringing-down and creeping waveforms, values just past each limit) and
+       ``tests/test_osc_bench.py`` (a tt run against an FFT and a 2 ps run). The pair_w_quarter
+       fault entry is not built yet.
    * - R2
      - A coil of 3 turns and 10 um to 20 um width has too little parallel resistance at
        tt_rchi_1v9_125 for 0.5 V within 4 mA.
@@ -33,15 +35,15 @@ part is not built yet names the bench or block that will cover it, and its open 
        S = 2 um and l_in = 210 um (ODM 334 um, 1.96 nH by the current-sheet expression). Its
        omega Ls / Rs at 2.4 GHz is 9.8 at tt and 6.7 at tt_rchi_1v9_125 in the signoff run of
        commit 0077c73.
-     - The coil's size. The check of every row at every corner waits for the VCO schematic.
+     - The coil's size, and the osc rows at all 25 corners on the VCO schematic (the VCO notes).
    * - R3
      - A PTAT current spreads about 3.4 to 1 over the corners, and no PTAT and CTAT mix cancels
        the resistor corner that also moves the met5 loss.
      - high
-     - The bias must hold the core current nearly flat or make it follow the tank loss. The
-       choice and its analysis go in the design notes. A loop that undoes a planted fault makes
-       that entry a listed miss.
-     - Not built. The osc rows at every corner on the VCO schematic, and ptat_bias.
+     - An amplitude loop on the PTAT core takes the reference's excess away from the mirror. The
+       analysis is in the VCO notes. A probe with the mirror ratio doubled shows the loop holding
+       the core current, so mirror_ratio_double is a listed miss in ``signoff/pending``.
+     - The osc rows at all 25 corners on the VCO schematic; ``make loop-share``.
    * - R4
      - The first CI budget left out the fault entries, the wake runs and the phase noise run, and
        came to 1.5 to 2.5 hours on 2 cores.
@@ -49,8 +51,8 @@ part is not built yet names the bench or block that will cover it, and its open 
      - Every run is listed in the budget. Fault entries target project rows over the two or three
        corners where they bite. The step size comes from a 0.05% frequency comparison with a
        2 ps run.
-     - Not built. Wall time recorded with the osc bench and again with the sleep, wake and Monte
-       Carlo benches, and the step-size test of the osc bench.
+     - The CI time budget in the VCO notes, timed on 2 cores, and the step-size test in
+       ``tests/test_osc_bench.py``.
    * - R5
      - With port 2 grounded, Y11 holds the port's substrate capacitance, so L reads 15% to 27%
        above bare Ls and Q 12% to 21% below omega Ls / Rs, and the acceptance rows fail.
@@ -80,8 +82,9 @@ part is not built yet names the bench or block that will cover it, and its open 
        illegal state was never run.
      - medium
      - The sleep bench prints ``i_vdd_ua`` at codes 0 and 15, both vctrl ends and the illegal
-       state, and prints the standby current. The bank pull-ups are off in sleep.
-     - Not built. The sleep bench at every corner.
+       state, and prints the standby current. The bank pull-ups are off in sleep, and the run
+       signal is the NAND of both enables, so the illegal state is a sleep for the core.
+     - ``benches/sleep.spice`` at every corner (sleep_current).
    * - R8
      - A short on one least significant bank unit moves f_high by about 1%, so it is caught only
        if the margin is below one step.
@@ -131,16 +134,20 @@ Where the part existed, we ran the shortest simulation that shows the case.
        creeps with a 200 ns time constant counts as settled at 73% of its final value, and
        startup and core current pass falsely.
      - high
-     - Not built. The osc bench must judge settling on a run of at least five times the slowest
-       bias or regulation time constant, at every corner and range end.
-     - The osc bench. Listed under startup and core_current in ``signoff/pending``.
+     - Fixed. The run lasts 125 ns after the edge, and a run is settled only when the envelope and
+       the supply current each differ by less than 1% between the halves of the last 20-cycle
+       window and between that window and the one before. The loop's slowest time constant is
+       its filter's 12 ns, so the run is ten of them.
+     - ``tests/test_waveform.py`` (envelope and current creeping with 200 ns); the osc rows.
    * - S2
      - A PTAT loop that stays at zero current from sleep reads a settled wake time of about 0 us,
        and osc, which starts from an operating point, never sees it.
      - high
-     - Not built. The wake bench must print its final bias current over the standby current that
-       osc starts from, held near 1 by a binding project row at every corner.
-     - The wake bench. Listed under ptat_bias in ``signoff/pending``.
+     - Fixed. The wake bench prints bias_ratio, the mirror's current at the end of an 8 us run
+       over its standby operating point, and the project row wake_bias_ratio holds it within
+       0.95 to 1.05 at every corner.
+     - ``tests/test_wake.py`` (a bias that never starts, starts late or is still rising, and a
+       tt run against ngspice's own measures and a 300 us run); wake_bias_ratio.
    * - S3
      - Rs has no current crowding, whose onset for W = 30 um and S = 2 um is 0.38 GHz, so a wide
        coil's Rs at 2.4 GHz is above the model's and the rows pass on a Q that silicon lacks.
@@ -311,6 +318,13 @@ A reading of the tank changes, worked by hand, found these cases.
        signoff run of commit dbbe789.
      - ``make budget`` (table in the inductor notes); ind_srf at every corner;
        ``tests/test_ind_bench.py`` (the budget's self-resonance and Q against the bench).
+   * - T2
+     - A current whose temperature terms cancel still moves with the xhigh_po corner by about 15%,
+       so no open-loop bias holds the core current in a window of a few percent.
+     - high
+     - The core is biased through an amplitude loop, whose detector accuracy over the corners is
+       given in the VCO notes with the loop's share of the reference at every corner.
+     - The osc rows at all 25 corners on the schematic; ``make loop-share``.
    * - T3
      - A shunt under the turn that feeds a crossunder would run into the crossunder's met4, so an
        opened crossunder would stay joined through the shunt and LVS would pass.

@@ -55,7 +55,7 @@ class VcoParams:
     tail_l: float = 0.5
     tail_ratio: int = 104
     tail_ptat: float = 1.0  # PTAT units in the tail reference
-    tail_ctat: float = 0.5  # CTAT units
+    tail_ctat: float = 0.75  # CTAT units
     loop_ptat: float = 0.0  # PTAT units beside one CTAT unit in the loop's bias
     run_w: float = 200.0
 
@@ -65,16 +65,16 @@ class VcoParams:
     hold_w: float = 10.0  # MIM side, 0.2 pF
     replica_w: float = 22.0  # MIM side, 1 pF
     rset_w: float = 0.35
-    rset_l: float = 3.6
+    rset_l: float = 4.4
     detector_sink_w: float = 4.0
     steer_tail_w: float = 4.0
     filter_r_w: float = 0.35
     filter_r_l: float = 4.4  # about 30 kohm
-    filter_c_w: float = 14.0  # MIM side, 0.4 pF
-    zero_r_l: float = 1.3  # about 9 kohm under each filter capacitor
+    filter_c_w: float = 9.9  # MIM side of the differential filter capacitor, 0.2 pF
+    zero_r_l: float = 1.3  # about 9 kohm on each side of it
     steer_w: float = 4.0
     steer_l: float = 0.5
-    steer_mirror_w: float = 2.0  # the steered current is copied at steer_mirror_w / 4
+    steer_mirror_w: float = 6.0  # the steered current is copied at steer_mirror_w / 4
     steal_ratio: int = 1
 
 

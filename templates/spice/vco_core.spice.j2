@@ -92,9 +92,10 @@ xo2b dn pc vdd vdd {{ pl }} w={{ v.core_p_w }} l={{ v.core_l }}
 {%- if "pmos_mirror" in cells %}
 
 * TAIL MIRROR
-* The reference current, less what the amplitude loop takes, is copied from nd to g and then
-* tail_ratio-fold into the centre tap, each copy a finger of the reference's size. The gate line stays biased in standby, and the run switch in series
-* with the tail starts the core at once.
+* The reference current, less what the amplitude loop takes, is copied sink_ratio-fold from nd to
+* g and then tail_ratio-fold into the centre tap, each copy a finger of the reference's size. The
+* gate line stays biased in standby, and the run switch in series with the tail starts the core at
+* once.
 .subckt pmos_mirror nd en_bias run_b ct vdd vss
 xdn nd nd vss vss {{ n }} w={{ v.sink_w }} l={{ v.sink_l }}
 xns g nd ns vss {{ n }} w={{ v.sink_w * v.sink_ratio }} l={{ v.sink_l }} nf={{ v.sink_ratio }}
@@ -108,10 +109,13 @@ xrun ct run_b td vdd {{ p }} w={{ v.run_w }} l=0.15 nf={{ (v.run_w / run_finger)
 {%- if "amp_loop" in cells %}
 
 * AMPLITUDE LOOP
-* Native followers hold the tank's peak on s and the centre tap's level on r. The peak, lowered by
-* the threshold drop across rset, and r are low-passed alike, which sets the loop's dominant pole.
-* The resistor under each filter capacitor puts a zero near the pole of the tail's gate line, so the
-* loop settles without ringing. A steering pair takes the excess from the tail reference at nd.
+* Native followers hold the tank's peak on s and the centre tap's level on r. The difference of the
+* peak, lowered by the drop across rset, and r is low-passed, which sets the loop's dominant pole.
+* The filter capacitor sits between the two sides, so their common level, which starts from the
+* held tank at every enable, follows at once and the steering pair can act as soon as the
+* oscillation grows. The resistors in series with it put a zero near the pole of the tail's gate
+* line, so the loop settles without ringing. A steering pair takes the excess from the tail
+* reference at nd.
 .subckt amp_loop outp outn ct nd dn run_b vdd vss
 xd1 vdd outp s vss {{ nv }} w={{ v.follower_w }} l={{ v.follower_l }}
 xd2 vdd outn s vss {{ nv }} w={{ v.follower_w }} l={{ v.follower_l }}
@@ -125,10 +129,9 @@ xsd2 r dn vss vss {{ n }} w={{ v.detector_sink_w }} l=1
 xst t dn vss vss {{ n }} w={{ v.steer_tail_w }} l=1
 xrf1 s2 s3 vss {{ xhigh }} w={{ v.filter_r_w }} l={{ v.filter_r_l }}
 xrf2 r r3 vss {{ xhigh }} w={{ v.filter_r_w }} l={{ v.filter_r_l }}
-xcf1 s3 z1 {{ mim }} w={{ v.filter_c_w }} l={{ v.filter_c_w }}
-xcf2 r3 z2 {{ mim }} w={{ v.filter_c_w }} l={{ v.filter_c_w }}
-xrz1 z1 vss vss {{ xhigh }} w={{ v.filter_r_w }} l={{ v.zero_r_l }}
-xrz2 z2 vss vss {{ xhigh }} w={{ v.filter_r_w }} l={{ v.zero_r_l }}
+xrz1 s3 z1 vss {{ xhigh }} w={{ v.filter_r_w }} l={{ v.zero_r_l }}
+xcf z1 z2 {{ mim }} w={{ v.filter_c_w }} l={{ v.filter_c_w }}
+xrz2 z2 r3 vss {{ xhigh }} w={{ v.filter_r_w }} l={{ v.zero_r_l }}
 xa1 pd s3 t vss {{ nl }} w={{ v.steer_w }} l={{ v.steer_l }}
 xa2 vdd r3 t vss {{ nl }} w={{ v.steer_w }} l={{ v.steer_l }}
 xpd pd pd vdd vdd {{ pl }} w=4 l=1

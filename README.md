@@ -46,10 +46,20 @@ coil it chooses.
 | bench | cell | what it prints |
 |---|---|---|
 | `ind` (`benches/ind.py`) | ind_diff | self-resonance, L and Q from Y11 at 2.4 GHz and their distance from the closed form, and the ratio of extracted to modelled winding capacitance |
+| `osc` (`benches/osc.py`) | vco_core | frequency at both ends of the range, and at each end the core current, the differential amplitude and the start-up time |
+| `osc_mc` (`benches/osc.py --ends low`) | vco_core | the low end's current, amplitude and start-up time for each mismatch sample |
+| `sleep` (`benches/sleep.spice`) | vco_core | supply current in sleep and in the illegal state at codes 0 and 15 and both vctrl ends, and the standby current |
+| `wake` (`benches/wake.spice`, `benches/wake.py`) | vco_core | the bias wake time from sleep and the final bias current over its standby value |
 
 The `ind` bench merges the segmented coil model into signoff's extraction
 (`becket_coil/inductor/merge.py`) and runs ngspice AC sweeps at each corner. The design of the coil,
 its model and its figures are in `doc/inductor.rst`.
+
+The VCO schematic is written by `python3 -m becket_coil.cells.vco` (sizes as `-D NAME=VALUE`, see
+`VcoParams`) into `build/spice/vco_core.spice`, with the coil's subcircuit. `make mc` runs the
+osc_mc bench on 300 mismatch samples and prints the spread of each row, and `make loop-share`
+prints the share of the tail reference that the amplitude loop takes at every corner of the last
+signoff run. The design of the core and its figures are in `doc/vco.rst`.
 
 ## Comparison with the reference documents
 

@@ -41,8 +41,9 @@ part is not built yet names the bench or block that will cover it, and its open 
        the resistor corner that also moves the met5 loss.
      - high
      - An amplitude loop on the PTAT core takes the reference's excess away from the mirror. The
-       analysis is in the VCO notes. A probe with the mirror ratio doubled shows the loop holding
-       the core current, so mirror_ratio_double is a listed miss in ``signoff/pending``.
+       analysis is in the VCO notes. A probe with the mirror ratio doubled shows no core current
+       that fails (the loop holds the amplitude but no longer settles at tt, and ngspice stops at
+       two hot corners), so mirror_ratio_double is a listed miss in ``signoff/pending``.
      - The osc rows at all 25 corners on the VCO schematic; ``make loop-share``.
    * - R4
      - The first CI budget left out the fault entries, the wake runs and the phase noise run, and

@@ -1,5 +1,8 @@
 import os
 import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -25,3 +28,16 @@ def _kit_spiceinit(tmp_path_factory):
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     yield
     del os.environ["SPICE_USERINIT_DIR"]
+
+
+@pytest.fixture(scope="session")
+def vco_build(tmp_path_factory):
+    """A folder whose build/ holds the coil and the vco_core schematic, as make spice writes them."""
+    root = tmp_path_factory.mktemp("vco")
+    project = Path(__file__).resolve().parent.parent
+    environment = dict(os.environ, PYTHONPATH=str(project), OMP_NUM_THREADS="1")
+    for module in ("becket_coil.inductor.generate", "becket_coil.cells.vco"):
+        done = subprocess.run([sys.executable, "-m", module, "--build", str(root / "build")], cwd=project,
+                              env=environment, capture_output=True, text=True, timeout=300)
+        assert done.returncode == 0, done.stderr
+    return root

@@ -33,13 +33,8 @@ def python_environment(**more):
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    root = tmp_path_factory.mktemp("osc")
-    for module in ("becket_coil.inductor.generate", "becket_coil.cells.vco"):
-        done = subprocess.run([sys.executable, "-m", module, "--build", str(root / "build")], cwd=ROOT,
-                              env=python_environment(), capture_output=True, text=True, timeout=300)
-        assert done.returncode == 0, done.stderr
-    return root
+def built(vco_build):
+    return vco_build
 
 
 def bench_environment(root, work):

@@ -1,7 +1,5 @@
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -14,14 +12,8 @@ LIBRARY = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "comb
 
 
 @pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    root = tmp_path_factory.mktemp("sleep")
-    environment = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1")
-    for module in ("becket_coil.inductor.generate", "becket_coil.cells.vco"):
-        done = subprocess.run([sys.executable, "-m", module, "--build", str(root / "build")], cwd=ROOT,
-                              env=environment, capture_output=True, text=True, timeout=300)
-        assert done.returncode == 0, done.stderr
-    return root / "build" / "spice" / "vco_core.spice"
+def netlist(vco_build):
+    return vco_build / "build" / "spice" / "vco_core.spice"
 
 
 def sleep_log(netlist, folder, process, vdd, temp):

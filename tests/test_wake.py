@@ -287,20 +287,16 @@ def test_post_script_outside_signoff():
     assert result.stdout == ""
 
 
-def test_post_script_with_a_log_but_no_standby_line(tmp_path):
+@pytest.mark.parametrize("damaged, text, message", [
+    ("run.log", "No. of Data Rows : 1\n", "holds 0 lines 'i_mirror_standby_ua = number'"),
+    ("wake.data", " time            i_mirror       \n 1.0e-9 abc \n", "abc"),
+])
+def test_post_script_on_a_damaged_file(tmp_path, damaged, text, message):
     write_run(tmp_path, rise())
-    (tmp_path / "run.log").write_text("No. of Data Rows : 1\n")
+    (tmp_path / damaged).write_text(text)
     result = post(tmp_path)
     assert result.returncode != 0
-    assert "holds 0 lines 'i_mirror_standby_ua = number'" in result.stderr
-    assert result.stdout == ""
-
-
-def test_post_script_on_a_garbled_waveform(tmp_path):
-    write_run(tmp_path, rise())
-    (tmp_path / "wake.data").write_text(" time            i_mirror       \n 1.0e-9 abc \n")
-    result = post(tmp_path)
-    assert result.returncode != 0
+    assert message in result.stderr
     assert result.stdout == ""
 
 
@@ -331,13 +327,8 @@ echo "meas_extreme = $&extreme"
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    root = tmp_path_factory.mktemp("wake")
-    for module in ("becket_coil.inductor.generate", "becket_coil.cells.vco"):
-        done = subprocess.run([sys.executable, "-m", module, "--build", str(root / "build")], cwd=ROOT,
-                              env=python_environment(), capture_output=True, text=True, timeout=300)
-        assert done.returncode == 0, done.stderr
-    return root
+def built(vco_build):
+    return vco_build
 
 
 def simulate(built, folder, body):

@@ -137,8 +137,10 @@ Where the part existed, we ran the shortest simulation that shows the case.
      - high
      - Fixed. The run lasts 125 ns after the edge, and a run is settled only when the envelope and
        the supply current each differ by less than 1% between the halves of the last 20-cycle
-       window and between that window and the one before. The loop's slowest time constant is
-       its filter's 12 ns, so the run is ten of them.
+       window and between that window and the one before. The loop's filter has a time constant
+       of 12 ns, about a tenth of the run. The slowest transient seen, at the cold corners, is
+       within 1% of its settled envelope by about 95 ns (VCO notes), and a run still moving
+       fails the two-window test.
      - ``tests/test_waveform.py`` (envelope and current creeping with 200 ns); the osc rows.
    * - S2
      - A PTAT loop that stays at zero current from sleep reads a settled wake time of about 0 us,

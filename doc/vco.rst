@@ -153,31 +153,31 @@ the amplitude of the same run.
 ===============  ============  ===========  =============  ===========
 corner           low: taken %  amplitude V  high: taken %  amplitude V
 ===============  ============  ===========  =============  ===========
-ff_1v7_125       23.5          0.663        47.5           0.823      
-ff_1v7_m40       19.3          0.706        40.4           0.802      
-ff_1v9_125       27.3          0.705        50.5           0.850      
-ff_1v9_m40       25.8          0.774        45.8           0.853      
-fs_1v7_125       26.6          0.711        49.7           0.859      
-fs_1v7_m40       14.9          0.777        32.8           0.935      
-fs_1v9_125       30.3          0.753        52.5           0.888      
-fs_1v9_m40       21.8          0.865        39.5           0.994      
-sf_1v7_125       27.3          0.665        47.5           0.793      
-sf_1v7_m40       18.4          0.649        37.0           0.727      
-sf_1v9_125       31.3          0.709        50.5           0.824      
-sf_1v9_m40       27.0          0.746        44.4           0.807      
-ss_1v7_125       26.7          0.679        48.1           0.815      
-ss_1v7_m40       15.7          0.722        32.5           0.845      
-ss_1v9_125       30.8          0.726        51.1           0.848      
-ss_1v9_m40       23.3          0.816        39.3           0.919      
-tt               25.9          0.728        47.6           0.825      
-tt_1v7_125       26.2          0.679        48.6           0.822      
-tt_1v7_m40       18.2          0.717        37.5           0.824      
-tt_1v9_125       30.1          0.722        51.5           0.851      
-tt_1v9_m40       25.3          0.795        43.4           0.883      
-tt_rchi_1v7_m40  6.6           0.595        25.5           0.765      
-tt_rchi_1v9_125  15.8          0.599        40.2           0.785      
-tt_rclo_1v7_m40  34.9          0.809        49.0           0.881      
-tt_rclo_1v9_125  46.5          0.830        62.1           0.917      
+ff_1v7_125       23.5          0.663        47.5           0.823
+ff_1v7_m40       19.3          0.706        40.4           0.802
+ff_1v9_125       27.3          0.705        50.5           0.850
+ff_1v9_m40       25.8          0.774        45.8           0.853
+fs_1v7_125       26.6          0.711        49.7           0.859
+fs_1v7_m40       14.9          0.777        32.8           0.935
+fs_1v9_125       30.3          0.753        52.5           0.888
+fs_1v9_m40       21.8          0.865        39.5           0.994
+sf_1v7_125       27.3          0.665        47.5           0.793
+sf_1v7_m40       18.4          0.649        37.0           0.727
+sf_1v9_125       31.3          0.709        50.5           0.824
+sf_1v9_m40       27.0          0.746        44.4           0.807
+ss_1v7_125       26.7          0.679        48.1           0.815
+ss_1v7_m40       15.7          0.722        32.5           0.845
+ss_1v9_125       30.8          0.726        51.1           0.848
+ss_1v9_m40       23.3          0.816        39.3           0.919
+tt               25.9          0.728        47.6           0.825
+tt_1v7_125       26.2          0.679        48.6           0.822
+tt_1v7_m40       18.2          0.717        37.5           0.824
+tt_1v9_125       30.1          0.722        51.5           0.851
+tt_1v9_m40       25.3          0.795        43.4           0.883
+tt_rchi_1v7_m40  6.6           0.595        25.5           0.765
+tt_rchi_1v9_125  15.8          0.599        40.2           0.785
+tt_rclo_1v7_m40  34.9          0.809        49.0           0.881
+tt_rclo_1v9_125  46.5          0.830        62.1           0.917
 ===============  ============  ===========  =============  ===========
 
 The loop acts at every corner and end. Over the 25 corners it holds the low end between 0.595 V
@@ -245,33 +245,33 @@ osc bench settled. Each end is given as frequency, core current (mA), amplitude 
 time (ns).
 
 ===============  =========  =====  =====  ====  ==========  =====  =====  ====
-corner           f_low GHz  mA     V      ns    f_high GHz  mA     V      ns  
+corner           f_low GHz  mA     V      ns    f_high GHz  mA     V      ns
 ===============  =========  =====  =====  ====  ==========  =====  =====  ====
-ff_1v7_125       2.1284     3.468  0.663  12.4  2.6623      2.490  0.823  6.4 
+ff_1v7_125       2.1284     3.468  0.663  12.4  2.6623      2.490  0.823  6.4
 ff_1v7_m40       2.1382     2.201  0.706  8.6   2.6723      1.667  0.802  43.9
-ff_1v9_125       2.1290     3.632  0.705  10.9  2.6644      2.580  0.850  5.7 
+ff_1v9_125       2.1290     3.632  0.705  10.9  2.6644      2.580  0.850  5.7
 ff_1v9_m40       2.1400     2.386  0.774  50.1  2.6739      1.788  0.853  39.3
-fs_1v7_125       2.1282     3.488  0.711  10.0  2.6560      2.501  0.859  6.0 
-fs_1v7_m40       2.1351     2.374  0.777  9.5   2.6628      1.915  0.935  6.0 
-fs_1v9_125       2.1288     3.648  0.753  9.5   2.6582      2.593  0.888  5.2 
+fs_1v7_125       2.1282     3.488  0.711  10.0  2.6560      2.501  0.859  6.0
+fs_1v7_m40       2.1351     2.374  0.777  9.5   2.6628      1.915  0.935  6.0
+fs_1v9_125       2.1288     3.648  0.753  9.5   2.6582      2.593  0.888  5.2
 fs_1v9_m40       2.1375     2.607  0.865  8.1   2.6647      2.065  0.994  30.1
-sf_1v7_125       2.1620     3.061  0.665  10.4  2.6749      2.305  0.793  6.0 
+sf_1v7_125       2.1620     3.061  0.665  10.4  2.6749      2.305  0.793  6.0
 sf_1v7_m40       2.1683     1.876  0.649  10.4  2.6846      1.482  0.727  54.0
-sf_1v9_125       2.1626     3.213  0.709  9.5   2.6770      2.406  0.824  5.2 
+sf_1v9_125       2.1626     3.213  0.709  9.5   2.6770      2.406  0.824  5.2
 sf_1v9_m40       2.1706     2.113  0.746  56.9  2.6864      1.652  0.807  44.8
-ss_1v7_125       2.1561     3.177  0.679  10.9  2.6622      2.362  0.815  6.8 
-ss_1v7_m40       2.1634     2.100  0.722  10.3  2.6749      1.718  0.845  6.7 
-ss_1v9_125       2.1570     3.334  0.726  9.5   2.6652      2.463  0.848  5.7 
+ss_1v7_125       2.1561     3.177  0.679  10.9  2.6622      2.362  0.815  6.8
+ss_1v7_m40       2.1634     2.100  0.722  10.3  2.6749      1.718  0.845  6.7
+ss_1v9_125       2.1570     3.334  0.726  9.5   2.6652      2.463  0.848  5.7
 ss_1v9_m40       2.1658     2.330  0.816  9.0   2.6769      1.886  0.919  32.1
-tt               2.1484     2.674  0.728  9.0   2.6677      1.972  0.825  5.3 
-tt_1v7_125       2.1432     3.278  0.679  10.4  2.6627      2.392  0.822  6.0 
+tt               2.1484     2.674  0.728  9.0   2.6677      1.972  0.825  5.3
+tt_1v7_125       2.1432     3.278  0.679  10.4  2.6627      2.392  0.822  6.0
 tt_1v7_m40       2.1508     2.143  0.717  9.5   2.6736      1.678  0.824  39.7
-tt_1v9_125       2.1442     3.432  0.722  9.5   2.6653      2.488  0.851  5.2 
+tt_1v9_125       2.1442     3.432  0.722  9.5   2.6653      2.488  0.851  5.2
 tt_1v9_m40       2.1532     2.334  0.795  8.1   2.6754      1.814  0.883  36.0
-tt_rchi_1v7_m40  2.0343     2.136  0.595  14.3  2.5568      1.742  0.765  7.1 
-tt_rchi_1v9_125  2.0275     3.571  0.599  12.9  2.5479      2.645  0.785  6.6 
+tt_rchi_1v7_m40  2.0343     2.136  0.595  14.3  2.5568      1.742  0.765  7.1
+tt_rchi_1v9_125  2.0275     3.571  0.599  12.9  2.5479      2.645  0.785  6.6
 tt_rclo_1v7_m40  2.2792     2.008  0.809  45.4  2.8007      1.609  0.881  35.1
-tt_rclo_1v9_125  2.2729     3.140  0.830  6.8   2.7927      2.321  0.917  4.6 
+tt_rclo_1v9_125  2.2729     3.140  0.830  6.8   2.7927      2.321  0.917  4.6
 ===============  =========  =====  =====  ====  ==========  =====  =====  ====
 
 .. list-table::
@@ -325,61 +325,61 @@ wake time and bias_ratio come from the wake bench of that run.
 ===============  ========  ==========  ==========
 corner           sleep uA  illegal uA  standby uA
 ===============  ========  ==========  ==========
-ff_1v7_125       0.427     0.427       115.5     
-ff_1v7_m40       9.91e-05  0.000102    69.9      
-ff_1v9_125       0.454     0.454       129.3     
-ff_1v9_m40       0.000189  0.000192    78.7      
-fs_1v7_125       1.1       1.1         105.7     
-fs_1v7_m40       0.000162  0.000164    66.3      
-fs_1v9_125       1.16      1.16        114.1     
-fs_1v9_m40       0.000235  0.000237    75.9      
-sf_1v7_125       0.00799   0.00807     94.5      
-sf_1v7_m40       7.42e-05  7.68e-05    61.6      
-sf_1v9_125       0.00852   0.00862     102.0     
-sf_1v9_m40       0.000141  0.000475    72.6      
-ss_1v7_125       0.0165    0.0165      92.8      
-ss_1v7_m40       6.66e-05  6.89e-05    61.2      
-ss_1v9_125       0.0175    0.0175      99.9      
-ss_1v9_m40       0.000117  0.00012     70.7      
-tt               0.00048   0.000483    82.3      
-tt_1v7_125       0.0884    0.0884      98.2      
-tt_1v7_m40       7.5e-05   7.74e-05    66.0      
-tt_1v9_125       0.0939    0.0939      105.9     
-tt_1v9_m40       0.000142  0.000145    74.9      
-tt_rchi_1v7_m40  7.5e-05   7.74e-05    58.6      
-tt_rchi_1v9_125  0.0939    0.0939      93.6      
-tt_rclo_1v7_m40  7.5e-05   7.74e-05    75.7      
-tt_rclo_1v9_125  0.0939    0.0939      122.6     
-
+ff_1v7_125       0.427     0.427       115.5
+ff_1v7_m40       9.91e-05  0.000102    69.9
+ff_1v9_125       0.454     0.454       129.3
+ff_1v9_m40       0.000189  0.000192    78.7
+fs_1v7_125       1.1       1.1         105.7
+fs_1v7_m40       0.000162  0.000164    66.3
+fs_1v9_125       1.16      1.16        114.1
+fs_1v9_m40       0.000235  0.000237    75.9
+sf_1v7_125       0.00799   0.00807     94.5
+sf_1v7_m40       7.42e-05  7.68e-05    61.6
+sf_1v9_125       0.00852   0.00862     102.0
+sf_1v9_m40       0.000141  0.000475    72.6
+ss_1v7_125       0.0165    0.0165      92.8
+ss_1v7_m40       6.66e-05  6.89e-05    61.2
+ss_1v9_125       0.0175    0.0175      99.9
+ss_1v9_m40       0.000117  0.00012     70.7
+tt               0.00048   0.000483    82.3
+tt_1v7_125       0.0884    0.0884      98.2
+tt_1v7_m40       7.5e-05   7.74e-05    66.0
+tt_1v9_125       0.0939    0.0939      105.9
+tt_1v9_m40       0.000142  0.000145    74.9
+tt_rchi_1v7_m40  7.5e-05   7.74e-05    58.6
+tt_rchi_1v9_125  0.0939    0.0939      93.6
+tt_rclo_1v7_m40  7.5e-05   7.74e-05    75.7
+tt_rclo_1v9_125  0.0939    0.0939      122.6
+===============  ========  ==========  ==========
 
 ===============  =========  =========  ==========
 corner           mirror uA  t_wake us  bias_ratio
 ===============  =========  =========  ==========
-ff_1v7_125       11.779     0.297      1.00000   
-ff_1v7_m40       7.366      0.244      1.00000   
-ff_1v9_125       12.475     0.247      1.00000   
-ff_1v9_m40       8.267      0.183      1.00000   
-fs_1v7_125       11.961     0.353      1.00000   
-fs_1v7_m40       7.215      0.268      1.00000   
-fs_1v9_125       12.669     0.297      1.00000   
-fs_1v9_m40       8.239      0.220      1.00000   
-sf_1v7_125       10.933     0.321      1.00000   
-sf_1v7_m40       6.285      0.310      1.00000   
-sf_1v9_125       11.652     0.263      1.00000   
-sf_1v9_m40       7.525      0.210      1.00000   
-ss_1v7_125       10.980     0.347      1.00000   
-ss_1v7_m40       6.493      0.337      1.00000   
-ss_1v9_125       11.701     0.300      1.00000   
-ss_1v9_m40       7.540      0.238      1.00000   
-tt               9.174      0.264      1.00000   
-tt_1v7_125       11.351     0.342      1.00000   
-tt_1v7_m40       6.962      0.271      1.00000   
-tt_1v9_125       12.058     0.266      1.00000   
-tt_1v9_m40       7.912      0.205      1.00000   
-tt_rchi_1v7_m40  6.121      0.277      1.00000   
-tt_rchi_1v9_125  10.521     0.268      1.00000   
-tt_rclo_1v7_m40  8.085      0.276      1.00000   
-tt_rclo_1v9_125  14.157     0.263      1.00000   
+ff_1v7_125       11.779     0.297      1.00000
+ff_1v7_m40       7.366      0.244      1.00000
+ff_1v9_125       12.475     0.247      1.00000
+ff_1v9_m40       8.267      0.183      1.00000
+fs_1v7_125       11.961     0.353      1.00000
+fs_1v7_m40       7.215      0.268      1.00000
+fs_1v9_125       12.669     0.297      1.00000
+fs_1v9_m40       8.239      0.220      1.00000
+sf_1v7_125       10.933     0.321      1.00000
+sf_1v7_m40       6.285      0.310      1.00000
+sf_1v9_125       11.652     0.263      1.00000
+sf_1v9_m40       7.525      0.210      1.00000
+ss_1v7_125       10.980     0.347      1.00000
+ss_1v7_m40       6.493      0.337      1.00000
+ss_1v9_125       11.701     0.300      1.00000
+ss_1v9_m40       7.540      0.238      1.00000
+tt               9.174      0.264      1.00000
+tt_1v7_125       11.351     0.342      1.00000
+tt_1v7_m40       6.962      0.271      1.00000
+tt_1v9_125       12.058     0.266      1.00000
+tt_1v9_m40       7.912      0.205      1.00000
+tt_rchi_1v7_m40  6.121      0.277      1.00000
+tt_rchi_1v9_125  10.521     0.268      1.00000
+tt_rclo_1v7_m40  8.085      0.276      1.00000
+tt_rclo_1v9_125  14.157     0.263      1.00000
 ===============  =========  =========  ==========
 
 The sleep current is largest at the fast-pfet hot corners (1.16 uA at fs_1v9_125, against 2 uA).
@@ -412,7 +412,51 @@ Every sample holds its row. Two samples start in 51.0 ns and 53.4 ns against 8.1
 for the others, the same slow loop transient as the cold corners, so mismatch can move tt into
 that regime.
 
-@@MC300@@
+``make mc`` runs the same bench on 300 samples outside CI. On the tree of commit 53b5ad9 (run
+with ``-j 5``) every sample held its row:
+
+==================  =====  =======  =======  =======  ========  =======
+row                 count  mean     sigma    least    greatest  outside
+==================  =====  =======  =======  =======  ========  =======
+amplitude_mc        300    0.7233   0.0548   0.5769   0.8872    0
+core_current_mc     300    2.661    0.1755   2.199    3.210     0
+startup_mc          300    10.02    6.77     7.200    59.38     0
+==================  =====  =======  =======  =======  ========  =======
+
+Seven of the 300 samples start in more than 20 ns, the slowest in 59.4 ns. The least amplitude,
+0.577 V, lies 2.7 sigma below the mean, and the greatest current, 3.21 mA, 3.1 sigma above it.
+
+CI time budget
+--------------
+
+CI was timed on commit 13d304c from a clean clone with an empty HOME, pinned to two cores
+(``taskset -c 0,1 bash .ci/run``, so ``nproc`` gives 2 and signoff runs with ``-j 2``). It passed
+in 2206 s. The spec group runs its benches side by side, so the bench times overlap and are the
+spans from each bench's first file to its last.
+
+========================================  ==================================  ============
+Step                                      Runs                                Wall time, s
+========================================  ==================================  ============
+pip install and make all                  the coil and the vco_core netlist   9
+pytest                                    694 tests, 2 expected failures      418
+drc, lvs and pex of ind_diff              3                                   110
+osc                                       50 transients of 125 ns             1122
+osc_mc                                    30 transients of 125 ns             600
+ind                                       25 AC sweeps                        51
+sleep                                     25 decks of 9 operating points      21
+wake                                      25 transients of 8 us               45
+spec group in all                         the five benches above              1760
+faults                                    3 layout entries                    16
+whole run                                                                     2206
+========================================  ==================================  ============
+
+One osc transient costs about 45 s of one core at the 6 ps step (1122 s for 50 transients, two
+at a time). Still to come are the fault entries on spec rows (about 20 osc
+transients at two or three corners, about 8 minutes), DRC, LVS and extraction of vco_core and
+its primitives (a few minutes) and the phase-noise transient at tt. The osc and osc_mc runs will
+then run on the extracted netlist, which holds more nodes. At the same cost per run the total
+comes to about 50 minutes, and if the extraction doubles the cost of a transient, to about 80
+minutes, which would need the per-run cost cut before the layout lands.
 
 Open items
 ----------

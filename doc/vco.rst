@@ -180,6 +180,11 @@ tt_rclo_1v7_m40  34.9          0.809        49.0           0.881
 tt_rclo_1v9_125  46.5          0.830        62.1           0.917
 ===============  ============  ===========  =============  ===========
 
+As a second measurement of the share, at tt the two currents add up to 9.212 uA at the low end
+and 9.251 uA at the high end, within 0.8% of the 9.174 uA that the wake bench reads for the
+mirror in standby, when the loop takes nothing. So the share agrees with the standby reference
+less the current given (25.6% against 25.9% at the low end).
+
 The loop acts at every corner and end. Over the 25 corners it holds the low end between 0.595 V
 and 0.865 V while taking 6.6% to 46.5% of the reference, and the high end between 0.727 V and
 0.994 V while taking 25.5% to 62.1%. That spread of 1.45 to 1 at the low end is the detector's

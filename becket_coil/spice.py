@@ -37,7 +37,7 @@ def _quote(lines):
     return "\n".join(shown)
 
 
-_RECOVERED = re.compile(r"stepping completed|transient op finished successfully", re.I)
+_RECOVERED = re.compile(r"stepping completed", re.I)
 _NEXT_ANALYSIS = re.compile(r"^Doing analysis at|^Initial Transient Solution|^No\. of Data Rows", re.I)
 
 
@@ -45,8 +45,9 @@ def log_errors(log):
     """Lines of the log that report an error, each with its indented continuation lines.
 
     A singular matrix met while gmin or source stepping searches for the operating point is not an
-    error when that stepping, or the transient op that ngspice falls back to, then completes, because
-    the point it finds is a true solution.
+    error when that stepping then completes, because the point it finds is a true solution. The
+    transient op that ngspice falls back to is no such recovery: it ends on a ramp whose capacitors
+    may still be charging.
     """
     lines = log.splitlines()
     found = []

@@ -271,7 +271,7 @@ def test_singular_matrix_is_an_error_unless_stepping_recovers():
     assert log_errors(recovered) == []
     fallback = "\n".join(["Warning: singular matrix:  check node xv.p2", "Warning: source stepping failed",
                           "Note: Transient op started", "Note: Transient op finished successfully"])
-    assert log_errors(fallback) == []
+    assert log_errors(fallback) == ["Warning: singular matrix:  check node xv.p2"]
     stuck = "\n".join(["Note: Starting source stepping", "Warning: singular matrix:  check node xv.p2",
                        "Doing analysis at TEMP = -40.000000", "No. of Data Rows : 1"])
     assert log_errors(stuck) == ["Warning: singular matrix:  check node xv.p2"]

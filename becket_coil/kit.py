@@ -1,3 +1,5 @@
+import ast
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -345,3 +347,139 @@ def metal_stack(kit=DEFAULT_KIT):
                       met4_area=met4_area, met4_fringe=met4_fringe, met4_sidewall=met4_side,
                       met4_sidewall_offset=met4_offset, met5_over_li=over_li, met5_edge_to_li=edge_li,
                       met4_over_li=met4_over_li, met4_edge_to_li=met4_edge_li)
+
+
+# DEVICE GENERATORS
+# Magic's sky130 generators clamp a size past their limits with only a line on stderr, so the
+# limits are read from their defaults and every size is checked before anything is drawn.
+PREFIX = "sky130_fd_pr__"
+
+
+def generator_script(kit=DEFAULT_KIT):
+    return kit_file(kit, "magic", f"{kit}.tcl")
+
+
+def _tcl_words(text):
+    """The words of a Tcl list, with braced groups kept whole and their braces removed."""
+    words, index = [], 0
+    text = text.replace("\\\n", " ")
+    while index < len(text):
+        if text[index].isspace():
+            index += 1
+            continue
+        if text[index] == "{":
+            depth, start = 0, index
+            while index < len(text):
+                depth += {"{": 1, "}": -1}.get(text[index], 0)
+                index += 1
+                if depth == 0:
+                    break
+            if depth:
+                raise KitError(f"unbalanced braces in the Tcl list {text[start:start + 40]!r}")
+            words.append(text[start + 1:index - 1])
+            continue
+        start = index
+        while index < len(text) and not text[index].isspace():
+            index += 1
+        words.append(text[start:index])
+    return words
+
+
+_DEFAULTS = re.compile(r"^proc\s+sky130::(\S+)_defaults\s*\{\s*\}\s*\{\s*return\s*(\{)", re.M)
+
+
+@lru_cache(maxsize=None)
+def _generator_defaults(path):
+    text = Path(path).read_text()
+    found = {}
+    for match in _DEFAULTS.finditer(text):
+        depth, index = 0, match.start(2)
+        while index < len(text):
+            depth += {"{": 1, "}": -1}.get(text[index], 0)
+            index += 1
+            if depth == 0:
+                break
+        words = _tcl_words(text[match.start(2) + 1:index - 1])
+        if len(words) % 2:
+            raise KitError(f"the defaults of {match.group(1)} in {path} are not name and value pairs")
+        found[match.group(1)] = dict(zip(words[::2], words[1::2]))
+    return found
+
+
+def generator_defaults(device, kit=DEFAULT_KIT):
+    defaults = _generator_defaults(str(generator_script(kit))).get(device)
+    if defaults is None:
+        raise KitError(f"{generator_script(kit)} has no device generator for {device}")
+    return defaults
+
+
+@dataclass(frozen=True)
+class DeviceLimits:
+    device: str
+    wmin: float  # um; a transistor's is per finger
+    lmin: float
+    wmax: float = math.inf
+    lmax: float = math.inf
+
+
+def device_limits(device, kit=DEFAULT_KIT):
+    defaults = generator_defaults(device, kit)
+    values = {}
+    for key in ("wmin", "lmin", "wmax", "lmax"):
+        if key not in defaults:
+            if key in ("wmin", "lmin"):
+                raise KitError(f"the device generator of {device} gives no {key}")
+            continue
+        value = _number(defaults[key], f"{device} {key}", generator_script(kit))
+        # the generators read a maximum of zero as no maximum
+        if value > 0 or key in ("wmin", "lmin"):
+            values[key] = value
+    return DeviceLimits(device, **values)
+
+
+def drawn_widths(device, kit=DEFAULT_KIT):
+    """Widths of a resistor that the generators draw only at fixed widths, one variant each."""
+    script = str(generator_script(kit))
+    variants = [name for name in _generator_defaults(script) if re.fullmatch(rf"{re.escape(device)}_\dp\d+", name)]
+    if not variants:
+        raise KitError(f"{script} has no fixed-width variant of {device}")
+    return {device_limits(name, kit).wmin: device_limits(name, kit) for name in variants}
+
+
+# DIFFUSION AREAS
+# The kit's xschem symbols give each transistor's ad, as, pd and ps as expressions in W and nf.
+_AREA = re.compile(r"^(ad|as|pd|ps)=\W*'([^']+)'", re.M)
+_AREA_NODES = {ast.Expression, ast.BinOp, ast.Add, ast.Sub, ast.Mult, ast.Div, ast.Constant, ast.Name, ast.Load,
+               ast.Call, ast.UnaryOp, ast.USub}
+
+
+def symbol(device, kit=DEFAULT_KIT):
+    if not device.startswith(PREFIX):
+        raise KitError(f"{device} is not a device of the kit")
+    return kit_file(kit, "xschem", "sky130_fd_pr", f"{device[len(PREFIX):]}.sym")
+
+
+@lru_cache(maxsize=None)
+def _area_expressions(path):
+    found = dict(_AREA.findall(Path(path).read_text()))
+    if set(found) != {"ad", "as", "pd", "ps"}:
+        raise KitError(f"{path} gives {sorted(found) or 'none'} of ad, as, pd and ps")
+    compiled = {}
+    for key, text in found.items():
+        try:
+            tree = ast.parse(text.strip(), mode="eval")
+        except SyntaxError:
+            raise KitError(f"{path}: {key} = {text!r} is not an expression") from None
+        for node in ast.walk(tree):
+            if type(node) not in _AREA_NODES or (isinstance(node, ast.Name) and node.id not in ("W", "nf", "int")) \
+                    or (isinstance(node, ast.Call) and not (isinstance(node.func, ast.Name) and node.func.id == "int")):
+                raise KitError(f"{path}: {key} = {text!r} is not an expression in W and nf")
+        compiled[key] = compile(tree, str(path), "eval")
+    return compiled
+
+
+def diffusion(device, width, fingers, kit=DEFAULT_KIT):
+    """ad, as (um2), pd and ps (um) of a transistor of total width W in nf fingers, as the symbol has them."""
+    expressions = _area_expressions(str(symbol(device, kit)))
+    names = {"W": width, "nf": fingers, "int": int, "__builtins__": {}}
+    return {key: eval(code, names) for key, code in expressions.items()}

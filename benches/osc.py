@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+from becket_coil.cells.vco import SIGNOFF_BITS as BITS
 from becket_coil.inductor.merge import MergeError, capacitances, find_chain, merge
 from becket_coil.inductor.model import Corner
 from becket_coil.spice import SpiceError, run_ngspice
@@ -12,7 +13,6 @@ from becket_coil.waveform import WaveformError, measure, read_columns
 
 GEOMETRY = Path("build/gds/ind_diff.json")
 RES_CORNERS = {"high": "high", "low": "low", "nom": "nom", "typ": "nom", "": "nom"}
-BITS = 4
 EDGE = 2e-9  # s, 50% point of the en_osc edge
 RISE = 0.1e-9
 AFTER_EDGE = 125e-9  # the 100 ns limit, two 20-cycle windows at 2 GHz, and five loop time constants
@@ -70,16 +70,17 @@ def deck(header, cells, vdd, temp, code, vctrl, name="osc"):
     return "\n".join(lines)
 
 
-def merged_cells(netlist, info, corner):
+def merged_cells(netlist, info, corner, ports=None):
     """The netlist with the coil model merged in: its capacitances on a schematic, Magic's kept on an
-    extraction, which the capacitor cards on the coil's segments tell apart."""
-    chain = find_chain(netlist, info)
+    extraction, which the capacitor cards on the coil's segments tell apart. ports names the nodes of
+    the coil's ports, p and n inside ind_diff and outp and outn in a flat extraction of the macro."""
+    chain = find_chain(netlist, info, ports)
     between = capacitances(netlist)
     nodes = set(chain.nodes.values())
     touched = {node for pair in between for node in pair if node in nodes}
     if touched and touched != nodes:
         raise BenchError(f"only {len(touched)} of the coil's {len(nodes)} nets carry capacitance in the netlist")
-    text, _, _ = merge(netlist, info, corner, schematic=not touched)
+    text, _, _ = merge(netlist, info, corner, ports, schematic=not touched)
     return text
 
 
@@ -87,8 +88,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="The osc testbench, run by signoff at each corner and sample")
     parser.add_argument("--ends", choices=("both", "low"), default="both",
                         help="low runs the low-frequency end alone, as the Monte Carlo rows ask")
+    parser.add_argument("--coil-ports", default="p,n", metavar="P,N",
+                        help="the nodes of the coil's ports in the netlist (outp,outn in a flat extraction)")
     args = parser.parse_args(argv)
     ends = ENDS if args.ends == "both" else ENDS[:1]
+    names = args.coil_ports.split(",")
+    if len(names) != 2 or not all(names) or names[0] == names[1]:
+        raise BenchError(f"--coil-ports {args.coil_ports!r}: expected two different node names, P,N")
+    ports = dict(zip(("p", "n"), names))
     res = environment("SIGNOFF_RES")
     if res not in RES_CORNERS:
         raise BenchError(f"SIGNOFF_RES = {res!r} is not a resistor corner")
@@ -100,7 +107,7 @@ def main(argv=None):
     info = json.loads(GEOMETRY.read_text())
 
     cells = workdir / "merged.spice"
-    cells.write_text(merged_cells(netlist, info, Corner(RES_CORNERS[res], temp)))
+    cells.write_text(merged_cells(netlist, info, Corner(RES_CORNERS[res], temp), ports))
     vctrl = {"low": VCTRL_MARGIN, "high": vdd - VCTRL_MARGIN}
     printed = []
     for name, code, end in ends:

@@ -184,9 +184,30 @@ def test_garbled_coil_is_refused(build, capsys, coil, damage):
     assert "ind_diff" in error
 
 
+@pytest.mark.parametrize("bits", [3, 5])
+def test_bits_that_change_the_ports_are_refused(build, capsys, bits):
+    error = refused(build, capsys, f"bits={bits}")
+    assert f"code0 to code{bits - 1}" in error and "signoff/vco.toml" in error
+
+
+def test_repeated_define_is_refused(build, capsys):
+    error = refused(build, capsys, "pair_w=40", "pair_w=50")
+    assert "pair_w is given more than once" in error
+
+
+def test_refused_size_removes_the_last_netlist(build, capsys):
+    assert run(build) == 0 and written(build).exists()
+    refused(build, capsys, "pair_w=-1")
+
+
+def test_schematic_refuses_a_netlist_without_the_coil():
+    with pytest.raises(vco.VcoError, match="ind_diff p ct n vss"):
+        vco.schematic("* no coil here\n")
+
+
 @pytest.mark.parametrize("bits", [1, 6])
-def test_bits_inside_the_limits_are_built(build, bits):
-    _, found = subcircuits(netlist(build, f"bits={bits}"))
+def test_bits_inside_the_limits_are_built(coil, bits):
+    _, found = subcircuits(vco.schematic(coil, VcoParams(bits=bits)))
     codes = [f"code{k}" for k in range(bits)]
     assert found["vco_core"].ports == ["vdd", "vss", "en_bias", "en_osc", *codes, "vctrl", "outp", "outn"]
     assert [port for port in found["cap_bank"].ports if port.startswith("code")] == codes
@@ -232,10 +253,10 @@ def test_our_cells_hold_only_kit_devices(build):
             assert master.startswith(KIT) or master in allowed, f"{name}: {words[0]} is a {master}"
 
 
-@pytest.mark.parametrize("changes", [{}, {"bits": 6, "switch_w": 32.0, "switch_finger": 8.0}])
-def test_bank_units_and_switches_follow_the_bit_weight(build, changes):
+@pytest.mark.parametrize("changes", [{}, {"bits": 6, "switch_w": 32.0, "switch_finger": 8.0, "fixed_units": 2}])
+def test_bank_units_and_switches_follow_the_bit_weight(coil, changes):
     params = VcoParams(**changes)
-    _, found = subcircuits(netlist(build, *(f"{name}={value}" for name, value in changes.items())))
+    _, found = subcircuits(vco.schematic(coil, params))
     bank = found["cap_bank"].instances
 
     for k in range(params.bits):
@@ -243,8 +264,8 @@ def test_bank_units_and_switches_follow_the_bit_weight(build, changes):
             plate = f"b{k}{side}"
             units = [words for words in bank if instance_master(words) == MIM and words[1:3] == [f"out{side}", plate]]
             assert len(units) == 2 ** k, plate
-            assert all(instance_values(words) == {"w": str(params.unit_w), "l": str(params.unit_w)}
-                       for words in units)
+            assert all({key: float(value) for key, value in instance_values(words).items()}
+                       == {"w": params.unit_w, "l": params.unit_w} for words in units)
 
             switches = [words for words in bank if instance_master(words) == SWITCH and words[1:3] == [plate, f"code{k}"]]
             assert len(switches) == 1, plate
@@ -253,15 +274,19 @@ def test_bank_units_and_switches_follow_the_bit_weight(build, changes):
             assert float(values["w"]) == width
             assert int(values["nf"]) == width / params.switch_finger
 
-    # two fixed MIMs beside 2^bits - 1 units a side
-    assert sum(instance_master(words) == MIM for words in bank) == 2 + 2 * (2 ** params.bits - 1)
+    # the fixed MIMs beside 2^bits - 1 units a side
+    fixed = [words for words in bank if words[0].startswith("xf")]
+    assert sorted(words[1] for words in fixed) == ["outn"] * params.fixed_units + ["outp"] * params.fixed_units
+    assert all(instance_master(words) == MIM and float(instance_values(words)["w"]) == params.fixed_w
+               for words in fixed)
+    assert sum(instance_master(words) == MIM for words in bank) == 2 * params.fixed_units + 2 * (2 ** params.bits - 1)
 
 
 # DEFINES IN THE NETLIST
 def test_pair_width_reaches_both_devices(build):
     pair = subcircuits(netlist(build, "pair_w=40"))[1]["nmos_xpair"].instances
     assert [words[0] for words in pair] == ["xa", "xb"]
-    assert all(instance_values(words)["w"] == "40.0" for words in pair)
+    assert all(float(instance_values(words)["w"]) == 40.0 for words in pair)
 
 
 def test_tail_ratio_reaches_the_tail_device(build):
@@ -270,7 +295,7 @@ def test_tail_ratio_reaches_the_tail_device(build):
     assert len(tail) == 1
     # 50 fingers of tail_w = 4 um
     assert instance_values(tail[0])["nf"] == "50"
-    assert instance_values(tail[0])["w"] == "200.0"
+    assert float(instance_values(tail[0])["w"]) == 200.0
 
 
 def test_loop_ptat_adds_its_device(build):
@@ -282,7 +307,7 @@ def test_loop_ptat_adds_its_device(build):
     assert len(added) == 1
     assert added[0][1:3] == ["dn", "pg"]
     # one PTAT unit of core_p_w = 8 um
-    assert instance_values(added[0])["w"] == "8.0"
+    assert float(instance_values(added[0])["w"]) == 8.0
 
 
 # KIT

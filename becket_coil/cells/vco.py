@@ -5,13 +5,15 @@ import sys
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
-from becket_coil import spice
+from becket_coil import kit, spice
+from becket_coil.cells import devices
 
 CELLS = ("nmos_xpair", "cap_bank", "varactor", "ptat_bias", "pmos_mirror", "amp_loop", "vco_core")
 
 
 OPTIONAL = ("loop_ptat",)  # may be zero
 RUN_FINGER = 5.0  # um, finger of the tail's run switch
+SIGNOFF_BITS = 4  # the benches and vco_core's ports in signoff/vco.toml carry code0 to code3
 COIL_PORTS = re.compile(r"^\.subckt\s+ind_diff\s+p\s+ct\s+n\s+vss\s*$.*^\.ends\s+ind_diff\s*$", re.M | re.S | re.I)
 
 
@@ -28,8 +30,9 @@ class VcoParams:
 
     # tank capacitance
     bits: int = 4
-    fixed_w: float = 32.0  # side of the fixed MIM on each tank node, um
-    unit_w: float = 7.2  # side of a unit MIM of the bank
+    fixed_units: int = 4  # fixed MIMs on each tank node
+    fixed_w: float = 15.575  # side of each fixed MIM, um
+    unit_w: float = 7.4  # side of a unit MIM of the bank
     switch_w: float = 64.0  # bottom-plate switch width of one unit, um
     switch_l: float = 0.15
     switch_finger: float = 4.0
@@ -39,8 +42,8 @@ class VcoParams:
 
     # PTAT reference
     pnp_ratio: int = 8
-    r1_w: float = 1.0
-    r1_l: float = 5.4
+    r1_w: float = 1.41
+    r1_l: float = 7.735  # the resistance of 1 um by 5.4 um at a drawable width
     r2_w: float = 0.35
     r2_l: float = 22.75
     core_n_w: float = 20.0
@@ -102,10 +105,20 @@ def check(params):
     return params
 
 
-def schematic(params=VcoParams(), coil=""):
+def schematic(coil, params=VcoParams(), kit_name=kit.DEFAULT_KIT):
     """The vco_core netlist: every cell's subcircuit and the coil's, ready for signoff."""
     check(params)
-    text = spice.render("spice/vco_core.spice.j2", v=params, cells=CELLS, run_finger=RUN_FINGER)
+    if not COIL_PORTS.search(coil):
+        raise VcoError("the coil netlist does not hold .subckt ind_diff p ct n vss through .ends ind_diff")
+
+    def mos(model, width, length, fingers=1):
+        return devices.mos(model, width, length, fingers, kit_name)
+
+    text = spice.render("spice/vco_core.spice.j2", v=params, cells=CELLS, run_finger=RUN_FINGER, mos=mos)
+    try:
+        devices.check_netlist(text, kit_name)
+    except devices.SizeError as error:
+        raise VcoError(str(error)) from None
     return text + "\n" + coil.strip() + "\n"
 
 
@@ -116,6 +129,8 @@ def params_from_defines(pairs):
         key, sep, text = pair.partition("=")
         if not sep or key not in known:
             raise VcoError(f"-D {pair!r}: expected NAME=VALUE with NAME one of {', '.join(sorted(known))}")
+        if key in values:
+            raise VcoError(f"-D {pair!r}: {key} is given more than once")
         try:
             values[key] = int(text) if known[key] is int else float(text)
         except ValueError:
@@ -131,18 +146,23 @@ def main(argv=None):
     args = parser.parse_args(argv)
     root = Path(args.build)
     coil = root / "spice" / "ind_diff.spice"
+    target = root / "spice" / "vco_core.spice"
+    # a refused size must not leave the last good netlist behind for signoff to pick up
+    target.unlink(missing_ok=True)
     try:
-        params = params_from_defines(args.define)
+        params = check(params_from_defines(args.define))
+        if params.bits != SIGNOFF_BITS:
+            raise VcoError(f"bits = {params.bits} gives vco_core the ports code0 to code{params.bits - 1}, but "
+                           f"the benches and signoff/vco.toml are written for code0 to code{SIGNOFF_BITS - 1}")
         if not coil.is_file():
             raise VcoError(f"{coil} is missing; draw the coil first")
-        coil_text = coil.read_text()
-        if not COIL_PORTS.search(coil_text):
-            raise VcoError(f"{coil} does not hold .subckt ind_diff p ct n vss through .ends ind_diff")
-        text = schematic(params, coil_text)
-    except VcoError as error:
+        try:
+            text = schematic(coil.read_text(), params)
+        except VcoError as error:
+            raise VcoError(f"{coil}: {error}" if "coil netlist" in str(error) else str(error)) from None
+    except (VcoError, kit.KitError) as error:
         print(f"vco_core: {error}", file=sys.stderr)
         return 2
-    target = root / "spice" / "vco_core.spice"
     target.write_text(text)
     print(f"{target}: {', '.join(f'{k}={v}' for k, v in asdict(params).items() if k in ('pair_w', 'tail_ratio', 'fixed_w', 'unit_w'))}")
     return 0

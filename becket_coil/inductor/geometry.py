@@ -206,19 +206,53 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
     size = check_params(params, kit_name)
     turns = params.turns
     width, spacing, inner = size["width"], size["spacing"], size["inner"]
-    metal, ring = size["metal"], size["ring"]
-    cross = size["crossing"]
-    half = width // 2
-    pitch = width + spacing
     odm = outer_dimension(turns, width, spacing, inner)
-    centre = [inner // 2 + half + (turns - 1 - k) * pitch for k in range(turns)]
-    middle = turns - 1
-    middle_side = 1 if middle % 2 == 0 else -1  # +1 top, -1 bottom
-    gap = half + spacing  # half opening of turn 0 between the port leads
-    window = cross["half_length"]
+    centre = [inner // 2 + width // 2 + (turns - 1 - k) * (width + spacing) for k in range(turns)]  # outer turn first
+    ring_inner = odm // 2 + 2 * width
+    ring_outer = ring_inner + size["ring_width"]
+    lead_end = ring_outer + width
     drawing = Drawing(params)
 
-    # WINDING
+    crossings = _draw_turns(size, centre, drawing)
+    crossing_info = _draw_crossings(size, centre, crossings, drawing)
+    pins, centre_tap = _draw_leads(size, centre, lead_end, drawing)
+    _draw_guard_ring(size, ring_inner, ring_outer, drawing)
+    lengths = _record_lengths(size, centre, crossing_info, lead_end)
+    paths, centre_lines = _centre_lines(size, centre, crossing_info, pins)
+    links, segment_record = _draw_links(size, centre, paths, odm, drawing)
+    shunt = _draw_shunt(size, centre, links, drawing) if params.shunt else None
+    shield = _draw_shield(size, odm, ring_inner, drawing) if params.shield else None
+
+    drawing.info.update(
+        params=asdict(params),
+        kit=kit_name,
+        odm_um=odm / NM,
+        turn_centre_half_um=[a / NM for a in centre],
+        crossings=crossing_info,
+        links=links,
+        segments=segment_record,
+        centre_tap=centre_tap,
+        pins={name: [x / NM, y / NM] for name, (x, y) in pins.items()},
+        ring=dict(inner_half_um=ring_inner / NM, outer_half_um=ring_outer / NM, width_um=size["ring_width"] / NM,
+                  gap_um=size["ring_gap"] / NM, gap_side="left", distance_um=(ring_inner - odm // 2) / NM),
+        **lengths,
+        centre_lines=centre_lines,
+        shunt=shunt,
+        shield=shield,
+    )
+    return drawing
+
+
+# WINDING
+
+
+def _draw_turns(size, centre, drawing):
+    turns = len(centre)
+    width, spacing = size["width"], size["spacing"]
+    half = width // 2
+    gap = half + spacing  # half opening of turn 0 between the port leads
+    window = size["crossing"]["half_length"]
+
     windows = []
     crossings = []
     for k in range(turns - 1):
@@ -236,7 +270,17 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
                        rect(-a - half, -a - half, -a + half, a + half),
                        rect(a - half, -a - half, a + half, a + half)]
     drawing.windows = windows
-    met5 = [("band", turn_bands)]
+    drawing.met5_groups = [("band", turn_bands)]
+    return crossings
+
+
+def _draw_crossings(size, centre, crossings, drawing):
+    width = size["width"]
+    half = width // 2
+    pitch = width + size["spacing"]
+    metal = size["metal"]
+    cross = size["crossing"]
+    window = cross["half_length"]
 
     crossing_info = []
     for k, side in crossings:
@@ -256,7 +300,7 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
             ys = [p[1] for p in pad]
             vias.append(_via_array(min(xs) + enclosure, min(ys) + enclosure, max(xs) - enclosure,
                                    max(ys) - enclosure, round(metal.via4_size * NM), round(metal.via4_space * NM)))
-        met5.append(("crossing", [band] + pads))
+        drawing.met5_groups.append(("crossing", [band] + pads))
         drawing.shapes.setdefault("met4", []).append(under)
         for array in vias:
             for via in array:
@@ -266,17 +310,26 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
             over=("p" if k % 2 == 0 else "n"), under=("n" if k % 2 == 0 else "p"),
             half_length_um=window / NM, landing_um=landing / NM, vias=[len(a) for a in vias],
             met4_length_um=(2 * landing + pitch) / NM))
+    return crossing_info
 
-    # centre tap
-    y_mid = middle_side * centre[middle]
 
-    # GUARD RING
-    ring_inner = odm // 2 + 2 * width
-    ring_outer = ring_inner + size["ring_width"]
-    lead_end = ring_outer + width
-    ring_gap = size["ring_gap"]
+def _centre_tap(centre):
+    """Index of the innermost turn, which carries the centre tap, the side the tap is on and its y."""
+    middle = len(centre) - 1
+    middle_side = 1 if middle % 2 == 0 else -1  # +1 top, -1 bottom
+    return middle, middle_side, middle_side * centre[middle]
 
-    # leads
+
+# LEADS AND PINS
+
+
+def _draw_leads(size, centre, lead_end, drawing):
+    turns = len(centre)
+    width = size["width"]
+    half = width // 2
+    gap = half + size["spacing"]
+    middle, middle_side, y_mid = _centre_tap(centre)
+
     leads = {
         "p": rect(-gap - width, -lead_end, -gap, -centre[0]),
         "n": rect(gap, -lead_end, gap + width, -centre[0]),
@@ -289,8 +342,7 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
         inner_edge = centre[middle] - half
         leads["ct"] = (rect(-half, inner_edge - width, half, centre[middle]) if middle_side > 0
                        else rect(-half, -centre[middle], half, -inner_edge + width))
-    met5.append(("leads", list(leads.values())))
-    drawing.met5_groups = met5
+    drawing.met5_groups.append(("leads", list(leads.values())))
 
     pins = {}
     for name, shape in leads.items():
@@ -302,6 +354,15 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
         pins[name] = (x, y)
         drawing.add("met5_pin", rect(x - half, y - half, x + half, y + half))
         drawing.labels.append((name, "met5_label", x, y))
+    return pins, dict(side="top" if middle_side > 0 else "bottom", outward=outward)
+
+
+# GUARD RING
+
+
+def _draw_guard_ring(size, ring_inner, ring_outer, drawing):
+    ring = size["ring"]
+    ring_gap = size["ring_gap"]
 
     sides = [rect(-ring_outer, ring_inner, ring_outer, ring_outer),
              rect(-ring_outer, -ring_outer, ring_outer, -ring_inner),
@@ -341,15 +402,32 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
     drawing.add("met1_pin", rect(mid - size["ring_width"] // 2, -size["ring_width"] // 2,
                                  mid + size["ring_width"] // 2, size["ring_width"] // 2))
 
-    # RECORD
-    def opening(k, side):
-        if k == middle and side == middle_side:
-            return half + size["link"]
-        if k == 0 and side < 0:
-            return gap + half
-        return window
 
-    turn_lengths = [(a - opening(k, 1)) + 2 * a + (a - opening(k, -1)) for k, a in enumerate(centre)]
+# RECORD
+
+
+def _opening(size, centre, k, side):
+    """Half length of the gap in turn k on its top (side 1) or bottom (side -1)."""
+    middle, middle_side, _ = _centre_tap(centre)
+    half = size["width"] // 2
+    gap = half + size["spacing"]
+    if k == middle and side == middle_side:
+        return half + size["link"]
+    if k == 0 and side < 0:
+        return gap + half
+    return size["crossing"]["half_length"]
+
+
+def _record_lengths(size, centre, crossing_info, lead_end):
+    turns = len(centre)
+    width = size["width"]
+    half = width // 2
+    pitch = width + size["spacing"]
+    cross = size["crossing"]
+    window = cross["half_length"]
+
+    turn_lengths = [(a - _opening(size, centre, k, 1)) + 2 * a + (a - _opening(size, centre, k, -1))
+                    for k, a in enumerate(centre)]
     crossing_length = 2 * window + pitch
     lead_length = lead_end - centre[0]
     half_length = sum(turn_lengths) + (turns - 1) * crossing_length + lead_length
@@ -364,11 +442,23 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
                            via_arrays=[n for c in under for n in c["vias"]],
                            met5_area_um2=met5_length * width / NM ** 2, met5_perimeter_um=2 * met5_length / NM)
     facing = sum(8 * (centre[k + 1] + half) - 4 * window for k in range(turns - 1))
+    return dict(half_length_um=half_length / NM, lead_length_um=lead_length / NM, halves=halves,
+                facing_length_um=facing / NM,
+                crossing_overlap_um2=(turns - 1) * 2 * width * width / NM ** 2,
+                crossing_edge_um=(turns - 1) * 2 * width / NM)
+
+
+def _centre_lines(size, centre, crossing_info, pins):
+    turns = len(centre)
+    width = size["width"]
+    half = width // 2
+    window = size["crossing"]["half_length"]
+    _, _, y_mid = _centre_tap(centre)
 
     # centre lines from each port pin to the centre tap
     # The crossunder takes over from met5 at the inner edge of each via pad (x = landing), where
     # the record's met5 and met4 lengths also change over.
-    landing = cross["landing"]
+    landing = size["crossing"]["landing"]
     centre_lines, paths = {}, {}
     for net in ("p", "n"):
         first = -1 if net == "p" else 1  # side of turn 0, -1 left
@@ -377,8 +467,9 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
         for k, a in enumerate(centre):
             side = first if k % 2 == 0 else -first
             start = -1 if k % 2 == 0 else 1  # even turns run from the bottom up
-            stretches.append((f"turn {k}", "met5", [(side * opening(k, start), start * a), (side * a, start * a),
-                                                    (side * a, -start * a), (side * opening(k, -start), -start * a)]))
+            near, far = _opening(size, centre, k, start), _opening(size, centre, k, -start)
+            stretches.append((f"turn {k}", "met5", [(side * near, start * a), (side * a, start * a),
+                                                    (side * a, -start * a), (side * far, -start * a)]))
             if k == turns - 1:
                 break
             y_out, y_in = -start * a, -start * centre[k + 1]
@@ -396,12 +487,21 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
         centre_lines[net] = [dict(part=part, layer=layer, width_um=width / NM,
                                   points_um=[[x / NM, y / NM] for x, y in points])
                              for part, layer, points in stretches]
+    return paths, centre_lines
 
-    # LINKS AND SEGMENTS
-    # Each half is cut into segments by rm5 links, so that the extraction puts every segment's
-    # capacitance on a net of its own. One link sits in the lead between the winding and the ring,
-    # one at the middle of every straight run of a turn that is at least 2 W long, and one at the
-    # centre tap.
+
+# LINKS AND SEGMENTS
+# Each half is cut into segments by rm5 links, so that the extraction puts every segment's
+# capacitance on a net of its own. One link sits in the lead between the winding and the ring,
+# one at the middle of every straight run of a turn that is at least 2 W long, and one at the
+# centre tap.
+
+
+def _draw_links(size, centre, paths, odm, drawing):
+    width = size["width"]
+    half = width // 2
+    middle, _, y_mid = _centre_tap(centre)
+
     lead_link = odm // 2 + width
     links, segments = [], {}
     for net in ("p", "n"):
@@ -439,106 +539,54 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
                                        for part, layer, a, b in pieces])
                             for index, pieces in enumerate(parts)]
                       for net, parts in segments.items()}
+    return links, segment_record
 
-    # SHUNT WINDING
-    # met4 under every met5 band, tied by via4 blocks along its length. It stops shunt_gap short of
-    # every crossing, port opening, centre-tap strap and link, so that each piece belongs to one
-    # segment and an opened crossunder still splits its net.
-    shunt = None
-    if params.shunt:
-        openings = windows + [rect(-half - size["link"], y_mid - half, half + size["link"], y_mid + half)]
-        openings += [rect(round(link["x_um"][0] * NM), round(link["y_um"][0] * NM),
-                          round(link["x_um"][1] * NM), round(link["y_um"][1] * NM)) for link in links]
-        shunt_gap = size["shunt_gap"]
-        pieces, blocks = [], []
-        for a in centre:
-            for horizontal, sign in ((True, 1), (True, -1), (False, -1), (False, 1)):
-                across = sign * a
-                band = (rect(-a - half, across - half, a + half, across + half) if horizontal
-                        else rect(across - half, -a - half, across + half, a + half))
-                cuts = []
-                for shape in openings:
-                    xs, ys = [q[0] for q in shape], [q[1] for q in shape]
-                    if _overlap(band, shape):
-                        low, high = (min(xs), max(xs)) if horizontal else (min(ys), max(ys))
-                        cuts.append((low - shunt_gap, high + shunt_gap))
-                for low, high in _subtract((-a - half, a + half), cuts):
-                    if high - low < width:
-                        continue
-                    piece = (rect(low, across - half, high, across + half) if horizontal
-                             else rect(across - half, low, across + half, high))
-                    pieces.append(piece)
-                    straight = (max(low, -a + half), min(high, a - half))
-                    blocks += _via_blocks(straight, across, horizontal, width, size, metal)
-        if not pieces:
-            raise GeometryError("the shunt winding has no piece long enough to draw")
-        for piece in pieces:
-            drawing.add("met4", piece)
-        for via in blocks:
-            drawing.add("via4", via)
-        shunt = dict(layer="met4", gap_um=shunt_gap / NM, vias=len(blocks),
-                     rects_um=[[min(q[0] for q in piece) / NM, min(q[1] for q in piece) / NM,
-                                max(q[0] for q in piece) / NM, max(q[1] for q in piece) / NM] for piece in pieces])
 
-    # GROUND SHIELD
-    # li fingers across the winding, hung on two ribs inside the opening and a spine on the axis,
-    # so that the shield is a tree with no loop. One bottom finger reaches the guard ring, the
-    # shield's only tie to vss.
-    shield = None
-    if params.shield:
-        finger, slot = size["finger"], size["slot"]
-        finger_pitch = finger + slot
-        extent = odm // 2 + half
-        rib = width  # the ribs and the spine carry every finger's current, so they are as wide as a turn
-        rib_edge = inner // 2 - half
-        shapes = [rect(-extent, rib_edge - rib, extent, rib_edge), rect(-extent, -rib_edge, extent, -rib_edge + rib),
-                  rect(-rib // 2, -rib_edge + rib, rib // 2, rib_edge - rib)]
-        reach = rib_edge - rib - slot
-        count = (2 * reach - finger) // finger_pitch + 1
-        first = -((count - 1) * finger_pitch) // 2
-        first -= first % size["grid"]
-        for index in range(count):
-            y = first + index * finger_pitch
-            shapes += [rect(-extent, y - finger // 2, -rib // 2, y + finger // 2),
-                       rect(rib // 2, y - finger // 2, extent, y + finger // 2)]
-        count = (2 * extent - finger) // finger_pitch + 1
-        first = -((count - 1) * finger_pitch) // 2
-        first -= first % size["grid"]
-        tie = min(range(count), key=lambda index: abs(first + index * finger_pitch))
-        for index in range(count):
-            x = first + index * finger_pitch
-            bottom = -ring_inner - size["ring_width"] // 2 if index == tie else -extent
-            shapes += [rect(x - finger // 2, rib_edge, x + finger // 2, extent),
-                       rect(x - finger // 2, bottom, x + finger // 2, -rib_edge)]
-        for shape in shapes:
-            drawing.add("li", shape)
-        shield = dict(layer="li", finger_um=finger / NM, slot_um=slot / NM, extent_um=extent / NM,
-                      rib_edge_um=rib_edge / NM, rib_um=rib / NM, tie_um=[(first + tie * finger_pitch) / NM,
-                                                                          -ring_inner / NM])
+# SHUNT WINDING
+# met4 under every met5 band, tied by via4 blocks along its length. It stops shunt_gap short of
+# every crossing, port opening, centre-tap strap and link, so that each piece belongs to one
+# segment and an opened crossunder still splits its net.
 
-    drawing.info.update(
-        params=asdict(params),
-        kit=kit_name,
-        odm_um=odm / NM,
-        turn_centre_half_um=[a / NM for a in centre],
-        crossings=crossing_info,
-        links=links,
-        segments=segment_record,
-        centre_tap=dict(side="top" if middle_side > 0 else "bottom", outward=outward),
-        pins={name: [x / NM, y / NM] for name, (x, y) in pins.items()},
-        ring=dict(inner_half_um=ring_inner / NM, outer_half_um=ring_outer / NM, width_um=size["ring_width"] / NM,
-                  gap_um=ring_gap / NM, gap_side="left", distance_um=(ring_inner - odm // 2) / NM),
-        half_length_um=half_length / NM,
-        lead_length_um=lead_length / NM,
-        halves=halves,
-        facing_length_um=facing / NM,
-        crossing_overlap_um2=(turns - 1) * 2 * width * width / NM ** 2,
-        crossing_edge_um=(turns - 1) * 2 * width / NM,
-        centre_lines=centre_lines,
-        shunt=shunt,
-        shield=shield,
-    )
-    return drawing
+
+def _draw_shunt(size, centre, links, drawing):
+    width = size["width"]
+    half = width // 2
+    metal = size["metal"]
+    _, _, y_mid = _centre_tap(centre)
+
+    openings = drawing.windows + [rect(-half - size["link"], y_mid - half, half + size["link"], y_mid + half)]
+    openings += [rect(round(link["x_um"][0] * NM), round(link["y_um"][0] * NM),
+                      round(link["x_um"][1] * NM), round(link["y_um"][1] * NM)) for link in links]
+    shunt_gap = size["shunt_gap"]
+    pieces, blocks = [], []
+    for a in centre:
+        for horizontal, sign in ((True, 1), (True, -1), (False, -1), (False, 1)):
+            across = sign * a
+            band = (rect(-a - half, across - half, a + half, across + half) if horizontal
+                    else rect(across - half, -a - half, across + half, a + half))
+            cuts = []
+            for shape in openings:
+                xs, ys = [q[0] for q in shape], [q[1] for q in shape]
+                if _overlap(band, shape):
+                    low, high = (min(xs), max(xs)) if horizontal else (min(ys), max(ys))
+                    cuts.append((low - shunt_gap, high + shunt_gap))
+            for low, high in _subtract((-a - half, a + half), cuts):
+                if high - low < width:
+                    continue
+                piece = (rect(low, across - half, high, across + half) if horizontal
+                         else rect(across - half, low, across + half, high))
+                pieces.append(piece)
+                straight = (max(low, -a + half), min(high, a - half))
+                blocks += _via_blocks(straight, across, horizontal, width, size, metal)
+    if not pieces:
+        raise GeometryError("the shunt winding has no piece long enough to draw")
+    for piece in pieces:
+        drawing.add("met4", piece)
+    for via in blocks:
+        drawing.add("via4", via)
+    return dict(layer="met4", gap_um=shunt_gap / NM, vias=len(blocks),
+                rects_um=[[min(q[0] for q in piece) / NM, min(q[1] for q in piece) / NM,
+                           max(q[0] for q in piece) / NM, max(q[1] for q in piece) / NM] for piece in pieces])
 
 
 def _overlap(a, b):
@@ -584,3 +632,44 @@ def _via_blocks(straight, across, horizontal, width, size, metal):
             vias += _via_array(across - width // 2 + enclosure, start + enclosure, across + width // 2 - enclosure,
                                start + block - enclosure, cut, space)
     return vias
+
+
+# GROUND SHIELD
+# li fingers across the winding, hung on two ribs inside the opening and a spine on the axis,
+# so that the shield is a tree with no loop. One bottom finger reaches the guard ring, the
+# shield's only tie to vss.
+
+
+def _draw_shield(size, odm, ring_inner, drawing):
+    width, inner = size["width"], size["inner"]
+    half = width // 2
+
+    finger, slot = size["finger"], size["slot"]
+    finger_pitch = finger + slot
+    extent = odm // 2 + half
+    rib = width  # the ribs and the spine carry every finger's current, so they are as wide as a turn
+    rib_edge = inner // 2 - half
+    shapes = [rect(-extent, rib_edge - rib, extent, rib_edge), rect(-extent, -rib_edge, extent, -rib_edge + rib),
+              rect(-rib // 2, -rib_edge + rib, rib // 2, rib_edge - rib)]
+    reach = rib_edge - rib - slot
+    count = (2 * reach - finger) // finger_pitch + 1
+    first = -((count - 1) * finger_pitch) // 2
+    first -= first % size["grid"]
+    for index in range(count):
+        y = first + index * finger_pitch
+        shapes += [rect(-extent, y - finger // 2, -rib // 2, y + finger // 2),
+                   rect(rib // 2, y - finger // 2, extent, y + finger // 2)]
+    count = (2 * extent - finger) // finger_pitch + 1
+    first = -((count - 1) * finger_pitch) // 2
+    first -= first % size["grid"]
+    tie = min(range(count), key=lambda index: abs(first + index * finger_pitch))
+    for index in range(count):
+        x = first + index * finger_pitch
+        bottom = -ring_inner - size["ring_width"] // 2 if index == tie else -extent
+        shapes += [rect(x - finger // 2, rib_edge, x + finger // 2, extent),
+                   rect(x - finger // 2, bottom, x + finger // 2, -rib_edge)]
+    for shape in shapes:
+        drawing.add("li", shape)
+    return dict(layer="li", finger_um=finger / NM, slot_um=slot / NM, extent_um=extent / NM,
+                rib_edge_um=rib_edge / NM, rib_um=rib / NM, tie_um=[(first + tie * finger_pitch) / NM,
+                                                                    -ring_inner / NM])

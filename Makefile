@@ -7,7 +7,7 @@ CONFIG := signoff/vco.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: default all gds spice signoff test compare budget mc loop-share check-fixtures clean
+.PHONY: default all gds spice signoff test compare budget mc loop-share leakage check-fixtures clean
 
 default: signoff
 
@@ -46,6 +46,13 @@ mc: spice
 # the amplitude loop's share of the tail reference at every corner, rerun from the last signoff run
 loop-share:
 	SPICE_USERINIT_DIR=$(BUILD)/signoff/vco/spice $(PYTHON) -m benches.loop_share $(BUILD)/signoff/vco/spec/osc -j $(JOBS)
+
+# the sleep current of every device at one corner, on the schematic
+CORNER ?= fs_1v9_125
+leakage: spice
+	signoff sim $(CONFIG) sleep --schematic --corner $(CORNER) --out $(BUILD)/signoff/leakage
+	SPICE_USERINIT_DIR=$(abspath $(BUILD)/signoff/leakage/spice) $(PYTHON) -m benches.leakage \
+		$(BUILD)/signoff/leakage/spec/sleep/$(CORNER) --out $(BUILD)/leakage/$(CORNER)
 
 # the reference text lies outside the repository, so this runs by hand with REFERENCES=folder
 check-fixtures:

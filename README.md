@@ -59,7 +59,9 @@ The VCO schematic is written by `python3 -m becket_coil.cells.vco` (sizes as `-D
 `VcoParams`) into `build/spice/vco_core.spice`, with the coil's subcircuit. `make mc` runs the
 osc_mc bench on 300 mismatch samples and prints the spread of each row, and `make loop-share`
 prints the share of the tail reference that the amplitude loop takes at every corner of the last
-signoff run. The design of the core and its figures are in `doc/vco.rst`.
+signoff run. `make leakage` runs the sleep bench at one corner (`CORNER=fs_1v9_125` unless given)
+and prints, for each of its points, the devices that draw the supply current and those that return
+it to vss, largest first. The design of the core and its figures are in `doc/vco.rst`.
 
 ## Comparison with the reference documents
 

@@ -45,7 +45,7 @@ mc: spice
 
 # the amplitude loop's share of the tail reference at every corner, rerun from the last signoff run
 loop-share:
-	SPICE_USERINIT_DIR=$(BUILD)/signoff/vco/spice $(PYTHON) -m benches.loop_share $(BUILD)/signoff/vco/spec/osc -j $(JOBS)
+	SPICE_USERINIT_DIR=$(abspath $(BUILD)/signoff/vco/spice) $(PYTHON) -m benches.loop_share $(BUILD)/signoff/vco/spec/osc -j $(JOBS)
 
 # the sleep current of every device at one corner, on the schematic
 CORNER ?= fs_1v9_125

@@ -80,7 +80,8 @@ def merged_cells(netlist, info, corner, ports=None):
     touched = {node for pair in between for node in pair if node in nodes}
     if touched and touched != nodes:
         raise BenchError(f"only {len(touched)} of the coil's {len(nodes)} nets carry capacitance in the netlist")
-    text, _, _ = merge(netlist, info, corner, ports, schematic=not touched)
+    # in the macro the ports and the centre tap also hold the pair's, the bank's and the tail's wiring
+    text, _, _ = merge(netlist, info, corner, ports, schematic=not touched, shared=("p", "n", "ct"))
     return text
 
 

@@ -111,6 +111,60 @@ def test_merged_netlist_keeps_every_other_card():
     assert model.pieces["n4a"].via_ohm == pytest.approx(model.pieces["n4b"].via_ohm) and model.pieces["n4a"].via_ohm > 0
 
 
+# THE MACRO'S PORTS
+def on_macro_ports(text):
+    renamed = re.sub(r"(?<=\s)p(?=\s)", "outp", text)
+    return re.sub(r"(?<=\s)n(?=\s)", "outn", renamed)
+
+
+MACRO = {"p": "outp", "n": "outn"}
+SHARED = ("p", "n", "ct")
+
+
+def test_merge_on_the_macro_ports_leaves_their_capacitance():
+    # 100 fF of the pair's wiring on outp, as a flat extraction of vco_core would hold it
+    text = on_macro_ports(EXTRACTED).replace(".ends", "Cpair outp vss 1e-13\nCtail ct vss 5e-14\n.ends")
+    assert "outp" in text and " p " not in text
+    merged, model, chain = merge(text, INFO, ports=MACRO, shared=SHARED)
+    cards = merged.splitlines()
+    assert chain.nodes["p"] == "outp" and chain.nodes["n"] == "outn"
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith("C") and "vss" in fields[1:3] and {"outp", "outn", "ct"} & set(fields[1:3]):
+            assert line in cards
+    assert not any(card.startswith(("RCpair", "RCtail", "RCw7_sub")) for card in cards)
+    # a segment inside the winding still gets its substrate branch
+    inner = chain.nodes["p3"]
+    assert any(card.startswith("RCw") and card.split()[1].endswith("_sub") for card in cards)
+    assert any(card.split()[:2] == ["Cw39", inner] for card in cards) and "RCw39_sub Cw39_sub vss" in merged
+
+
+def test_macro_ports_merge_as_the_coil_ports():
+    # the same coil under the macro's names gives the same netlist, names aside
+    plain, _, _ = merge(EXTRACTED, INFO, shared=SHARED)
+    macro, _, _ = merge(on_macro_ports(EXTRACTED), INFO, ports=MACRO, shared=SHARED)
+    assert on_macro_ports(plain) == macro
+
+
+def test_coil_alone_gives_its_ports_the_substrate_branch():
+    merged, _, _ = merge(EXTRACTED, INFO)
+    assert "RCw51_sub Cw51_sub vss" in merged and "RCw6_sub Cw6_sub vss" in merged
+    shared, _, _ = merge(EXTRACTED, INFO, shared=SHARED)
+    assert "Cw51 p vss 8.56219e-15" in shared.splitlines() and "Cw6 ct vss 3.37986e-14" in shared.splitlines()
+
+
+def test_unknown_shared_net_is_refused():
+    with pytest.raises(MergeError, match="not among the coil's ports"):
+        merge(EXTRACTED, INFO, shared=("p3",))
+
+
+@pytest.mark.parametrize("ports, says", [(MACRO, "port outp touches 0 links"),
+                                         ({"p": "p", "n": "outn"}, "not at port outn")])
+def test_port_name_missing_from_the_netlist_is_refused(ports, says):
+    with pytest.raises(MergeError, match=says):
+        merge(EXTRACTED, INFO, ports=ports)
+
+
 def test_coupling_cards_are_the_greenhouse_matrix():
     merged, model, _ = merge(EXTRACTED, INFO)
     cards = {card.split()[0]: card.split() for card in merged.splitlines() if card[:1] in "LK"}
@@ -135,15 +189,15 @@ def test_schematic_without_ends_is_refused():
 # WINDING CAPACITANCE
 def test_winding_capacitance_of_the_fixture():
     # between the halves: Cw43 142.51 + Cw8 10.4594 + Cw30 10.4594 + Cw16 10.912 + Cw33 10.912
-    #   + Cw14 4.588 + Cw34 4.588 + Cw23 0.868 + Cw31 0.868 = 196.155 fF
-    # p to vss: Cw51 16.0651 + Cw48 23.1793 + Cw40 50.3732 + Cw39 48.6608 + Cw50 39.1886 + Cw24 35.3068
-    #   + Cw17 51.0936 = 263.8674 fF
-    # n to vss: Cw7 16.0651 + Cw18 23.1793 + Cw26 50.3732 + Cw9 48.6608 + Cw44 65.4406 + Cw32 35.3068
-    #   + Cw36 51.0936 = 290.1194 fF
-    # 196.155 + 263.8674 x 290.1194 / 553.9868 = 196.155 + 138.185 = 334.340 fF
+    #   + Cw14 4.588 + Cw34 4.588 + Cw23 0.868 + Cw31 0.868 = 196.1648 fF
+    # p to vss: Cw51 8.56219 + Cw48 30.5098 + Cw40 50.3732 + Cw39 48.6608 + Cw50 39.1886 + Cw24 35.3068
+    #   + Cw17 51.0936 = 263.6950 fF
+    # n to vss: Cw7 8.56219 + Cw18 30.5098 + Cw26 50.3732 + Cw9 48.6608 + Cw44 65.4406 + Cw32 35.3068
+    #   + Cw36 51.0936 = 289.9470 fF
+    # 196.1648 + 263.6950 x 289.9470 / 553.6420 = 196.1648 + 138.0993 = 334.2641 fF
     _, model, chain = merge(EXTRACTED, INFO)
     value = winding_capacitance(EXTRACTED, groups(model, chain), "vss") * 1e15
-    assert value == pytest.approx(334.340, rel=1e-4)
+    assert value == pytest.approx(334.2641, rel=1e-5)
     # the ports alone, as an unsegmented reading would take them, give far less
     ports_only = {"p": ["p"], "n": ["n"]}
     with pytest.raises(MergeError, match="between p and n"):

@@ -219,7 +219,7 @@ def draw(params=CoilParams(), kit_name=kit.DEFAULT_KIT):
     _draw_guard_ring(size, ring_inner, ring_outer, drawing)
     lengths = _record_lengths(size, centre, crossing_info, lead_end)
     paths, centre_lines = _centre_lines(size, centre, crossing_info, pins)
-    links, segment_record = _draw_links(size, centre, paths, odm, drawing)
+    links, segment_record = _draw_links(size, centre, paths, drawing)
     shunt = _draw_shunt(size, centre, links, drawing) if params.shunt else None
     shield = _draw_shield(size, odm, ring_inner, drawing) if params.shield else None
 
@@ -492,17 +492,17 @@ def _centre_lines(size, centre, crossing_info, pins):
 
 # LINKS AND SEGMENTS
 # Each half is cut into segments by rm5 links, so that the extraction puts every segment's
-# capacitance on a net of its own. One link sits in the lead between the winding and the ring,
-# one at the middle of every straight run of a turn that is at least 2 W long, and one at the
-# centre tap.
+# capacitance on a net of its own. One link sits in the lead where it meets the pin, so that the
+# port net is the pin alone and the lead is part of the first segment, one at the middle of every
+# straight run of a turn that is at least 2 W long, and one at the centre tap. In the macro the port
+# nets also carry the pair's and the bank's wiring, which must not get the coil's substrate branch.
 
 
-def _draw_links(size, centre, paths, odm, drawing):
+def _draw_links(size, centre, paths, drawing):
     width = size["width"]
     half = width // 2
     middle, _, y_mid = _centre_tap(centre)
 
-    lead_link = odm // 2 + width
     links, segments = [], {}
     for net in ("p", "n"):
         bars = [(part, layer, a, b) for part, layer, points in paths[net] for a, b in zip(points, points[1:])]
@@ -512,7 +512,7 @@ def _draw_links(size, centre, paths, odm, drawing):
             length = abs(b[0] - a[0]) + abs(b[1] - a[1])
             along = None
             if part == "lead":
-                along = abs(a[1] + lead_link)
+                along = half + size["link"] // 2
             elif part.startswith("turn") and length >= 2 * width and not (part == f"turn {middle}" and b[1] == y_mid
                                                                           and abs(b[0]) == half + size["link"]):
                 along = length // 2

@@ -155,14 +155,20 @@ def winding_capacitance(text, groups, substrate):
 
 
 # MERGE
-def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=False, frequency=2.4e9):
+def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=False, frequency=2.4e9, shared=()):
     """Replace each rm5 link by the coupled pieces of the segmented coil model.
 
-    On an extraction, Magic's capacitances stay and each capacitance of the winding to the
-    substrate is put in series with the model's substrate branch. On a schematic, the model's
+    On an extraction, Magic's capacitances stay and each capacitance of the winding to the substrate
+    is put in series with the model's substrate branch. ports names the netlist's nodes of the coil's
+    ports p and n, which are outp and outn in the macro. shared lists the coil's nets ("p", "n",
+    "ct") that also carry other cells' wiring, as they do in the macro; their capacitance stays as
+    Magic gives it, so that no wiring of the pair or the bank is given the coil's substrate loss. On a schematic, the model's
     capacitances are added instead. Returns the netlist, the segmented model and the chain.
     """
     ports = ports or {"p": "p", "n": "n"}
+    unknown = set(shared) - {"p", "n", "ct"}
+    if unknown:
+        raise MergeError(f"shared nets {sorted(unknown)} are not among the coil's ports p, n and ct")
     try:
         model = segmented_model(info, corner, frequency)
     except SegmentError as error:
@@ -245,11 +251,13 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
             node = a if b == substrate else b if a == substrate else None
             if node not in segment_of and node != chain.centre:
                 continue
-            part = model.ground[segment_of[node]] if node in segment_of else reference
             capacitance = _value(fields[3])
             if capacitance <= 0:
                 raise MergeError(f"capacitor {fields[0]} from {node} to {substrate} is {fields[3]}, not positive")
             grounded.add(node)
+            if segment_of.get(node, "ct") in shared:
+                continue
+            part = model.ground[segment_of[node]] if node in segment_of else reference
             # the substrate branch keeps the model's time constant and scales with the capacitance
             resistance = part.substrate_r * part.oxide_c / capacitance
             bulk = part.substrate_c * capacitance / part.oxide_c
@@ -287,11 +295,15 @@ def main(argv=None):
     parser.add_argument("--res", default="nom")
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--schematic", action="store_true")
+    parser.add_argument("--ports", default="p,n", metavar="P,N", help="the nodes of the coil's ports")
     args = parser.parse_args(argv)
     try:
+        names = args.ports.split(",")
+        if len(names) != 2 or not all(names):
+            raise MergeError(f"--ports {args.ports!r}: expected two node names, P,N")
         info = json.loads(Path(args.geometry).read_text())
         text, _, _ = merge(Path(args.netlist).read_text(), info, Corner(args.res, args.temp),
-                           schematic=args.schematic)
+                           dict(zip(("p", "n"), names)), schematic=args.schematic)
     except (OSError, ValueError, MergeError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 2

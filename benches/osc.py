@@ -2,6 +2,7 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -23,6 +24,12 @@ SEED_R = 250.0  # ohm, the tank's parallel resistance that the seed is sized for
 LOAD = 25e-15  # F on each tank node
 BOLTZMANN = 1.380649e-23
 VCTRL_MARGIN = 0.2  # V, vctrl runs from this to vdd less it
+WAKE_EDGE = 10e-9  # s, en_bias rises out of sleep
+WAKE_TIME = 2e-6  # s, five times the slowest bias wake of the corners
+WAKE_STEP = 4e-9  # s, largest step of the wake run
+WAKE_POINT = 100e-9  # s, between the rows it writes
+STANDBY_MATCH = 0.01  # of the supply current, between the operating point and the end of the wake
+NODE = re.compile(r"[A-Za-z_][\w.]*")  # node voltages of the wake run, as a .nodeset takes them
 
 # the low end of the range: every bank bit on and the varactor at its largest capacitance
 ENDS = (("f_low_ghz", (1 << BITS) - 1, "low"), ("f_high_ghz", 0, "high"))
@@ -48,26 +55,82 @@ def seed_sigma(temp_c):
     return math.sqrt(2 * BOLTZMANN * kelvin / (SEED_R * SEED_STEP)) / hold
 
 
-def deck(header, cells, vdd, temp, code, vctrl, name="osc"):
+def circuit(header, cells, vdd, code, vctrl, en_bias, en_osc):
     bits = " ".join(f"code{k}" for k in range(BITS))
-    lines = [f"* osc testbench, code {code}, vctrl {vctrl:g} V", f".include {header}", f".include {cells}",
-             f"vvdd vdd 0 {vdd:g}", f"ven_bias en_bias 0 {vdd:g}",
-             f"ven_osc en_osc 0 pwl(0 0 {EDGE - RISE / 2:.4e} 0 {EDGE + RISE / 2:.4e} {vdd:g})",
-             f"vvctrl vctrl 0 {vctrl:g}"]
+    lines = [f".include {header}", f".include {cells}", f"vvdd vdd 0 {vdd:g}", f"ven_bias en_bias 0 {en_bias}",
+             f"ven_osc en_osc 0 {en_osc}", f"vvctrl vctrl 0 {vctrl:g}"]
     lines += [f"vcode{k} code{k} 0 {vdd if (code >> k) & 1 else 0:g}" for k in range(BITS)]
     lines += [f"xvco vdd 0 en_bias en_osc {bits} vctrl outp outn vco_core",
               f"cloadp outp 0 {LOAD:g}", f"cloadn outn 0 {LOAD:g}",
-              f"iseed outp outn dc 0 trrandom(2 {SEED_STEP:g} 0 {seed_sigma(temp):.4e} 0)",
-              ".options method=trap reltol=1e-4",
-              # a first guess at the tank's level keeps Newton's first pass out of the varactor's cosh
-              # overflow, which ngspice reports as an error before gmin stepping finds the point
-              ".nodeset v(outp)=0.3 v(outn)=0.3",
               # the fast cold corners need finer gmin steps to find the operating point
-              ".options gminsteps=100",
+              ".options gminsteps=100"]
+    return lines
+
+
+def edge(vdd, at):
+    return f"pwl(0 0 {at - RISE / 2:.4e} 0 {at + RISE / 2:.4e} {vdd:g})"
+
+
+def wake_deck(header, cells, vdd, code, vctrl, name="standby"):
+    """en_bias rises out of sleep with en_osc low, and every node is written at the end of the run."""
+    lines = [f"* osc testbench, standby reached from sleep, code {code}, vctrl {vctrl:g} V"]
+    lines += circuit(header, cells, vdd, code, vctrl, edge(vdd, WAKE_EDGE), "0")
+    lines += [".options method=gear interp",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {WAKE_POINT:g} {WAKE_TIME:g} 0 {WAKE_STEP:g}",
+              f"wrdata {name}.data all", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def standby_state(path):
+    """Node voltages and the supply current at the end of the wake run."""
+    text = Path(path).read_text().splitlines()
+    if len(text) < 2:
+        raise BenchError(f"{path} holds no rows")
+    names, last = text[0].split(), text[-1].split()
+    if len(names) != len(last) or names[0] != "time":
+        raise BenchError(f"{path}: the last row has {len(last)} values for {len(names)} names")
+    try:
+        values = dict(zip(names, map(float, last)))
+    except ValueError:
+        raise BenchError(f"{path}: the last row is not numbers") from None
+    if "vvdd#branch" not in values:
+        raise BenchError(f"{path} holds no supply current vvdd#branch")
+    if not math.isclose(values["time"], WAKE_TIME, rel_tol=1e-6):
+        raise BenchError(f"{path} ends at {values['time']:.6g} s, not at {WAKE_TIME:g} s")
+    nodes = {name: value for name, value in values.items() if NODE.fullmatch(name) and name != "time"}
+    if not nodes or not all(math.isfinite(value) for value in values.values()):
+        raise BenchError(f"{path} holds no finite node voltages")
+    return nodes, -values["vvdd#branch"]
+
+
+def check_standby(start, supply, end):
+    """The run must start from the supply current that the reference settles at from sleep."""
+    if not (math.isfinite(start) and math.isfinite(supply)) or supply <= 0:
+        raise BenchError(f"the {end} end's standby currents are {start!r} and {supply!r}, not a comparison")
+    if abs(start - supply) > STANDBY_MATCH * supply:
+        raise BenchError(f"the {end} end starts from {start * 1e6:.4g} uA of supply current, but the "
+                         f"reference settles at {supply * 1e6:.4g} uA from sleep")
+
+
+def deck(header, cells, vdd, temp, code, vctrl, standby, name="osc"):
+    lines = [f"* osc testbench, code {code}, vctrl {vctrl:g} V"]
+    lines += circuit(header, cells, vdd, code, vctrl, f"{vdd:g}", edge(vdd, EDGE))
+    lines += [f"iseed outp outn dc 0 trrandom(2 {SEED_STEP:g} 0 {seed_sigma(temp):.4e} 0)",
+              ".options method=trap reltol=1e-4"]
+    # The operating point starts from the standby state that the reference reaches from sleep. In a
+    # few mismatch samples the reference also has a state with its start-up device half on, which
+    # no wake reaches, and Newton may land there from a blind guess.
+    lines += [f".nodeset {' '.join(f'v({node})={value:.6g}' for node, value in chunk)}"
+              for chunk in _chunks(sorted(standby.items()), 8)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP:g} {EDGE + AFTER_EDGE:.4e} 0 {STEP:g}",
               f"wrdata {name}.data v(outp) v(outn) i(vvdd)", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def _chunks(items, size):
+    return [items[start:start + size] for start in range(0, len(items), size)]
 
 
 def merged_cells(netlist, info, corner, ports=None):
@@ -114,9 +177,14 @@ def main(argv=None):
     for name, code, end in ends:
         run = name.split("_")[1]
         data = workdir / f"{run}.data"
-        data.unlink(missing_ok=True)
-        run_ngspice(deck(header, cells, vdd, temp, code, vctrl[end], run), workdir, name=run)
+        wake = workdir / f"{run}_standby.data"
+        for path in (data, wake):
+            path.unlink(missing_ok=True)
+        run_ngspice(wake_deck(header, cells, vdd, code, vctrl[end], wake.stem), workdir, name=wake.stem)
+        standby, supply = standby_state(wake)
+        run_ngspice(deck(header, cells, vdd, temp, code, vctrl[end], standby, run), workdir, name=run)
         columns = read_columns(data, ["time", "v(outp)", "v(outn)", "i(vvdd)"])
+        check_standby(-columns["i(vvdd)"][0], supply, end)
         result = measure(columns["time"], columns["v(outp)"] - columns["v(outn)"], -columns["i(vvdd)"], EDGE)
         if not result.settled:
             print(f"osc: the {end} end (code {code}) is not settled: {result.reason}", file=sys.stderr)

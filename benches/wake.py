@@ -11,6 +11,7 @@ EDGE = 100e-9  # s, 50% point of the en_bias edge
 BAND = 0.01  # the bias must stay within 1% of its final value
 FINAL = 0.05  # share of the run, at its end, whose mean is the final value
 STANDBY = re.compile(r"^i_mirror_standby_ua\s*=\s*(\S+)\s*$", re.M)
+FALLBACK = re.compile(r"^Note: Transient op started", re.M)
 COLUMN = "i_mirror"  # the drain current of the mirror's diode, as the deck writes it
 
 
@@ -54,6 +55,9 @@ def wake(time, current, edge=EDGE, band=BAND, final_share=FINAL):
 
 
 def standby_current(log):
+    if FALLBACK.search(log):
+        raise WakeError("ngspice found no standby operating point and fell back to its transient op, whose end "
+                        "need not be an operating point")
     found = STANDBY.findall(log)
     if len(found) != 1:
         raise WakeError(f"the run log holds {len(found)} lines 'i_mirror_standby_ua = number', expected one")

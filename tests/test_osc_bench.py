@@ -14,7 +14,8 @@ import pytest
 
 from becket_coil.spice import log_errors
 from becket_coil.waveform import measure, read_columns
-from benches.osc import EDGE, SEED_FREQUENCY, SEED_R, SEED_STEP, STEP, seed_sigma
+from benches.osc import (EDGE, SEED_FREQUENCY, SEED_R, SEED_STEP, STANDBY_MATCH, STEP, WAKE_TIME, BenchError,
+                         check_standby, deck, seed_sigma, standby_state)
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = {row["figure"].removeprefix("osc."): (row.get("min", -np.inf), row.get("max", np.inf))
@@ -91,6 +92,59 @@ def test_bench_without_the_coil_geometry(built, tmp_path):
 
 
 # SEED
+# STANDBY FROM SLEEP
+def write_standby(path, rows):
+    path.write_text("\n".join(" ".join(str(value) for value in row) for row in rows) + "\n")
+    return path
+
+
+HEADER = ["time", "xvco.xbias.pg", "outp", "vvdd#branch", "xvco.xa.m#dbody"]
+
+
+def test_standby_state_reads_the_last_row(tmp_path):
+    path = write_standby(tmp_path / "standby.data",
+                         [HEADER, [0, 1.8, 0, 0, 0], [WAKE_TIME, 1.21, 0.0, -9.5e-5, 0.1]])
+    nodes, supply = standby_state(path)
+    assert nodes == {"xvco.xbias.pg": 1.21, "outp": 0.0}
+    assert supply == pytest.approx(9.5e-5)
+
+
+@pytest.mark.parametrize("rows, says", [
+    ([HEADER], "holds no rows"),
+    ([HEADER, [WAKE_TIME, 1.2, 0, -1e-4]], "4 values for 5 names"),
+    ([HEADER, [WAKE_TIME, 1.2, "x", -1e-4, 0]], "not numbers"),
+    ([HEADER[:3] + ["other#branch", HEADER[4]], [WAKE_TIME, 1.2, 0, -1e-4, 0]], "no supply current"),
+    ([HEADER, [WAKE_TIME / 2, 1.2, 0, -1e-4, 0]], "ends at"),
+    ([HEADER, [WAKE_TIME, "nan", 0, -1e-4, 0]], "no finite node voltages"),
+])
+def test_garbled_standby_fails(tmp_path, rows, says):
+    with pytest.raises(BenchError, match=says):
+        standby_state(write_standby(tmp_path / "standby.data", rows))
+
+
+def test_missing_standby_fails(tmp_path):
+    with pytest.raises(OSError):
+        standby_state(tmp_path / "none.data")
+
+
+@pytest.mark.parametrize("start", [1 + 0.99 * STANDBY_MATCH, 1 - 0.99 * STANDBY_MATCH])
+def test_start_inside_the_standby_match(start):
+    check_standby(start * 1e-4, 1e-4, "low")
+
+
+@pytest.mark.parametrize("start", [1 + 1.01 * STANDBY_MATCH, 1 - 1.01 * STANDBY_MATCH, math.nan])
+def test_start_past_the_standby_match_fails(start):
+    with pytest.raises(BenchError):
+        check_standby(start * 1e-4, 1e-4, "low")
+
+
+def test_deck_guesses_every_standby_node():
+    text = deck("h.spice", "c.spice", 1.8, 27, 15, 0.2, {f"n{index}": index / 10 for index in range(20)}, "low")
+    guesses = re.findall(r"v\((n\d+)\)=(\S+)", text)
+    assert len(guesses) == 20 and ("n13", "1.3") in guesses
+    assert all(line.startswith(".nodeset ") for line in text.splitlines() if "v(n" in line)
+
+
 def test_seed_level_by_hand():
     # 2 k T / (R step) at 27 C = 2 x 1.380649e-23 x 300.15 / (250 x 200e-12) = 1.65761e-13 A^2, so
     # 4.07137e-7 A, and the hold's sinc at 2.4 GHz is sin(0.48 pi) / (0.48 pi) = 0.998027 / 1.507964

@@ -220,6 +220,9 @@ def test_standby_current_from_a_log():
     ("i_mirror_standby_ua = -84.9\n", "not positive"),
     ("i_mirror_standby_ua = nan\n", "not finite"),
     ("i_mirror_standby_ua = inf\n", "not finite"),
+    # the standby point of ff_1v9_m40 on one schematic, which gmin and source stepping both missed
+    ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+     "i_mirror_standby_ua = 1.24472E-16\n", "fell back to its transient op"),
 ])
 def test_standby_current_rejects(log, message):
     with pytest.raises(WakeError, match=re.escape(message)):

@@ -78,6 +78,7 @@ class VcoParams:
     steer_w: float = 4.0
     steer_l: float = 0.5
     steer_mirror_w: float = 6.0  # the steered current is copied at steer_mirror_w / 4
+    steal_l: float = 0.5  # length of the steal mirror, whose node carries nanoamps at the weak corners
     steal_ratio: int = 1
 
 

@@ -139,10 +139,10 @@ xa1 pd s3 t vss {{ mos(nl, v.steer_w, v.steer_l) }}
 xa2 vdd r3 t vss {{ mos(nl, v.steer_w, v.steer_l) }}
 xpd pd pd vdd vdd {{ mos(pl, 4, 1) }}
 xpd2 x pd vdd vdd {{ mos(pl, v.steer_mirror_w, 1) }}
-xx x x vss vss {{ mos(n, 2, 1) }}
+xx x x vss vss {{ mos(n, 2, v.steal_l) }}
 xxr x run_b vss vss {{ mos(n, 1, 0.15) }}
 {%- for unit in range(v.steal_ratio) %}
-xxs{{ unit }} nd x vss vss {{ mos(n, 2, 1) }}
+xxs{{ unit }} nd x vss vss {{ mos(n, 2, v.steal_l) }}
 {%- endfor %}
 .ends amp_loop
 {%- endif %}

@@ -31,10 +31,10 @@ part is not built yet names the bench or block that will cover it, and its open 
      - A coil of 3 turns and 10 um to 20 um width has too little parallel resistance at
        tt_rchi_1v9_125 for 0.5 V within 4 mA.
      - high
-     - The coil is sized first from the tank budget. The default ind_diff has 2 turns, W = 30 um,
-       S = 2 um and l_in = 210 um (ODM 334 um, 1.96 nH by the current-sheet expression). Its
-       omega Ls / Rs at 2.4 GHz is 9.8 at tt and 6.7 at tt_rchi_1v9_125 in the signoff run of
-       commit 0077c73.
+     - The coil is sized first from the tank budget. The default ind_diff has 2 turns, W = 40 um,
+       S = 2 um and l_in = 269.08 um with a met4 shunt winding (ODM 433.08 um, 2.50 nH by the
+       current-sheet expression). Its omega Ls / Rs at 2.4 GHz is 18.7 at tt and 12.7 at
+       tt_rchi_1v9_125 in the signoff run of commit 7ea8a57.
      - The coil's size, and the osc rows at all 25 corners on the VCO schematic (the VCO notes).
    * - R3
      - A PTAT current spreads about 3.4 to 1 over the corners, and no PTAT and CTAT mix cancels
@@ -353,3 +353,81 @@ A reading of the tank changes, worked by hand, found these cases.
        one, and the extraction agrees with the segmented closed form within 0.2%.
      - ``tests/test_merge.py`` (energy weighting by hand, both self-resonances by hand, the merged
        extraction against the closed form); the ind rows at every corner.
+
+Review of the layout plan
+-------------------------
+
+A reading of the layout plan against the kit's device generators and models found these cases
+before any active cell was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - On a flat extraction of vco_core the coil's ports are outp and outn, so the merge, which
+       looked for p and n, would stop at every corner. With the names fixed, every capacitor from
+       outp or outn to vss would get the coil's substrate branch, so the pair's and the bank's
+       wiring would carry false loss of about 7% of R_d.
+     - high
+     - Fixed. The merge takes the nodes of the coil's ports and the coil's nets that other cells
+       share from its caller. The osc testbench names p, n and ct as shared, so their capacitance
+       stays as Magic gives it, and the ind testbench runs the coil alone. The lead's rm5 link
+       now sits at the pin, so the port net holds the pin alone and the lead belongs to the first
+       segment. The coil's rows still hold (ind_srf 7.81 GHz at least, ind_q_vs_closed_form
+       6.11% at most, spec run of commit 7ea8a57), and both coil faults are still caught.
+     - ``tests/test_merge.py`` (outp and outn with 100 fF of wiring on outp and 50 fF on ct, the
+       same netlist under either port names, a missing port name, an unknown shared net); the
+       vco_core extraction, not built yet.
+   * - L2
+     - Magic's generators clamp cap_mim_m3_1 at 30 um a side and draw res_xhigh_po only 0.35,
+       0.69, 1.41, 2.85 or 5.73 um wide, with only a line on stderr, so the 32 um fixed MIM and
+       the 1 um r1 would be drawn at other sizes and fail LVS.
+     - high
+     - Fixed. The limits are read from the generators' defaults in the kit's ``sky130A.tcl``, and
+       every kit device of the written schematic is checked against them; a size past a limit is
+       refused with the limit named. The fixed MIM is four units on each node, and r1 is 1.41 um
+       by 7.735 um, the same resistance within 0.03% from -40 C to 125 C.
+     - ``tests/test_devices.py`` (a size just past and at each limit, the schematic command
+       refusing 30.005 um and 1 um); the spec run of commit 7ea8a57.
+   * - L3
+     - The schematic gave no ad, as, pd or ps, so the junction capacitance and leakage that an
+       extraction adds were missing, most of all under the bank's off switches at code 0. The
+       notes put the sleep current in the tail and run-switch stack, which a single device puts
+       under 1 nA.
+     - high
+     - Fixed. Every transistor card carries the areas of the kit's xschem symbol. They took 1.7%
+       of f_high's 3.1% margin, and the bank won back 1.5% with larger units and a smaller fixed
+       MIM, so f_low did not move (2.5425 GHz and 2.2796 GHz in the spec run of commit 7ea8a57).
+       The leakage table shows that the sleep current is the subthreshold leakage of the
+       reference's lvt pfets (1.16 uA at fs_1v9_125), and that the tail stack carries 0.62 nA,
+       so the notes were wrong and are corrected. The rerun also showed two weaknesses that the
+       areas exposed: the loop's steal mirror too slow at the weakest corner (now L 0.5 um), and
+       a second operating point of the reference, which the osc testbench now avoids by starting
+       from the state reached from sleep (VCO notes).
+     - ``tests/test_devices.py`` (areas on every card against the symbol, a junction capacitance
+       against cj, cjsw and cjswg by hand); ``make leakage``; the spec run at 25 corners and 30
+       samples.
+   * - L4
+     - Magic extracts no inductance, so the leads from the coil to the pair, the runs to the bank
+       and the varactors and the vss return, about 0.24 nH in a first floorplan, would move f_high
+       by about 2.5% on silicon against a margin of about 3%.
+     - high
+     - Not built yet. Their inductance goes into the merged netlist from the drawn centre lines,
+       as the floorplan draws them.
+     - The issue of the layout's cost at the tight corners and of amp_loop (the tank cells'
+       extraction run at fs_1v9_125 and tt_rchi_1v9_125).
+   * - L5
+     - More loop gain or integral action can't hold the amplitude at its set point everywhere,
+       because the detector's own offset spreads the held amplitude 1.45 to 1 over the corners,
+       and more gain lowers the filter pole.
+     - high
+     - Not built yet. The loop's target comes from the detector offset measured at every corner
+       with the loop's share held at zero, and each gain change shows its phase margin and t_start
+       at the cold corners.
+     - The same issue (the loop's offset table, gain and phase margin).

@@ -82,15 +82,17 @@ three times for the capacitance to ground and about four times for the facing ed
 which see about half of the port voltage. The coil is therefore cut into segments, so that every
 capacitance sits at the voltage of its own segment.
 
-- Each half carries rm5 links (72/13, 2 um along the winding): one in the lead between the winding
-  and the guard ring, one at the middle of every straight run of a turn that is at least 2 W long,
-  and the one at the centre tap. The default coil has seven links on each half, so Magic puts the
-  capacitance of six winding segments and the lead of each half on nets of their own. The
-  schematic holds the same links between the nets p, p1 to p6, ct and n6 to n1, n.
+- Each half carries rm5 links (72/13, 2 um along the winding): one in the lead where it meets the
+  pin, one at the middle of every straight run of a turn that is at least 2 W long, and the one at
+  the centre tap. The default coil has seven links on each half, so Magic puts the capacitance of
+  six winding segments on nets of their own, and the port net p holds only the pin. The lead
+  belongs to the first segment. In the macro the port nets also carry the pair's, the bank's and
+  the varactors' wiring, so the pin is all of the coil that shares a net with them. The schematic
+  holds the same links between the nets p, p1 to p6, ct and n6 to n1, n.
 - ``becket_coil/inductor/segmented.py`` builds the segmented model from the generator's record.
   Every winding segment is split at its middle into two pieces, and each link is replaced by the
   second piece of the segment before it and the first piece of the one after it, so every
-  segment's node sits at its electrical middle. The lead is one piece, so its node is the port.
+  segment's node sits at its electrical middle. The pin is one piece, so its node is the port.
 - The pieces' partial self inductances and their mutual inductances come from the Greenhouse
   matrix over the drawn centre lines (``becket_coil/inductor/greenhouse.py``). The sum over the
   matrix is 1.959 nH for the default coil, against 1.957 nH from the current sheet.
@@ -121,6 +123,13 @@ etch bias and temperature then apply through the model library. The mutual induc
 written as K cards. Magic's capacitances stay, and each capacitance of a winding segment to the
 substrate is put in series with that segment's substrate branch, scaled so that the time constant
 is the model's. On a schematic, the model's capacitances are added instead.
+
+The caller names the nodes of the coil's ports (p and n in ind_diff, outp and outn in a flat
+extraction of vco_core) and the coil's nets that also carry other cells' wiring. The ind testbench
+runs the coil alone, where every net is the coil's own. The osc testbench names p, n and ct as
+shared, because in the macro they also hold the pair, the bank, the varactors and the tail, whose
+wiring must not get the coil's substrate loss. Their capacitance then stays as Magic gives it, and
+only the winding's inner segments get the substrate branch (design review L1).
 
 The substrate resistance matters. ``tests/test_merge.py::test_substrate_resistance_lowers_q``
 reads the committed extraction fixture at tt with and without it (each resistance shorted).
@@ -189,9 +198,9 @@ Figures of the default coil
 ---------------------------
 
 The default coil (N = 2, W = 40 um, S = 2 um, l_in = 269.08 um, met4 shunt, no shield) signs off
-with drc, lvs and pex outright. The figures below come from ``signoff run signoff/vco.toml``
-(signoff 1.6c) on the tree of commit dbbe789. The parallel resistance is the budget's, from
-``make budget`` on the same tree. The coil has no shield, so its ground branch is the substrate
+with drc, lvs and pex outright. The figures below come from ``signoff run signoff/vco.toml --only
+spec`` (signoff 1.6c) on the tree of commit 7ea8a57, where the lead's link sits at the pin. The
+parallel resistance is the budget's, from ``make budget`` on the same tree. The coil has no shield, so its ground branch is the substrate
 branch, which the lumped form reduces to Rf.
 
 .. list-table::
@@ -232,15 +241,16 @@ branch, which the lumped form reduces to Rf.
      - 2.280
    * - R_d of the budget at 2.03 GHz (ohm)
      - 394
-     - 291
+     - 290
 
-ind_srf (7.81 GHz at least), ind_l_vs_closed_form (1.54% at most), ind_q_vs_closed_form (6.24% at
+ind_srf (7.81 GHz at least), ind_l_vs_closed_form (1.52% at most), ind_q_vs_closed_form (6.11% at
 most) and winding_c_ratio (1.45) hold at all 25 corners of that run, and crossunder_open and
-met5_spacing_cut are still caught. The stretch row ind_q (at least 8) is missed at every corner,
-from 4.56 at tt_rchi_1v9_125 to 5.96 at tt_rclo_1v7_m40. Q read with port n grounded puts the whole
+met5_spacing_cut are still caught (``signoff run signoff/vco.toml --only drc,lvs,pex,faults`` on
+the same tree). The stretch row ind_q (at least 8) is missed at every corner, from 4.57 at
+tt_rchi_1v9_125 to 5.97 at tt_rclo_1v7_m40. Q read with port n grounded puts the whole
 port voltage on the substrate branch of p, so it lies far below omega Ls / Rs. In the differential
 tank the substrate branch sits at the segments' voltages, and it costs about 18% of R_d at the
-worst point (291 ohm against 353 ohm for the metal alone, the segmented model without capacitance).
+worst point (290 ohm against 353 ohm for the metal alone, the segmented model without capacitance).
 
 Second method for Ls
 --------------------
@@ -395,6 +405,7 @@ gap short of every crossunder, link and the centre-tap strap, so a shunt that wo
 crossunder fails (case T3). The li shield inside the ring must have no loop, reach its recorded
 extent, and be tied to the ring's li at exactly one place, and the ring's slit and distance are
 measured on the ring alone. ``make test`` runs it on the built coil. For the
-default coil it recovers N = 2, W = 30 um, S = 2 um, ODM = 334 um, one crossunder with 162 cuts at
-each end, a ring distance of 60 um and one slit. Every failure branch has a planted case in
+default coil of commit 1b72699 it recovers N = 2, W = 40 um, S = 2 um, ODM = 433.08 um, one
+crossunder with 300 cuts at each end, a ring distance of 80 um, one slit and 14 shunt pieces held
+by 6700 via4 cuts. Every failure branch has a planted case in
 ``tests/cases/geometry/`` that must fail with its own message.

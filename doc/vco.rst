@@ -76,9 +76,9 @@ Tank and pair
    * - cross-coupled pair
      - two nfet_01v8, W 60 um, L 0.15 um, 12 fingers each
    * - fixed capacitor
-     - one cap_mim_m3_1 of 32 um by 32 um on each node
+     - four cap_mim_m3_1 of 15.575 um by 15.575 um on each node
    * - bank
-     - bit k holds 2^k units of 7.2 um by 7.2 um on each node; its bottom plates switch to vss
+     - bit k holds 2^k units of 7.4 um by 7.4 um on each node; its bottom plates switch to vss
        through an nfet of 64 um per unit (fingers of 4 um), and a weak pfet pull-up (0.42 um by
        2 um) holds them at vdd while the bit is off and the core runs
    * - varactors
@@ -90,16 +90,72 @@ Tank and pair
      - an nfet of 1 um from the centre tap to vss, on while the core is off
 
 The range ends are code 15 with vctrl at 0.2 V and code 0 with vctrl at vdd less 0.2 V. The MIM
-and resistor corners move the low end from 2.0275 GHz to 2.2792 GHz in the run below, so the
+and resistor corners move the low end from 2.0221 GHz to 2.2796 GHz in the run below, so the
 fixed capacitor and the bank are sized to keep the low end under 2.328 GHz at the low-capacitance
 corners, and the high end, set by the fixed capacitance and the switches' off capacitance, above
 2.472 GHz at the high-capacitance ones.
+
+Sizes the generators can draw
+-----------------------------
+
+Magic's sky130 device generators clamp a size past their limits and say so only on stderr, so a
+schematic size they can't draw would pass sign-off on the schematic and fail LVS on the layout.
+``becket_coil/kit.py`` reads the limits from the generators' defaults in the kit's ``sky130A.tcl``,
+and ``becket_coil/cells/devices.py`` checks every kit device of the written netlist against them.
+A size past a limit is refused with the limit and the device named, and nothing is written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Device
+     - What the generator draws
+   * - cap_mim_m3_1
+     - 2 um to 30 um a side
+   * - res_xhigh_po
+     - 0.35, 0.69, 1.41, 2.85 or 5.73 um wide, 0.5 um long at least
+   * - nfet_01v8, pfet_01v8
+     - fingers of 0.42 um at least, L of 0.15 um at least
+   * - pfet_01v8_lvt
+     - fingers of 0.42 um at least, L of 0.35 um at least
+   * - nfet_03v3_nvt
+     - fingers of 0.42 um at least, L of 0.5 um at least
+   * - cap_var_lvt
+     - W of 1 um and L of 0.18 um at least
+
+Two sizes of the earlier schematic were past a limit. The fixed MIM of 32 um a side is now four
+units on each node, and r1 moved from 1 um by 5.4 um to 1.41 um by 7.735 um. The kit's model gives
+the new r1 the same resistance within 0.03% from -40 C to 125 C (11.475 kohm against 11.474 kohm at
+27 C, single-resistor operating points at tt).
+
+Diffusion areas
+---------------
+
+Every transistor card carries ad, as, pd and ps, computed from its width and finger count with the
+expressions of the kit's xschem symbol (0.29 um of diffusion beyond each gate, the inner stripes
+shared). The kit's subcircuits take zero otherwise, and the schematic then lacked the junction
+capacitance and leakage that an extraction adds. For an nfet_01v8 of 10 um in one finger, ngspice
+reads a drain junction capacitance of 6.68 fF at zero bias, against 6.7 fF by hand from the kit's
+cj, cjsw and cjswg (``tests/test_devices.py``).
+
+The areas load the tank nodes through the pair's drains at both ends of the range and, at code 0
+only, through the off switches under the bank's units. A probe of the osc bench at
+tt_rchi_1v9_125 with the areas in and the bank as before (units of 7.2 um, the fixed MIM as four
+units of 15.925 um) moved f_high from 2.5479 GHz to 2.5039 GHz, 1.7% of its 3.1% margin, while
+f_low moved by 0.02% at tt_rclo_1v7_m40. We balanced it in the bank, not with the fixed MIM, which
+would have raised f_low as well. The units grew to 7.4 um and the fixed MIM shrank to 15.575 um,
+so the MIM area at code 15 equals that of the 32 um plate and 7.2 um units within 0.01% at the
+nominal MIM corner. At the low and high corners it moves by 0.35% against them, because four
+units carry four times the plate's edge bias. At code 0 each unit sits
+in series with its off switch, so the larger unit adds little there and the smaller fixed MIM
+takes more away. The same probe then read f_high 2.5426 GHz and f_low 2.2797 GHz, and the core
+current at fs_1v9_125 rose from 3.648 mA to 3.667 mA for the larger units' switch loss.
 
 Bias
 ----
 
 The PTAT core forces the Vbe difference of a 1 to 8 pnp_05v5 pair across r1 (res_xhigh_po,
-1 um by 5.4 um), with lvt mirrors of L 1 um. A second branch copies Vbe across r2 (0.35 um by
+1.41 um by 7.735 um), with lvt mirrors of L 1 um. A second branch copies Vbe across r2 (0.35 um by
 22.75 um), so each output can mix a PTAT and a CTAT current. The start-up branch compares a copy
 of the PTAT current with a weak sink (an nfet of L 20 um); while the copy is the weaker, an
 inverter powered from en_bias pulls the core's pfet gates down. With en_bias low every gate line
@@ -143,6 +199,12 @@ Amplitude loop
 - An lvt steering pair compares the two, and the current it steers is copied at 1.5 times into an
   nfet that takes it from the mirror's input at nd. The run signal shorts that copy while the core
   is off, so the loop never lowers the standby current that the wake bench checks.
+- The last copy is an nfet pair of L 0.5 um. At tt_rchi_1v7_m40 the loop takes only 6% of the
+  reference, and the diode node of that copy, which the run signal leaves at vss, charges on a few
+  nanoamps. With L 1 um and the diffusion areas it took about 90 ns to reach the threshold, the
+  envelope fell from 0.633 V to 0.589 V after 95 ns, and the run was unsettled. The short pfet
+  copy was tried as well and dropped, because its leakage raised the sleep current at
+  fs_1v9_125 to 2.04 uA.
 
 The loop is proportional, so the amplitude it holds rises with the share of the reference that
 it takes, and the detector's offset moves with the process corner. The table gives that share
@@ -153,43 +215,43 @@ the amplitude of the same run.
 ===============  ============  ===========  =============  ===========
 corner           low: taken %  amplitude V  high: taken %  amplitude V
 ===============  ============  ===========  =============  ===========
-ff_1v7_125       23.5          0.663        47.5           0.823
-ff_1v7_m40       19.3          0.706        40.4           0.802
-ff_1v9_125       27.3          0.705        50.5           0.850
-ff_1v9_m40       25.8          0.774        45.8           0.853
-fs_1v7_125       26.6          0.711        49.7           0.859
-fs_1v7_m40       14.9          0.777        32.8           0.935
-fs_1v9_125       30.3          0.753        52.5           0.888
-fs_1v9_m40       21.8          0.865        39.5           0.994
-sf_1v7_125       27.3          0.665        47.5           0.793
-sf_1v7_m40       18.4          0.649        37.0           0.727
-sf_1v9_125       31.3          0.709        50.5           0.824
-sf_1v9_m40       27.0          0.746        44.4           0.807
-ss_1v7_125       26.7          0.679        48.1           0.815
-ss_1v7_m40       15.7          0.722        32.5           0.845
-ss_1v9_125       30.8          0.726        51.1           0.848
-ss_1v9_m40       23.3          0.816        39.3           0.919
-tt               25.9          0.728        47.6           0.825
-tt_1v7_125       26.2          0.679        48.6           0.822
-tt_1v7_m40       18.2          0.717        37.5           0.824
-tt_1v9_125       30.1          0.722        51.5           0.851
-tt_1v9_m40       25.3          0.795        43.4           0.883
-tt_rchi_1v7_m40  6.6           0.595        25.5           0.765
-tt_rchi_1v9_125  15.8          0.599        40.2           0.785
-tt_rclo_1v7_m40  34.9          0.809        49.0           0.881
-tt_rclo_1v9_125  46.5          0.830        62.1           0.917
+ff_1v7_125       23.2          0.659        46.9           0.818
+ff_1v7_m40       18.9          0.704        39.7           0.798
+ff_1v9_125       27.0          0.701        50.1           0.846
+ff_1v9_m40       25.4          0.772        45.2           0.851
+fs_1v7_125       26.1          0.706        48.6           0.851
+fs_1v7_m40       14.5          0.772        31.4           0.924
+fs_1v9_125       29.9          0.749        51.6           0.881
+fs_1v9_m40       21.4          0.862        38.2           0.986
+sf_1v7_125       26.9          0.660        47.0           0.789
+sf_1v7_m40       17.9          0.646        36.4           0.724
+sf_1v9_125       30.9          0.704        50.2           0.820
+sf_1v9_m40       26.5          0.743        43.9           0.805
+ss_1v7_125       26.2          0.674        46.7           0.806
+ss_1v7_m40       15.2          0.717        31.2           0.835
+ss_1v9_125       30.3          0.721        49.9           0.840
+ss_1v9_m40       22.8          0.813        38.1           0.911
+tt               25.5          0.725        46.4           0.820
+tt_1v7_125       25.8          0.674        47.6           0.815
+tt_1v7_m40       17.7          0.713        36.4           0.818
+tt_1v9_125       29.7          0.718        50.7           0.845
+tt_1v9_m40       24.9          0.792        42.5           0.879
+tt_rchi_1v7_m40  6.2           0.590        24.5           0.759
+tt_rchi_1v9_125  15.4          0.594        39.3           0.779
+tt_rclo_1v7_m40  34.5          0.806        48.0           0.876
+tt_rclo_1v9_125  46.2          0.827        61.4           0.911
 ===============  ============  ===========  =============  ===========
 
-As a second measurement of the share, at tt the two currents add up to 9.212 uA at the low end
-and 9.251 uA at the high end, within 0.8% of the 9.174 uA that the wake bench reads for the
+As a second measurement of the share, at tt the two currents add up to 9.211 uA at the low end
+and 9.249 uA at the high end, within 0.8% of the 9.174 uA that the wake bench reads for the
 mirror in standby, when the loop takes nothing. So the share agrees with the standby reference
-less the current given (25.6% against 25.9% at the low end).
+less the current given (25.2% against 25.5% at the low end).
 
-The loop acts at every corner and end. Over the 25 corners it holds the low end between 0.595 V
-and 0.865 V while taking 6.6% to 46.5% of the reference, and the high end between 0.727 V and
-0.994 V while taking 25.5% to 62.1%. That spread of 1.45 to 1 at the low end is the detector's
+The loop acts at every corner and end. Over the 25 corners it holds the low end between 0.590 V
+and 0.862 V while taking 6.2% to 46.2% of the reference, and the high end between 0.724 V and
+0.986 V while taking 24.5% to 61.4%. That spread of 1.46 to 1 at the low end is the detector's
 accuracy over the corners. The weakest point, tt_rchi_1v7_m40, is close to the reference's limit
-(6.6% taken), so the amplitude there rests on the PTAT current at -40 C. The set point by hand is
+(6.2% taken), so the amplitude there rests on the PTAT current at -40 C. The set point by hand is
 twice the sink current times rset. With Vbe near 0.65 V across r2 (about 65 squares of
 res_xhigh_po) and rset of about 12.6 squares, it is 4 x 0.65 V x 12.6 / 65, or 0.50 V, with the
 resistors' contact heads left out. The regulated amplitude lies above it by the detector's offset
@@ -220,8 +282,21 @@ Testbenches
      - deck, ``benches/wake.spice``, with ``benches/wake.py``
      - t_wake_us and bias_ratio
 
-The osc bench starts every run from the standby operating point and raises en_osc at 2 ns. A
-trrandom current between outp and outn with a fixed seed starts the oscillation. It is held for
+The osc bench starts every run from standby and raises en_osc at 2 ns. The standby state is
+the one the reference reaches from sleep. For each end, a first run raises en_bias out of sleep
+with en_osc low and runs 2 us in steps of 4 ns at most, and every node voltage at its end is
+given to the osc run's operating point as a nodeset. The run then checks that its operating point
+draws the supply current of the end of the wake within 1%, and stops with an error if not.
+
+A blind operating point is not enough. In 4 of the 30 mismatch samples of the spec run on the
+corrected schematic of commit 1b72699, Newton found a state in which the reference's start-up
+device is half on (its sense node at 0.70 V, the inverter's own threshold) and the core carries
+about 13% of its current. Around that state the reference oscillates with a period of about
+1 us, for the whole 30 us of a standby run of sample 12, while the wake from sleep of the same
+sample reaches the right state in 0.3 us. The start-up branch itself is left for the layout of
+ptat_bias, and the weakness stands in ``signoff/pending``.
+
+A trrandom current between outp and outn with a fixed seed starts the oscillation. It is held for
 200 ps per value, and its level is raised by the hold's sinc at 2.4 GHz so that its density there
 is 4kT/R of a 250 ohm tank, about the tank's kT/C. No initial condition sets the amplitude. The
 run lasts 125 ns after the edge with a time step of 6 ps at most. ``becket_coil/waveform.py``
@@ -239,49 +314,116 @@ the mirror is given. t_wake_us runs from the edge to the last sample outside 1% 
 value, the mean over the last 5% of the run, and bias_ratio is that final value over the
 standby operating point, which is where the osc bench starts. A run whose final value still
 differs by 1% from the 5% before it counts as unsettled and prints the whole run as t_wake_us.
-The deck names the diode by its schematic instance, so it serves the schematic only.
+The deck names the diode by its schematic instance, so it serves the schematic only. The post
+script stops with an error when ngspice found no standby operating point and fell back to its
+transient op, whose end need not be one. That happened once, at ff_1v9_m40 on a schematic with
+pfets of L 0.5 um in the loop's mirror, and gave a bias_ratio of 6.6e16.
 
 Results on the schematic
 ------------------------
 
-The figures below come from ``signoff run signoff/vco.toml --only spec`` (signoff 1.6c) on the tree
-of commit 53b5ad9, with vco_core on its schematic and the coil's model merged in. Every run of the
-osc bench settled. Each end is given as frequency, core current (mA), amplitude (V) and start-up
+The figures below come from ``signoff run signoff/vco.toml --only spec -j 7`` (signoff 1.6c) on
+the tree of commit 7ea8a57, with vco_core on its schematic, the diffusion areas in, and the coil's
+model merged in. Every run of the osc bench settled. Each end is given as frequency, core current (mA), amplitude (V) and start-up
 time (ns).
 
 ===============  =========  =====  =====  ====  ==========  =====  =====  ====
 corner           f_low GHz  mA     V      ns    f_high GHz  mA     V      ns
 ===============  =========  =====  =====  ====  ==========  =====  =====  ====
-ff_1v7_125       2.1284     3.468  0.663  12.4  2.6623      2.490  0.823  6.4
-ff_1v7_m40       2.1382     2.201  0.706  8.6   2.6723      1.667  0.802  43.9
-ff_1v9_125       2.1290     3.632  0.705  10.9  2.6644      2.580  0.850  5.7
-ff_1v9_m40       2.1400     2.386  0.774  50.1  2.6739      1.788  0.853  39.3
-fs_1v7_125       2.1282     3.488  0.711  10.0  2.6560      2.501  0.859  6.0
-fs_1v7_m40       2.1351     2.374  0.777  9.5   2.6628      1.915  0.935  6.0
-fs_1v9_125       2.1288     3.648  0.753  9.5   2.6582      2.593  0.888  5.2
-fs_1v9_m40       2.1375     2.607  0.865  8.1   2.6647      2.065  0.994  30.1
-sf_1v7_125       2.1620     3.061  0.665  10.4  2.6749      2.305  0.793  6.0
-sf_1v7_m40       2.1683     1.876  0.649  10.4  2.6846      1.482  0.727  54.0
-sf_1v9_125       2.1626     3.213  0.709  9.5   2.6770      2.406  0.824  5.2
-sf_1v9_m40       2.1706     2.113  0.746  56.9  2.6864      1.652  0.807  44.8
-ss_1v7_125       2.1561     3.177  0.679  10.9  2.6622      2.362  0.815  6.8
-ss_1v7_m40       2.1634     2.100  0.722  10.3  2.6749      1.718  0.845  6.7
-ss_1v9_125       2.1570     3.334  0.726  9.5   2.6652      2.463  0.848  5.7
-ss_1v9_m40       2.1658     2.330  0.816  9.0   2.6769      1.886  0.919  32.1
-tt               2.1484     2.674  0.728  9.0   2.6677      1.972  0.825  5.3
-tt_1v7_125       2.1432     3.278  0.679  10.4  2.6627      2.392  0.822  6.0
-tt_1v7_m40       2.1508     2.143  0.717  9.5   2.6736      1.678  0.824  39.7
-tt_1v9_125       2.1442     3.432  0.722  9.5   2.6653      2.488  0.851  5.2
-tt_1v9_m40       2.1532     2.334  0.795  8.1   2.6754      1.814  0.883  36.0
-tt_rchi_1v7_m40  2.0343     2.136  0.595  14.3  2.5568      1.742  0.765  7.1
-tt_rchi_1v9_125  2.0275     3.571  0.599  12.9  2.5479      2.645  0.785  6.6
-tt_rclo_1v7_m40  2.2792     2.008  0.809  45.4  2.8007      1.609  0.881  35.1
-tt_rclo_1v9_125  2.2729     3.140  0.830  6.8   2.7927      2.321  0.917  4.6
+ff_1v7_125       2.1263     3.481  0.659  11.1  2.6654      2.516  0.818  5.9
+ff_1v7_m40       2.1361     2.211  0.704  8.3   2.6797      1.686  0.798  43.2
+ff_1v9_125       2.1269     3.646  0.701  10.2  2.6689      2.603  0.846  5.5
+ff_1v9_m40       2.1379     2.398  0.772  7.3   2.6823      1.806  0.851  38.4
+fs_1v7_125       2.1252     3.505  0.706  9.7   2.6475      2.552  0.851  5.5
+fs_1v7_m40       2.1322     2.385  0.772  8.7   2.6579      1.950  0.924  5.5
+fs_1v9_125       2.1258     3.665  0.749  8.3   2.6512      2.642  0.881  5.1
+fs_1v9_m40       2.1345     2.620  0.862  7.3   2.6608      2.103  0.986  29.2
+sf_1v7_125       2.1597     3.077  0.660  9.6   2.6794      2.326  0.789  5.5
+sf_1v7_m40       2.1663     1.886  0.646  9.6   2.6946      1.495  0.724  53.0
+sf_1v9_125       2.1604     3.229  0.704  8.7   2.6829      2.425  0.820  4.7
+sf_1v9_m40       2.1685     2.127  0.743  55.2  2.6971      1.666  0.805  44.4
+ss_1v7_125       2.1531     3.196  0.674  10.1  2.6512      2.422  0.806  6.3
+ss_1v7_m40       2.1605     2.111  0.717  10.0  2.6717      1.748  0.835  6.2
+ss_1v9_125       2.1540     3.354  0.721  9.2   2.6560      2.521  0.840  5.5
+ss_1v9_m40       2.1629     2.344  0.813  8.2   2.6747      1.919  0.911  5.1
+tt               2.1458     2.690  0.725  8.7   2.6654      2.014  0.820  5.1
+tt_1v7_125       2.1406     3.294  0.674  9.7   2.6583      2.435  0.815  5.5
+tt_1v7_m40       2.1483     2.154  0.713  9.2   2.6754      1.703  0.818  5.4
+tt_1v9_125       2.1415     3.449  0.718  8.3   2.6625      2.527  0.845  4.8
+tt_1v9_m40       2.1507     2.348  0.792  7.8   2.6782      1.840  0.879  35.8
+tt_rchi_1v7_m40  2.0291     2.144  0.590  13.0  2.5559      1.764  0.759  6.9
+tt_rchi_1v9_125  2.0221     3.585  0.594  12.6  2.5425      2.684  0.779  7.0
+tt_rclo_1v7_m40  2.2796     2.020  0.806  44.7  2.8053      1.637  0.876  34.5
+tt_rclo_1v9_125  2.2732     3.155  0.827  6.5   2.7925      2.362  0.911  4.2
 ===============  =========  =====  =====  ====  ==========  =====  =====  ====
+
+The worst corner and margin of each row, before the areas (the run of commit 53b5ad9 above these
+repairs) and after them (the run of commit 7ea8a57):
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 30 30
+   :widths: 16 16 26 8 26 8
+
+   * - Row
+     - Limit
+     - Before
+     - Margin
+     - After
+     - Margin
+   * - f_low
+     - at most 2.328 GHz
+     - 2.2792 GHz at tt_rclo_1v7_m40
+     - 2.1%
+     - 2.2796 GHz at tt_rclo_1v7_m40
+     - 2.1%
+   * - f_high
+     - at least 2.472 GHz
+     - 2.5479 GHz at tt_rchi_1v9_125
+     - 3.1%
+     - 2.5425 GHz at tt_rchi_1v9_125
+     - 2.9%
+   * - core_current
+     - at most 4 mA
+     - 3.648 mA at fs_1v9_125, low end
+     - 8.8%
+     - 3.665 mA at fs_1v9_125, low end
+     - 8.4%
+   * - amplitude
+     - at least 0.5 V
+     - 0.595 V at tt_rchi_1v7_m40, low end
+     - 19%
+     - 0.590 V at tt_rchi_1v7_m40, low end
+     - 18%
+   * - startup
+     - at most 100 ns
+     - 56.9 ns at sf_1v9_m40, low end
+     - 43%
+     - 55.2 ns at sf_1v9_m40, low end
+     - 45%
+   * - sleep_current
+     - at most 2 uA
+     - 1.16 uA at fs_1v9_125
+     - 42%
+     - 1.160 uA at fs_1v9_125
+     - 42%
+   * - core_current_mc
+     - at most 4 mA
+     - 2.983 mA
+     - 25%
+     - 3.054 mA
+     - 24%
+   * - amplitude_mc
+     - at least 0.5 V
+     - 0.625 V
+     - 25%
+     - 0.645 V
+     - 29%
+   * - startup_mc
+     - at most 100 ns
+     - 53.4 ns
+     - 47%
+     - 54.7 ns
+     - 45%
 
    * - Row
      - Limit
@@ -309,113 +451,202 @@ tt_rclo_1v9_125  2.2729     3.140  0.830  6.8   2.7927      2.321  0.917  4.6
      - 43%
 
 We aimed for 10% on each row. The frequency rows can't have it, because the range ends sit 3%
-from 2.4 GHz and the MIM and resistor corners alone move the low end from 2.0275 GHz to 2.2792 GHz.
-The core current misses the aim by 1.2 points at fs_1v9_125, where the detector's offset holds
-0.753 V, the second highest amplitude of the low end.
+from 2.4 GHz and the MIM and resistor corners alone move the low end from 2.0221 GHz to 2.2796 GHz.
+The core current misses the aim by 1.6 points at fs_1v9_125, where the detector's offset holds
+0.749 V, the second highest amplitude of the low end.
 
-The slow start-up times are the cold corners' loop transient. At sf_1v9_m40 the tank reaches
-1.07 V within 10 ns on the full tail, the current falls slowly for about 30 ns and then fast, and
-the envelope dips to 0.674 V at 55 ns, 9.6% under its settled 0.746 V. It is within 1% of that from
-about 95 ns, and the last 25 ns of the run move it by 0.27%. We take the slow part to be the tail's
+The slow start-up times are the cold corners' loop transient. In the run of commit 53b5ad9, at
+sf_1v9_m40 the tank reached 1.07 V within 10 ns on the full tail, the current fell slowly for about 30 ns and then fast, and
+the envelope dipped to 0.674 V at 55 ns, 9.6% under its settled 0.746 V. It was within 1% of that
+from about 95 ns, and the last 25 ns of the run moved it by 0.27%. We take the slow part to be the tail's
 gate line (208 um2 of pfet gate, about 1.7 pF), which the mirror's reference moves and which is
 slowest where that reference is smallest, at the cold corners. No run has isolated it.
+
+Layout budget
+-------------
+
+These are the starting figures that the layout may spend, from the spec run of commit 7ea8a57.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Row
+     - Worst on the schematic
+     - What the layout may add
+   * - f_high
+     - 2.5425 GHz at tt_rchi_1v9_125, 2.9%
+     - about 5.7% of the tank's capacitance that appears at code 0 only (some 160 fF a node);
+       capacitance present at both ends is trimmed with the fixed MIM
+   * - f_low
+     - 2.2796 GHz at tt_rclo_1v7_m40, 2.1%
+     - nothing that the fixed-MIM trim takes away beyond what is present at code 15
+   * - core_current
+     - 3.665 mA at fs_1v9_125, 8.4%
+     - about 8% of R_d in tank loss, which the loop answers with more current
+   * - amplitude
+     - 0.590 V at tt_rchi_1v7_m40, 18%, with 6.2% of the reference left to take
+     - about 15% of R_d in tank loss, which the loop can no longer answer there
 
 Sleep and wake
 --------------
 
-Sleep, the illegal state and standby come from the sleep bench of the same run. The first two
-columns are the largest of the four code and vctrl points of each state. The mirror current, the
-wake time and bias_ratio come from the wake bench of that run.
+Sleep, the illegal state and standby come from the sleep bench of the same run (commit 7ea8a57).
+The first two columns are the largest of the four code and vctrl points of each state. The mirror
+current, the wake time and bias_ratio come from the wake bench of that run.
 
 ===============  ========  ==========  ==========
 corner           sleep uA  illegal uA  standby uA
 ===============  ========  ==========  ==========
-ff_1v7_125       0.427     0.427       115.5
-ff_1v7_m40       9.91e-05  0.000102    69.9
-ff_1v9_125       0.454     0.454       129.3
-ff_1v9_m40       0.000189  0.000192    78.7
+ff_1v7_125       0.429     0.429       115.4
+ff_1v7_m40       9.86e-05  0.000101    69.9
+ff_1v9_125       0.456     0.456       129.3
+ff_1v9_m40       0.000188  0.000191    78.7
 fs_1v7_125       1.1       1.1         105.7
-fs_1v7_m40       0.000162  0.000164    66.3
+fs_1v7_m40       0.000161  0.000164    66.3
 fs_1v9_125       1.16      1.16        114.1
-fs_1v9_m40       0.000235  0.000237    75.9
-sf_1v7_125       0.00799   0.00807     94.5
-sf_1v7_m40       7.42e-05  7.68e-05    61.6
-sf_1v9_125       0.00852   0.00862     102.0
-sf_1v9_m40       0.000141  0.000475    72.6
-ss_1v7_125       0.0165    0.0165      92.8
-ss_1v7_m40       6.66e-05  6.89e-05    61.2
-ss_1v9_125       0.0175    0.0175      99.9
+fs_1v9_m40       0.000234  0.000237    75.9
+sf_1v7_125       0.01      0.0101      94.5
+sf_1v7_m40       7.38e-05  7.64e-05    61.6
+sf_1v9_125       0.0105    0.0106      102.0
+sf_1v9_m40       0.000141  0.000144    72.6
+ss_1v7_125       0.0185    0.0185      92.8
+ss_1v7_m40       6.62e-05  6.86e-05    61.2
+ss_1v9_125       0.0195    0.0195      99.8
 ss_1v9_m40       0.000117  0.00012     70.7
 tt               0.00048   0.000483    82.3
-tt_1v7_125       0.0884    0.0884      98.2
-tt_1v7_m40       7.5e-05   7.74e-05    66.0
-tt_1v9_125       0.0939    0.0939      105.9
-tt_1v9_m40       0.000142  0.000145    74.9
-tt_rchi_1v7_m40  7.5e-05   7.74e-05    58.6
-tt_rchi_1v9_125  0.0939    0.0939      93.6
-tt_rclo_1v7_m40  7.5e-05   7.74e-05    75.7
-tt_rclo_1v9_125  0.0939    0.0939      122.6
+tt_1v7_125       0.0904    0.0904      98.2
+tt_1v7_m40       7.46e-05  7.7e-05     66.0
+tt_1v9_125       0.0959    0.096       105.9
+tt_1v9_m40       0.000142  0.000144    74.9
+tt_rchi_1v7_m40  7.46e-05  7.7e-05     58.6
+tt_rchi_1v9_125  0.0959    0.096       93.6
+tt_rclo_1v7_m40  7.46e-05  7.7e-05     75.7
+tt_rclo_1v9_125  0.0959    0.096       122.6
 ===============  ========  ==========  ==========
 
 ===============  =========  =========  ==========
 corner           mirror uA  t_wake us  bias_ratio
 ===============  =========  =========  ==========
-ff_1v7_125       11.779     0.297      1.00000
-ff_1v7_m40       7.366      0.244      1.00000
-ff_1v9_125       12.475     0.247      1.00000
-ff_1v9_m40       8.267      0.183      1.00000
-fs_1v7_125       11.961     0.353      1.00000
-fs_1v7_m40       7.215      0.268      1.00000
-fs_1v9_125       12.669     0.297      1.00000
-fs_1v9_m40       8.239      0.220      1.00000
-sf_1v7_125       10.933     0.321      1.00000
-sf_1v7_m40       6.285      0.310      1.00000
-sf_1v9_125       11.652     0.263      1.00000
-sf_1v9_m40       7.525      0.210      1.00000
-ss_1v7_125       10.980     0.347      1.00000
-ss_1v7_m40       6.493      0.337      1.00000
-ss_1v9_125       11.701     0.300      1.00000
-ss_1v9_m40       7.540      0.238      1.00000
-tt               9.174      0.264      1.00000
-tt_1v7_125       11.351     0.342      1.00000
-tt_1v7_m40       6.962      0.271      1.00000
-tt_1v9_125       12.058     0.266      1.00000
-tt_1v9_m40       7.912      0.205      1.00000
-tt_rchi_1v7_m40  6.121      0.277      1.00000
-tt_rchi_1v9_125  10.521     0.268      1.00000
-tt_rclo_1v7_m40  8.085      0.276      1.00000
-tt_rclo_1v9_125  14.157     0.263      1.00000
+ff_1v7_125       11.777     0.322      1.00000
+ff_1v7_m40       7.366      0.251      1.00000
+ff_1v9_125       12.473     0.273      1.00000
+ff_1v9_m40       8.267      0.187      1.00000
+fs_1v7_125       11.959     0.377      1.00000
+fs_1v7_m40       7.215      0.289      1.00000
+fs_1v9_125       12.667     0.318      1.00000
+fs_1v9_m40       8.239      0.222      1.00000
+sf_1v7_125       10.931     0.335      1.00000
+sf_1v7_m40       6.285      0.321      1.00000
+sf_1v9_125       11.650     0.268      1.00000
+sf_1v9_m40       7.525      0.226      1.00000
+ss_1v7_125       10.979     0.377      1.00000
+ss_1v7_m40       6.493      0.360      1.00000
+ss_1v9_125       11.699     0.324      1.00000
+ss_1v9_m40       7.540      0.262      1.00000
+tt               9.174      0.289      1.00000
+tt_1v7_125       11.349     0.360      1.00000
+tt_1v7_m40       6.962      0.296      1.00000
+tt_1v9_125       12.056     0.294      1.00000
+tt_1v9_m40       7.913      0.216      1.00000
+tt_rchi_1v7_m40  6.121      0.293      1.00000
+tt_rchi_1v9_125  10.519     0.297      1.00000
+tt_rclo_1v7_m40  8.085      0.299      1.00000
+tt_rclo_1v9_125  14.155     0.292      1.00000
 ===============  =========  =========  ==========
 
-The sleep current is largest at the fast-pfet hot corners (1.16 uA at fs_1v9_125, against 2 uA).
-It is the leakage of the tail (416 um of pfet) and its run switch (200 um) in series into the
-centre tap, which the tank hold keeps at vss. The illegal state reads the same as sleep, because
-the run signal needs both enables. The standby current, 58.6 uA to 129.3 uA, feeds the
-reference, the mirror's gate line and the loop's detector bias.
+The sleep current is largest at the fast-pfet hot corners (1.160 uA at fs_1v9_125, against 2 uA).
+The illegal state reads the same as sleep, because the run signal needs both enables. The standby
+current, 58.6 uA to 129.3 uA, feeds the reference, the mirror's gate line and the loop's detector
+bias.
 
-The reference wakes within 0.183 us to 0.353 us, against the stretch row bias_wake (1 us at most),
+``make leakage`` runs the sleep bench at one corner (fs_1v9_125 unless CORNER is given) and gives
+each device's share of the supply current from its terminal currents at the operating point. The
+sum over the devices must agree with i(vvdd) within 2%, and at fs_1v9_125 it agrees within 0.01%.
+Code 0 with vctrl at 0.2 V is the worst point:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 16 16 16
+
+   * - Device
+     - Model, W / L (um)
+     - Before (nA)
+     - After (nA)
+     - Held at vss by
+   * - xbias.xsc
+     - pfet_01v8_lvt, 32 / 1
+     - 497.1
+     - 497.2
+     - xbias.xoffs
+   * - xbias.xo2b, xmp1, xo1a
+     - pfet_01v8_lvt, 8 / 1
+     - 124.6 each
+     - 124.6 each
+     - xoffl, xoffa, xoffd
+   * - xloop.xpd2
+     - pfet_01v8_lvt, 6 / 1
+     - 107.8
+     - 108.0
+     - xloop.xxr
+   * - xbias.xo1b
+     - pfet_01v8_lvt, 6 / 1
+     - 107.7
+     - 107.8
+     - xbias.xoffd
+   * - xbank.xe1 to xe3, both sides
+     - pfet_01v8, 0.42 / 0.15
+     - 60.4
+     - 61.8
+     - the off switches
+   * - xtail.xt and xtail.xrun
+     - pfet_01v8, 416 / 0.5 and 200 / 0.15
+     - 0.13
+     - 0.62
+     -
+   * - all devices
+     -
+     - 1156.4
+     - 1160.1
+     -
+
+Before is the schematic of commit 1c21233 without diffusion areas, after is that of commit 7ea8a57.
+The current is the subthreshold leakage of the reference's lvt pfets and of the loop's pfet copy.
+en_bias low pulls their gates to vdd, so each sits at a gate-source voltage of zero with the whole
+supply across it, because the power-down nfets hold their drains at vss. At this corner that is
+about 15.5 nA per um of lvt width. The tail and its run switch carry 0.62 nA in all, so the
+earlier notes, which gave them the whole 1.16 uA, were wrong. The run switch's gate is at vdd and
+its drain at the held centre tap, and the node between it and the tail floats up to about 1.4 V,
+so the stack pinches off. The areas add junction leakage of a few nanoamps. At code 15 the bank's
+path is gone and the total is 1.089 uA.
+
+The reference wakes within 0.187 us to 0.377 us, against the stretch row bias_wake (1 us at most),
 and the mirror's current at the end of the 8 us run equals its standby operating point within
-1e-5 at every corner, so osc starts from the state that the reference reaches from sleep. A tt run
-of 300 us in ``tests/test_wake.py`` gives the same final current as the 8 us run.
+1e-5 at every corner. The areas slowed the wake, which was 0.183 us to 0.353 us in the run of
+commit 53b5ad9. A tt run of 300 us in ``tests/test_wake.py`` gives the same final current as the
+8 us run.
 
 Monte Carlo
 -----------
 
 The osc_mc bench runs the low end at tt with the kit's mismatch on every device, on 30 samples
 with fixed seeds in CI. ``benches/mc_summary.py`` gives the spread of the same run as the
-results above (commit 53b5ad9):
+results above (commit 7ea8a57):
 
 ==================  =====  =======  =======  =======  ========  =======
 row                 count  mean     sigma    least    greatest  outside
 ==================  =====  =======  =======  =======  ========  =======
-amplitude_mc        30     0.7153   0.05373  0.6253   0.8245    0
-core_current_mc     30     2.637    0.1708   2.353    2.983     0
-startup_mc          30     11.86    10.99    8.064    53.45     0
+amplitude_mc        30     0.7327   0.05313  0.6449   0.8358    0
+core_current_mc     30     2.717    0.1751   2.418    3.054     0
+startup_mc          30     10.53    8.353    7.721    54.66     0
 ==================  =====  =======  =======  =======  ========  =======
 
-Every sample holds its row. Two samples start in 51.0 ns and 53.4 ns against 8.1 ns to 10.9 ns
-for the others, the same slow loop transient as the cold corners, so mismatch can move tt into
-that regime.
+Every sample holds its row. One sample starts in 54.7 ns against 7.7 ns to 10.6 ns for the others,
+the same slow loop transient as the cold corners, so mismatch can move tt into that regime. In the
+first run on the corrected schematic (commit 1b72699), before the osc bench took its standby
+state from a wake,
+four samples (12, 24, 25 and 27) started from the reference's half-on state described under
+Testbenches and never settled.
 
 ``make mc`` runs the same bench on 300 samples outside CI. On the tree of commit 53b5ad9 (run
 with ``-j 5``) every sample held its row:
@@ -478,3 +709,9 @@ Open items
   varactor model's cosh overflow, which is no catch. mirror_ratio_double therefore does not fail
   core_current, and it is a listed miss until the fault entries are written.
 - The fault entries pair_w_quarter, mirror_ratio_double and bank_unit_short are not written yet.
+- In some mismatch samples the reference has a second operating point with its start-up device
+  half on, around which it oscillates (Testbenches). The osc bench starts from the state reached
+  from sleep, so it no longer lands there, but the start-up branch should have hysteresis or a
+  threshold with margin, so that the state does not exist.
+- The loop's steal mirror is slow where the loop takes little. L 0.5 um settles tt_rchi_1v7_m40,
+  but the loop's gain and phase margin at the weak and cold corners are not measured yet.

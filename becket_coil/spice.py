@@ -19,6 +19,20 @@ def render(template, **context):
     return _environment.get_template(template).render(**context)
 
 
+def cards(text, comments=True):
+    """The netlist's lines with every continuation line joined to its card; without comments, blank
+    lines and comment lines are dropped too."""
+    joined = []
+    for line in text.splitlines():
+        if not comments and (not line.strip() or line.lstrip().startswith("*")):
+            continue
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            joined.append(line if comments else line.strip())
+    return joined
+
+
 # NGSPICE
 class SpiceError(RuntimeError):
     pass

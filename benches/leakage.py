@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from becket_coil.spice import SpiceError, run_ngspice
+from becket_coil.spice import SpiceError, cards, run_ngspice
 
 # SLEEP BENCH
 SUPPLY = "vvdd"
@@ -55,20 +55,6 @@ class Case:
 
 
 # PROBE DECK
-def cards(text):
-    """Logical lines of a netlist, continuations joined and comments dropped."""
-    joined = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:].strip()
-        else:
-            joined.append(stripped)
-    return joined
-
-
 def netlist_part(text):
     """The deck without its control block and its .end line."""
     lines = text.splitlines()
@@ -84,7 +70,7 @@ def netlist_part(text):
 
 
 def supply_node(lines):
-    for card in cards("\n".join(lines[1:])):
+    for card in cards("\n".join(lines[1:]), comments=False):
         tokens = card.lower().split()
         if tokens[0] == SUPPLY:
             if len(tokens) < 3 or tokens[2] != GROUND:
@@ -115,7 +101,7 @@ def control_block(node):
 def probe_deck(text, folder):
     """The sleep bench's deck, with signoff's header, whose control block shows every device at each case."""
     lines = netlist_part(text)
-    names = {card.split()[0].lower() for card in cards("\n".join(lines[1:]))}
+    names = {card.split()[0].lower() for card in cards("\n".join(lines[1:]), comments=False)}
     missing = [source for source in (SUPPLY, *ENABLES, *CODES, VCTRL) if source not in names]
     if missing:
         raise LeakageError(f"the deck lacks the sleep bench's sources {', '.join(missing)}")
@@ -134,7 +120,7 @@ def schematic_devices(netlist, includes):
     subcircuits = {}
     top = []
     entries = top
-    for card in cards(netlist) + [card for text in includes for card in cards(text)]:
+    for card in cards(netlist, comments=False) + [card for text in includes for card in cards(text, comments=False)]:
         tokens = card.lower().split()
         if tokens[0] == ".subckt":
             entries = subcircuits.setdefault(tokens[1], [])
@@ -441,7 +427,7 @@ def measure(folder, out, cover):
 
     # the run's own cells, which it includes by a relative name, unlike the kit's files
     includes = []
-    for card in cards(netlist):
+    for card in cards(netlist, comments=False):
         if card.lower().startswith(".include"):
             path = Path(card.split()[1].strip("'\""))
             if not path.is_absolute():

@@ -1,7 +1,7 @@
 import math
 import re
 
-from becket_coil import kit
+from becket_coil import kit, spice
 
 AREA_KEYS = ("ad", "as", "pd", "ps")
 TRANSISTOR = re.compile(r"^sky130_fd_pr__[np]fet_")
@@ -30,23 +30,18 @@ def mos(model, width, length, fingers=1, kit_name=kit.DEFAULT_KIT):
 
 # NETLIST CHECK
 def cards(text):
-    """Each instance card with its subcircuit, continuation lines joined."""
-    joined, owner = [], None
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
-            continue
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    """Each instance card with its subcircuit."""
+    found, owner = [], None
+    for card in spice.cards(text, comments=False):
+        words = card.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             owner = words[1] if len(words) > 1 else None
         elif keyword == ".ends":
             owner = None
         elif keyword[0] == "x":
-            joined.append((owner, line.strip()))
-    return joined
+            found.append((owner, card))
+    return found
 
 
 def _value(card, values, key):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from becket_coil.inductor.model import MET4, MET5, Corner, coil_model
 from becket_coil.inductor.segmented import HALVES, SegmentError, segmented_model
+from becket_coil.spice import cards
 
 LINK_MODEL = MET5
 COUPLING_FLOOR = 1e-6  # K cards below this are left out
@@ -13,16 +14,6 @@ COUPLING_FLOOR = 1e-6  # K cards below this are left out
 
 class MergeError(RuntimeError):
     pass
-
-
-def _cards(text):
-    cards = []
-    for line in text.splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:].strip()
-        else:
-            cards.append(line)
-    return cards
 
 
 def _value(text):
@@ -55,7 +46,7 @@ def find_chain(text, info, ports=None):
                            key=lambda link: int(link["name"][1:]))
               for half in HALVES}
     found = []
-    for index, card in enumerate(_cards(text)):
+    for index, card in enumerate(cards(text)):
         fields = card.split()
         if len(fields) >= 4 and fields[0][:1].lower() == "r" and fields[3] == LINK_MODEL:
             found.append((index, fields[0], fields[1], fields[2]))
@@ -112,7 +103,7 @@ def find_chain(text, info, ports=None):
 def capacitances(text):
     """Total capacitance between each pair of nodes, from the capacitor cards of a netlist."""
     between = {}
-    for number, card in enumerate(_cards(text), 1):
+    for number, card in enumerate(cards(text), 1):
         fields = card.split()
         if not fields or fields[0][:1].lower() != "c":
             continue
@@ -155,7 +146,8 @@ def winding_capacitance(text, groups, substrate):
 
 
 # MERGE
-def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=False, frequency=2.4e9, shared=()):
+def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=False, frequency=2.4e9,
+          shared=()):
     """Replace each rm5 link by the coupled pieces of the segmented coil model.
 
     On an extraction, Magic's capacitances stay and each capacitance of the winding to the substrate
@@ -174,7 +166,7 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
     except SegmentError as error:
         raise MergeError(str(error)) from None
     width = info["params"]["width"]
-    cards = _cards(text)
+    netlist = cards(text)
     chain = find_chain(text, info, ports)
 
     # SERIES BRANCH
@@ -243,7 +235,7 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
         extra = []
         reference = coil_model(info, corner, frequency).halves["p"]
         grounded = set()
-        for index, card in enumerate(cards):
+        for index, card in enumerate(netlist):
             fields = card.split()
             if len(fields) < 4 or fields[0][:1].lower() != "c":
                 continue
@@ -274,7 +266,7 @@ def merge(text, info, corner=Corner(), ports=None, substrate="vss", schematic=Fa
     first_link = min(index for index, *_ in chain.links.values())
     out = []
     extra = coupling + extra
-    for index, card in enumerate(cards):
+    for index, card in enumerate(netlist):
         if index in replaced:
             out += replaced[index]
         elif extra and index > first_link and card.split()[:1] and card.split()[0].lower() == ".ends":

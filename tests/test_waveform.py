@@ -299,9 +299,12 @@ def bench_output(monkeypatch, tmp_path, capsys, runs):
                         "HEADER": str(tmp_path / "header.spice"),
                         "NETLIST": str(tmp_path / "cells.spice")}.items():
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
-    monkeypatch.setattr(osc, "merged_cells", lambda netlist, info, corner: "* merged\n")
+    monkeypatch.setattr(osc, "merged_cells", lambda netlist, info, corner, ports: "* merged\n")
     monkeypatch.setattr(osc, "run_ngspice", lambda text, workdir, name: "")
     monkeypatch.setattr(osc, "read_columns", lambda path, names: runs[Path(path).stem])
+    # the wake from sleep ends on the supply current that the run starts from
+    monkeypatch.setattr(osc, "standby_state", lambda path: (
+        {"outp": 0.0}, -runs[Path(path).stem.removesuffix("_standby")]["i(vvdd)"][0]))
     assert osc.main([]) == 0
     output = capsys.readouterr()
     lines = []

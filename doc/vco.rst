@@ -648,19 +648,20 @@ state from a wake,
 four samples (12, 24, 25 and 27) started from the reference's half-on state described under
 Testbenches and never settled.
 
-``make mc`` runs the same bench on 300 samples outside CI. On the tree of commit 53b5ad9 (run
-with ``-j 5``) every sample held its row:
+``make mc`` runs the same bench on 300 samples outside CI. On the tree of commit 7ea8a57 (run
+with ``-j 7``) every sample held its row:
 
 ==================  =====  =======  =======  =======  ========  =======
 row                 count  mean     sigma    least    greatest  outside
 ==================  =====  =======  =======  =======  ========  =======
-amplitude_mc        300    0.7233   0.0548   0.5769   0.8872    0
-core_current_mc     300    2.661    0.1755   2.199    3.210     0
-startup_mc          300    10.02    6.77     7.200    59.38     0
+amplitude_mc        300    0.7234   0.05435  0.5710   0.8882    0
+core_current_mc     300    2.687    0.1774   2.207    3.275     0
+startup_mc          300    11.45    10.41    7.508    59.78     0
 ==================  =====  =======  =======  =======  ========  =======
 
-Seven of the 300 samples start in more than 20 ns, the slowest in 59.4 ns. The least amplitude,
-0.577 V, lies 2.7 sigma below the mean, and the greatest current, 3.21 mA, 3.1 sigma above it.
+Sixteen of the 300 samples start in more than 20 ns, the slowest in 59.8 ns, against seven on the
+schematic of commit 53b5ad9. The least amplitude, 0.571 V, lies 2.8 sigma below the mean, and the
+greatest current, 3.28 mA, 3.3 sigma above it.
 
 CI time budget
 --------------

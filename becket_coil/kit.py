@@ -23,6 +23,22 @@ GDS_LAYERS = {  # sky130 GDS layer and datatype
     "licon": (66, 44),
     "tap": (65, 44),
     "psdm": (94, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "via3": (70, 44),
+    "met3": (70, 20),
+    "via2": (69, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "via1": (68, 44),
+    "li_label": (67, 5),
+    "li_pin": (67, 16),
+    "poly": (66, 20),
+    "diff": (65, 20),
+    "nwell": (64, 20),
+    "nsdm": (93, 44),
+    "npc": (95, 20),
 }
 
 
@@ -135,6 +151,7 @@ class RingRules:
     met1_mcon_enclosure: float
     tap_licon_enclosure: float
     psdm_tap_enclosure: float
+    poly_contact_space: float  # from a gate contact to the tap
 
 
 def metal_rules(kit=DEFAULT_KIT):
@@ -170,14 +187,177 @@ def ring_rules(kit=DEFAULT_KIT):
         met1_mcon_enclosure=rule("m1.5", kit),
         tap_licon_enclosure=_magic_value(_TAP_LICON, kit),
         psdm_tap_enclosure=_magic_value(_PSDM_TAP, kit),
+        poly_contact_space=max(_magic_value(_PC_DIFF, kit), _magic_value(_PC_PDIFF, kit)),
+    )
+
+
+@dataclass(frozen=True)
+class WellRingRules:
+    tap_width: float
+    tap_space: float
+    nsdm_width: float
+    nsdm_space: float
+    nwell_width: float
+    nwell_space: float
+    licon_size: float
+    licon_space: float
+    li_width: float
+    li_space: float
+    li_licon_enclosure: float
+    mcon_size: float
+    mcon_space: float
+    met1_width: float
+    met1_space: float
+    met1_mcon_enclosure: float
+    tap_licon_enclosure: float
+    nsdm_tap_enclosure: float
+    nwell_tap_enclosure: float
+    ptap_nwell_space: float  # a p+ tap outside the well
+    poly_contact_space: float
+
+
+def well_ring_rules(kit=DEFAULT_KIT):
+    contacts = ring_rules(kit)
+    return WellRingRules(
+        tap_width=contacts.tap_width,
+        tap_space=contacts.tap_space,
+        nsdm_width=rule("nsdm.2", kit),
+        nsdm_space=rule("nsdm.1", kit),
+        nwell_width=rule("nwell.1", kit),
+        nwell_space=rule("nwell.2a", kit),
+        licon_size=contacts.licon_size,
+        licon_space=contacts.licon_space,
+        li_width=contacts.li_width,
+        li_space=contacts.li_space,
+        li_licon_enclosure=contacts.li_licon_enclosure,
+        mcon_size=contacts.mcon_size,
+        mcon_space=contacts.mcon_space,
+        met1_width=contacts.met1_width,
+        met1_space=contacts.met1_space,
+        met1_mcon_enclosure=contacts.met1_mcon_enclosure,
+        tap_licon_enclosure=_magic_value(_NTAP_LICON, kit),
+        nsdm_tap_enclosure=_magic_value(_NSDM_TAP, kit),
+        nwell_tap_enclosure=_magic_value(_NWELL_NTAP, kit),
+        ptap_nwell_space=_magic_value(_PTAP_NWELL, kit),
+        poly_contact_space=_magic_value(_PC_DIFF, kit),
+    )
+
+
+# ROUTING LAYERS
+@dataclass(frozen=True)
+class Metal:
+    name: str
+    width: float
+    space: float
+    wide_space: float
+    wide_width: float  # past which wide_space holds
+    area: float
+
+
+@dataclass(frozen=True)
+class Cut:
+    name: str
+    size: float
+    space: float
+    below: float  # enclosure by the layer below, on every side
+    below_end: float  # on two opposite sides at least
+    above: float
+    above_end: float
+    border: float  # Magic draws a contact as its cuts grown by this much
+
+    @property
+    def pitch(self):
+        return self.size + self.space
+
+
+@dataclass(frozen=True)
+class RoutingRules:
+    grid: float
+    licon_border: float  # a tap contact is drawn as its cut grown by this much
+    li: Metal
+    met1: Metal
+    met2: Metal
+    met3: Metal
+    met4: Metal
+    met5: Metal
+    mcon: Cut
+    via1: Cut
+    via2: Cut
+    via3: Cut
+    via4: Cut
+
+    def metal(self, name):
+        return getattr(self, name)
+
+    def cut(self, below, above):
+        """The cut between two adjacent layers of the stack, by their names."""
+        for name in ("mcon", "via1", "via2", "via3", "via4"):
+            if ROUTING_STACK[name] == (below, above):
+                return getattr(self, name)
+        raise KitError(f"no cut joins {below} and {above}")
+
+
+ROUTING_STACK = {"mcon": ("li", "met1"), "via1": ("met1", "met2"), "via2": ("met2", "met3"),
+                 "via3": ("met3", "met4"), "via4": ("met4", "met5")}
+_WIDE = re.compile(r"min\.\s*([0-9.]+)\s*um\.m\d\s+spacing")
+
+
+def _wide_width(name, kit):
+    for line in drc_deck(kit).read_text().splitlines():
+        match = _OUTPUT.search(line)
+        if match and match.group(1) == name:
+            width = _WIDE.search(match.group(2))
+            if width:
+                return float(width.group(1))
+    raise KitError(f"rule {name} in {drc_deck(kit)} names no width past which it holds")
+
+
+def routing_rules(kit=DEFAULT_KIT):
+    def metal(name, width, space, area, wide=None):
+        if wide is None:
+            return Metal(name, rule(width, kit), rule(space, kit), rule(space, kit), math.inf, rule(area, kit))
+        return Metal(name, rule(width, kit), rule(space, kit), rule(wide, kit), _wide_width(wide, kit),
+                     rule(area, kit))
+
+    def cut(name, size, space, below, below_end, above, above_end):
+        border, drawn, _ = _magic_squares(name.upper() if name != "mcon" else "MCON", kit)
+        result = Cut(name, rule(size, kit), rule(space, kit), below, below_end, above, above_end, border)
+        if not math.isclose(drawn, result.size):
+            raise KitError(f"Magic draws {name} cuts {drawn} um wide, the deck asks for {result.size} um")
+        return result
+
+    # the deck gives no end enclosure of via2 by met2 and none of via3 by met4; Magic's
+    # directional and all-round surrounds, added to the contact border, stand in for them
+    via2_border = _magic_squares("VIA2", kit)[0]
+    via3_border = _magic_squares("VIA3", kit)[0]
+    return RoutingRules(
+        grid=grid(kit),
+        licon_border=_magic_squares("CONT", kit)[0],
+        li=metal("li", "li.1", "li.3", "li.6"),
+        met1=metal("met1", "m1.1", "m1.2", "m1.6", "m1.3ab"),
+        met2=metal("met2", "m2.1", "m2.2", "m2.6", "m2.3ab"),
+        met3=metal("met3", "m3.1", "m3.2", "m3.6", "m3.3cd"),
+        met4=metal("met4", "m4.1", "m4.2", "m4.4a", "m4.5ab"),
+        met5=metal("met5", "m5.1", "m5.2", "m5.4"),
+        mcon=cut("mcon", "ct.1_a", "ct.2", 0.0, 0.0, rule("791_m1.4", kit), rule("m1.5", kit)),
+        via1=cut("via1", "via.1a_a", "via.2", rule("via.4a", kit), rule("via.5a", kit),
+                 rule("m2.4", kit), rule("m2.5", kit)),
+        via2=cut("via2", "via2.1a_a", "via2.2", rule("via2.4", kit),
+                 round(via2_border + _magic_value(_VIA2_MET2, kit), 6), rule("m3.4", kit), rule("via2.5", kit)),
+        via3=cut("via3", "via3.1_a", "via3.2", rule("via3.4", kit), rule("via3.5", kit),
+                 rule("m4.3", kit), max(rule("m4.3", kit), round(via3_border + _magic_value(_VIA3_MET4, kit), 6))),
+        via4=cut("via4", "via4.1_a", "via4.2", rule("via4.4", kit), rule("via4.4", kit),
+                 rule("m5.3", kit), rule("m5.3", kit)),
     )
 
 
 # MAGIC TECHNOLOGY FILE
-# The KLayout deck lacks licon.7 and the implant enclosure of tap, so both come from Magic's
-# DRC section and its GDS output rules, where they are written in nm.
+# The KLayout deck lacks licon.7, licon.9, licon.14 and the implant enclosure of tap, so they
+# come from Magic's DRC section and its GDS output rules, where they are written in nm.
 _TAP_LICON = re.compile(r"^\s*surround\s+psc/a\s+\*psd\S*\s+(\d+)\s+directional", re.M)
 _PSDM_TAP = re.compile(r"^\s*bloat-or\s+allpactivetap\s+\*\s+(\d+)\b", re.M)
+_PC_DIFF = re.compile(r"^\s*spacing\s+pc\s+alldiff\s+(\d+)\s+touching_illegal", re.M)
+_PC_PDIFF = re.compile(r"^\s*spacing\s+pc\s+allpdifflv\S*\s+(\d+)\s+touching_illegal", re.M)
 
 
 def _magic_value(pattern, kit):
@@ -186,6 +366,29 @@ def _magic_value(pattern, kit):
     if not match:
         raise KitError(f"{magic_tech(kit)} has no line matching {pattern.pattern!r}")
     return int(match.group(1)) / 1000.0
+
+
+# the n-well ring's values, which the deck also lacks (diff/tap.10 and diff/tap.11 among them)
+_NTAP_LICON = re.compile(r"^\s*surround\s+nsc/a\s+\*nsd\S*\s+(\d+)\s+directional", re.M)
+_NSDM_TAP = re.compile(r"^\s*bloat-or\s+allnactivetap\s+\*\s+(\d+)\b", re.M)
+_NWELL_NTAP = re.compile(r"^\s*surround\s+\*nsd\s+allnwell\s+(\d+)\s+absence_illegal", re.M)
+_PTAP_NWELL = re.compile(r"^\s*spacing\s+\*psd\s+allnwell\s+(\d+)\s+touching_illegal", re.M)
+_VIA2_MET2 = re.compile(r"^\s*surround\s+v2/m2\s+\S+\s+(\d+)\s+directional", re.M)
+_VIA3_MET4 = re.compile(r"^\s*surround\s+v3/m4\s+\S+\s+(\d+)\s+absence_illegal", re.M)
+
+
+def _magic_squares(layer, kit):
+    """Border, size and spacing in um of the cuts that Magic's GDS output draws for a contact layer."""
+    text = magic_tech(kit).read_text()
+    start = text.find("\nstyle gdsii")
+    end = text.find("\nstyle ", start + 1)
+    if start < 0:
+        raise KitError(f"{magic_tech(kit)} has no gdsii output style")
+    match = re.search(rf"^\s*layer\s+{layer}\s+\S+\s*\n(?:\s*or\s+\S+\s*\n)?\s*squares-grid\s+(\d+)\s+(\d+)\s+(\d+)",
+                      text[start:end], re.M)
+    if not match:
+        raise KitError(f"the gdsii output style of {magic_tech(kit)} draws no {layer} squares")
+    return tuple(int(value) / 1000.0 for value in match.groups())
 
 
 # RESISTOR MODELS

@@ -65,3 +65,21 @@ def test_sheet_resistor_matches_ngspice(tmp_path, section, corner, temp):
     # the model card's tref = 30 and the drawn width alone would be about 1% off
     assert resistor.rsh * (1 + resistor.tc1 * (temp - 30) + resistor.tc2 * (temp - 30) ** 2) * 10 != \
         pytest.approx(simulated, rel=2e-3)
+
+
+def test_well_ring_rules_come_from_the_kit():
+    rules = kit.well_ring_rules()
+    assert rules.nwell_width == 0.84
+    assert rules.nwell_tap_enclosure == 0.18
+    assert rules.nsdm_tap_enclosure == 0.125
+    assert rules.poly_contact_space == 0.19
+    assert kit.ring_rules().poly_contact_space == 0.235
+
+
+def test_routing_rules_agree_with_magics_contacts():
+    rules = kit.routing_rules()
+    assert (rules.via1.size, rules.via1.pitch, rules.via1.border) == (0.15, 0.32, 0.055)
+    assert rules.via2.below_end == 0.085  # from Magic, which the deck lacks
+    assert rules.via4.border == rules.via4.below == 0.19
+    assert (rules.met4.wide_space, rules.met4.wide_width) == (0.4, 3.0)
+    assert rules.cut("met3", "met4") is rules.via3

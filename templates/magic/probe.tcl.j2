@@ -1,0 +1,10 @@
+{%- import "magic/layout.tcl.j2" as layout -%}
+{{ layout.begin(cell) }}
+
+# DEVICES
+{%- for item in devices %}
+{{ layout.device(item.name, item.generator, item.parameters) }}
+{%- endfor %}
+{{ layout.place(instances) }}
+
+{{ layout.write(gds) }}

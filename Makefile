@@ -13,15 +13,29 @@ default: signoff
 
 all: gds spice
 
-gds: $(BUILD)/gds/ind_diff.gds
+gds: $(BUILD)/gds/ind_diff.gds $(BUILD)/gds/nmos_xpair.gds $(BUILD)/gds/guard_rings.gds
 
-spice: $(BUILD)/gds/ind_diff.gds $(BUILD)/spice/vco_core.spice
+spice: $(BUILD)/gds/ind_diff.gds $(BUILD)/spice/vco_core.spice $(BUILD)/spice/nmos_xpair.spice \
+	$(BUILD)/spice/guard_rings.spice
 
-$(BUILD)/spice/vco_core.spice: $(BUILD)/gds/ind_diff.gds becket_coil/cells/*.py templates/spice/vco_core.spice.j2
+$(BUILD)/spice/vco_core.spice $(BUILD)/spice/nmos_xpair.spice &: $(BUILD)/gds/ind_diff.gds becket_coil/cells/vco.py \
+		becket_coil/cells/devices.py becket_coil/kit.py templates/spice/vco_core.spice.j2
 	$(PYTHON) -m becket_coil.cells.vco --build $(BUILD)
 
 $(BUILD)/gds/ind_diff.gds: becket_coil/inductor/*.py becket_coil/kit.py templates/spice/ind_diff.spice.j2
 	$(PYTHON) -m becket_coil.inductor.generate --build $(BUILD)
+
+# the layouts drawn in Magic
+MAGIC_SOURCES := becket_coil/magic.py becket_coil/kit.py becket_coil/cells/layout.py becket_coil/cells/guard.py \
+	templates/magic/layout.tcl.j2 templates/magic/probe.tcl.j2
+
+$(BUILD)/gds/nmos_xpair.gds: $(MAGIC_SOURCES) becket_coil/cells/pair.py becket_coil/cells/vco.py \
+		templates/magic/nmos_xpair.tcl.j2
+	$(PYTHON) -m becket_coil.cells.pair --build $(BUILD)
+
+$(BUILD)/gds/guard_rings.gds $(BUILD)/spice/guard_rings.spice &: $(MAGIC_SOURCES) becket_coil/cells/devices.py \
+		templates/magic/guard_rings.tcl.j2
+	$(PYTHON) -m becket_coil.cells.guard --build $(BUILD)
 
 signoff: all
 	signoff run $(CONFIG) -j $(JOBS)

@@ -431,6 +431,66 @@ startup_mc          300    10.02    6.77     7.200    59.38     0
 Seven of the 300 samples start in more than 20 ns, the slowest in 59.4 ns. The least amplitude,
 0.577 V, lies 2.7 sigma below the mean, and the greatest current, 3.21 mA, 3.1 sigma above it.
 
+Layout of the pair
+------------------
+
+nmos_xpair is drawn by ``python3 -m becket_coil.cells.pair`` from the sizes in ``VcoParams``. Each
+device is split into four units of three fingers (5 um by 0.15 um), and the units stand in two
+rows, ABBA over BAAB, with a dummy of one finger at each row end. The lower row is the upper one
+turned by half a turn with A and B exchanged, so the whole cell is point symmetric and the cross
+wiring is drawn the same in both halves. Each device has two units with the drain on the left of
+the first finger and two with it on the right. Every unit and dummy is a separate diffusion from
+Magic's nfet_01v8 generator, and its gate contacts alternate between the top and the bottom of
+the fingers, because the generator interleaves them at L 0.15 um.
+
+=====  ==============================================================================================
+net    wiring
+=====  ==============================================================================================
+outp   A's drains on a met2 track in each row, B's gates on a met3 strap per unit, met4 and met5
+       plates over the left half, pin on met5
+outn   the same turned by half a turn: B's drains, A's gates, plates over the right half
+vss    sources and dummies on the middle met2 track of each row, into the p+ guard ring at both
+       ends, pin on the ring's met1
+=====  ==============================================================================================
+
+Each met3 strap joins the top and bottom gate contacts of its unit and drops onto the track of its
+net with via2, and the straps of a net under its own plate rise to it with via3. The units are
+2.0 um apart and the rows 6.25 um. The guard ring is one contact wide, and the cell measures
+11.09 um by 13.26 um to the ring's outer edge (153.2 um2 with the implants). The met5 plates are
+3.07 um by 12.2 um, 1.6 um apart, so the coil's leads can land on them directly.
+
+We read these wiring capacitances from the extraction (``signoff extract signoff/vco.toml
+nmos_xpair``). The junctions and gate overlaps are in the device models, not here.
+
+=============  ========
+between        C, fF
+=============  ========
+outp and vss   24.0
+outn and vss   24.0
+outp and outn  13.7
+=============  ========
+
+About 9 fF of each node's capacitance to vss lies between its drain strips and the source strips
+beside them, as the generator draws them. The two nodes carry the same load, and in differential
+operation, where the coupling counts twice, the whole adds about 51 fF to each side of the tank.
+
+The dummies have every terminal on vss, so LVS drops them and the schematic keeps two devices.
+A size that the rows can't hold is refused before Magic runs: a finger count that is no multiple
+of 4, a finger below the generator's 0.42 um, and a finger or gate length that is no even number
+of 5 nm grid steps, because the generator draws both about their centre lines.
+
+Notes on Magic 8.3.629 in batch:
+
+- Magic goes on after a Tcl error in a sourced script and exits with 0. The runner sources the
+  template under ``catch``, exits with 1 on an error and also reads the log for error lines.
+- ``magic::gencell`` can't name its instance without a window, and it clamps a size with only a
+  line on stdout. We make each device cell with ``magic::gencell_makecell``, place it with
+  ``getcell`` at its centre and call the generator's own check first, so that a clamp stops the run.
+- A contact is painted as its contact area, which is its cut grown by the border of Magic's GDS
+  output rules. The cuts are placed by our code at the kit's pitch, one contact area each.
+- Each device's geometry is read back from a small probe run before the cell is drawn, so the
+  routing follows the generator's pads and strips wherever they fall.
+
 CI time budget
 --------------
 
@@ -466,8 +526,8 @@ minutes, which would need the per-run cost cut before the layout lands.
 Open items
 ----------
 
-- No primitive of the core is laid out yet, so every row above is met on the schematic only and
-  stands in ``signoff/pending`` for the layout. The wake deck names the mirror's diode by its
+- Only the cross-coupled pair is laid out so far, so every row above is met on the schematic only
+  and stands in ``signoff/pending`` for the layout. The wake deck names the mirror's diode by its
   schematic instance and will need a probe that an extraction keeps.
 - The loop is proportional, so its amplitude follows the share it takes, and its detector's offset
   depends on the process corner. A loop with gain ahead of the steering pair would hold the

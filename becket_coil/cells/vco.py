@@ -9,6 +9,7 @@ from becket_coil import kit, spice
 from becket_coil.cells import devices
 
 CELLS = ("nmos_xpair", "cap_bank", "varactor", "ptat_bias", "pmos_mirror", "amp_loop", "vco_core")
+LEAF_SCHEMATICS = ("nmos_xpair",)  # cells laid out so far, each with its own netlist for LVS
 
 
 OPTIONAL = ("loop_ptat",)  # may be zero
@@ -105,21 +106,31 @@ def check(params):
     return params
 
 
+def _render(params, cells, kit_name):
+    def mos(model, width, length, fingers=1):
+        return devices.mos(model, width, length, fingers, kit_name)
+
+    text = spice.render("spice/vco_core.spice.j2", v=params, cells=cells, run_finger=RUN_FINGER, mos=mos)
+    try:
+        devices.check_netlist(text, kit_name)
+    except devices.SizeError as error:
+        raise VcoError(str(error)) from None
+    return text
+
+
 def schematic(coil, params=VcoParams(), kit_name=kit.DEFAULT_KIT):
     """The vco_core netlist: every cell's subcircuit and the coil's, ready for signoff."""
     check(params)
     if not COIL_PORTS.search(coil):
         raise VcoError("the coil netlist does not hold .subckt ind_diff p ct n vss through .ends ind_diff")
+    return _render(params, CELLS, kit_name) + "\n" + coil.strip() + "\n"
 
-    def mos(model, width, length, fingers=1):
-        return devices.mos(model, width, length, fingers, kit_name)
 
-    text = spice.render("spice/vco_core.spice.j2", v=params, cells=CELLS, run_finger=RUN_FINGER, mos=mos)
-    try:
-        devices.check_netlist(text, kit_name)
-    except devices.SizeError as error:
-        raise VcoError(str(error)) from None
-    return text + "\n" + coil.strip() + "\n"
+def cell_schematic(cell, params=VcoParams(), kit_name=kit.DEFAULT_KIT):
+    """One cell's subcircuit alone, for the cell's own LVS."""
+    if cell not in CELLS or cell == "vco_core":
+        raise VcoError(f"{cell} is not a leaf cell of vco_core ({', '.join(CELLS[:-1])})")
+    return _render(check(params), (cell,), kit_name)
 
 
 def params_from_defines(pairs):
@@ -147,8 +158,10 @@ def main(argv=None):
     root = Path(args.build)
     coil = root / "spice" / "ind_diff.spice"
     target = root / "spice" / "vco_core.spice"
+    leaves = {cell: root / "spice" / f"{cell}.spice" for cell in LEAF_SCHEMATICS}
     # a refused size must not leave the last good netlist behind for signoff to pick up
-    target.unlink(missing_ok=True)
+    for path in (target, *leaves.values()):
+        path.unlink(missing_ok=True)
     try:
         params = check(params_from_defines(args.define))
         if params.bits != SIGNOFF_BITS:
@@ -160,10 +173,13 @@ def main(argv=None):
             text = schematic(coil.read_text(), params)
         except VcoError as error:
             raise VcoError(f"{coil}: {error}" if "coil netlist" in str(error) else str(error)) from None
+        cells = {cell: cell_schematic(cell, params) for cell in leaves}
     except (VcoError, kit.KitError) as error:
         print(f"vco_core: {error}", file=sys.stderr)
         return 2
     target.write_text(text)
+    for cell, path in leaves.items():
+        path.write_text(cells[cell])
     print(f"{target}: {', '.join(f'{k}={v}' for k, v in asdict(params).items() if k in ('pair_w', 'tail_ratio', 'fixed_w', 'unit_w'))}")
     return 0
 

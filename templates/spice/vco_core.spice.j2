@@ -6,7 +6,11 @@
 {%- set mim = "sky130_fd_pr__cap_mim_m3_1" -%}
 {%- set xhigh = "sky130_fd_pr__res_xhigh_po" -%}
 {%- set pnp = "sky130_fd_pr__pnp_05v5_W0p68L0p68" -%}
+{% if "vco_core" in cells -%}
 * vco_core: cross-coupled NMOS LC oscillator with its bias and amplitude loop
+{%- else -%}
+* {{ cells | join(", ") }} of vco_core
+{%- endif %}
 {%- if "nmos_xpair" in cells %}
 
 * CROSS-COUPLED PAIR

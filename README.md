@@ -37,6 +37,20 @@ drawn within the kit's rules is refused with an error and nothing is written.
 measures every side of the drawn met5, checks every crossunder's via arrays, the shunt and the
 shield, and the slit guard ring, and compares them with the generator's record.
 
+The layouts of the core's primitives are drawn in Magic. `becket_coil/magic.py` renders a Tcl
+template from `templates/magic/` and runs it in Magic 8.3 in batch, in a folder of its own under
+`build/magic/`. The transistors come from Magic's sky130 device generators, while the placement,
+dummies, wiring and guard rings are our own. A run that reports an error, stops before the end of
+its script or writes no GDS is refused, and then no GDS of that cell is left in `build/gds/`.
+
+`python3 -m becket_coil.cells.pair` draws the cross-coupled pair into `build/gds/nmos_xpair.gds`,
+with the sizes of `VcoParams` (`-D pair_w=60 -D pair_nf=12`), and the schematic generator writes its
+netlist to `build/spice/nmos_xpair.spice`. A finger count that is no multiple of 4, a finger below
+the generator's minimum width or a width that is no whole number of fingers on the grid is
+refused before Magic runs. `python3 -m becket_coil.cells.guard` draws `guard_rings`, a p+ substrate
+ring and an n-well ring each around one transistor, which signoff checks as a cell of its own
+until the pfet cells use the n-well ring.
+
 `python3 -m becket_coil.inductor.greenhouse -D ...` prints the Greenhouse inductance of a drawn coil
 beside the current-sheet value. `make budget` prints the tank budget over sizes and options and the
 coil it chooses.
@@ -93,7 +107,7 @@ text is not part of the repository.
 | folder | contents |
 |---|---|
 | `becket_coil/` | the generators, the kit reader and the views |
-| `templates/` | Jinja2 templates of SPICE schematics |
+| `templates/` | Jinja2 templates of SPICE schematics and Magic scripts |
 | `benches/` | testbenches and their measurement scripts |
 | `signoff/` | the signoff configuration, the locked specification and the pending list |
 | `tests/` | pytest, with `cases/` written here, `fixtures/` taken from elsewhere and `faults/` |

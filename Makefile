@@ -42,6 +42,7 @@ signoff: all
 
 test: all
 	$(PYTHON) -m becket_coil.checks.geometry $(BUILD)/gds/ind_diff.gds --expect $(BUILD)/gds/ind_diff.json
+	$(PYTHON) -m becket_coil.checks.ring $(BUILD)/gds/nmos_xpair.gds
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) -j $(JOBS)
 

@@ -41,3 +41,19 @@ def vco_build(tmp_path_factory):
                               env=environment, capture_output=True, text=True, timeout=300)
         assert done.returncode == 0, done.stderr
     return root
+
+
+@pytest.fixture(scope="session")
+def pair_layout(tmp_path_factory):
+    """nmos_xpair drawn once a session for each size asked for, as (gds, floorplan)."""
+    from becket_coil.cells import pair
+    from becket_coil.cells.vco import VcoParams
+
+    built = {}
+
+    def build(params=VcoParams()):
+        if params not in built:
+            name = f"pair_w{params.pair_w:g}_nf{params.pair_nf}"
+            built[params] = pair.build(params, tmp_path_factory.mktemp(name))
+        return built[params]
+    return build

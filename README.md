@@ -22,7 +22,8 @@ make
 make test
 ```
 
-which runs the geometry check on the built coil, pytest, and then the whole signoff run.
+which runs the geometry checks on the built coil and on the pair's guard ring, pytest, and then the whole
+signoff run.
 
 ## Generators
 
@@ -50,6 +51,13 @@ the generator's minimum width or a width that is no whole number of fingers on t
 refused before Magic runs. `python3 -m becket_coil.cells.guard` draws `guard_rings`, a p+ substrate
 ring and an n-well ring each around one transistor, which signoff checks as a cell of its own
 until the pfet cells use the n-well ring.
+
+Extraction can't see a missing or open guard ring, so `python3 -m becket_coil.checks.ring GDS` checks
+it on the flattened top cell (`--cell NAME` for another). The p+ ring must be one tap polygon with
+exactly one hole under psdm, closed on tap, li and met1, contacted by licon and mcon on every side,
+around every device diffusion of the cell and labelled vss on its met1. `--kind n` checks an n-well
+ring tied to vdd instead, around the diffusion in the well. The check prints the ring's box, hole,
+width and contact counts and exits with 1 on a fault and 2 on a GDS it can't read.
 
 `python3 -m becket_coil.inductor.greenhouse -D ...` prints the Greenhouse inductance of a drawn coil
 beside the current-sheet value. `make budget` prints the tank budget over sizes and options and the

@@ -7,7 +7,7 @@ CONFIG := signoff/vco.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: default all gds spice signoff test compare budget mc loop-share leakage check-fixtures clean
+.PHONY: default all gds spice signoff test compare budget mc loop-share leakage cell-caps check-fixtures clean
 
 default: signoff
 
@@ -68,6 +68,13 @@ leakage: spice
 	signoff sim $(CONFIG) sleep --schematic --corner $(CORNER) --out $(BUILD)/signoff/leakage
 	SPICE_USERINIT_DIR=$(abspath $(BUILD)/signoff/leakage/spice) $(PYTHON) -m benches.leakage \
 		$(BUILD)/signoff/leakage/spec/sleep/$(CORNER) --out $(BUILD)/leakage/$(CORNER)
+
+# the pair's wiring capacitance on the tank nodes, extracted and estimated from the drawn metal
+# signoff extract writes into build/extracted whatever BUILD is, as vco.toml names build/ itself
+cell-caps: $(BUILD)/gds/nmos_xpair.gds $(BUILD)/spice/nmos_xpair.spice
+	signoff extract $(CONFIG) nmos_xpair
+	$(PYTHON) -m benches.cell_caps nmos_xpair --extracted build/extracted/nmos_xpair.spice \
+		--gds $(BUILD)/gds/nmos_xpair.gds
 
 # the reference text lies outside the repository, so this runs by hand with REFERENCES=folder
 check-fixtures:

@@ -27,6 +27,8 @@ GDS_LAYERS = {  # sky130 GDS layer and datatype
     "met4_pin": (71, 16),
     "via3": (70, 44),
     "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
     "via2": (69, 44),
     "met2": (69, 20),
     "met2_label": (69, 5),
@@ -550,6 +552,30 @@ def metal_stack(kit=DEFAULT_KIT):
                       met4_area=met4_area, met4_fringe=met4_fringe, met4_sidewall=met4_side,
                       met4_sidewall_offset=met4_offset, met5_over_li=over_li, met5_edge_to_li=edge_li,
                       met4_over_li=met4_over_li, met4_edge_to_li=met4_edge_li)
+
+
+@dataclass(frozen=True)
+class SubstrateCap:
+    area: float  # aF/um2
+    fringe: float  # aF/um of edge
+
+
+# each wiring layer by the Magic types and plane that its substrate capacitance is written for
+WIRING_TYPES = {"poly": ("*poly", "active"), "li": ("allli", "locali"), "met1": ("allm1", "metal1"),
+                "met2": ("allm2", "metal2"), "met3": ("allm3", "metal3"), "met4": ("allm4", "metal4"),
+                "met5": ("allm5", "metal5")}
+
+
+def substrate_caps(kit=DEFAULT_KIT):
+    """Area and fringe capacitance of each wiring layer to the substrate, nominal values."""
+    caps = _nominal_block(_extract_section(kit), "defaultareacap")
+    found = {}
+    for layer, (types, plane) in WIRING_TYPES.items():
+        head = rf"{re.escape(types)}\s+{plane}\s+([0-9.]+)"
+        area, = _magic_line(caps, rf"^\s*defaultareacap\s+{head}", f"{layer} area capacitance")
+        fringe, = _magic_line(caps, rf"^\s*defaultperimeter\s+{head}", f"{layer} fringe capacitance")
+        found[layer] = SubstrateCap(area, fringe)
+    return found
 
 
 # DEVICE GENERATORS

@@ -83,3 +83,22 @@ def test_routing_rules_agree_with_magics_contacts():
     assert rules.via4.border == rules.via4.below == 0.19
     assert (rules.met4.wide_space, rules.met4.wide_width) == (0.4, 3.0)
     assert rules.cut("met3", "met4") is rules.via3
+
+
+def test_substrate_caps_are_the_nominal_ones():
+    caps = kit.substrate_caps()
+    stack = kit.metal_stack()
+    assert list(caps) == ["poly", "li", "met1", "met2", "met3", "met4", "met5"]
+    assert (caps["met5"].area, caps["met5"].fringe) == (stack.met5_area, stack.met5_fringe)
+    assert (caps["met4"].area, caps["met4"].fringe) == (stack.met4_area, stack.met4_fringe)
+    # the nominal block, not the corners of lower capacitance that follow it (met1 area 20.2 there)
+    assert (caps["met1"].area, caps["met1"].fringe) == (25.78, 40.57)
+
+
+def test_magic_file_without_a_layer_is_refused(tmp_path, monkeypatch):
+    tech = tmp_path / "sky130A" / "libs.tech" / "magic"
+    tech.mkdir(parents=True)
+    (tech / "sky130A.tech").write_text("tech\nend\nextract\nvariants ()\n defaultareacap allm1 metal1 25.78\nend\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="poly area capacitance"):
+        kit.substrate_caps()

@@ -85,6 +85,16 @@ signoff run. `make leakage` runs the sleep bench at one corner (`CORNER=fs_1v9_1
 and prints, for each of its points, the devices that draw the supply current and those that return
 it to vss, largest first. The design of the core and its figures are in `doc/vco.rst`.
 
+`make cell-caps` extracts nmos_xpair with `signoff extract` and runs `python3 -m benches.cell_caps
+nmos_xpair --extracted build/extracted/nmos_xpair.spice`. It prints the wiring capacitance of outp and
+outn to vss and between the two from the extraction, beside a hand estimate of each node's
+capacitance to the substrate. The estimate takes the area and edge of the node's drawn poly, li and
+metal, with the nets joined through the contacts and named by the labels, times the area and fringe
+capacitance of Magic's technology file. Each node's differential load, C_vss + 2 C_between, is
+printed as a share of the 190 fF that a tank node may carry before the fixed MIM is trimmed. The
+script fails when the extraction and the estimate differ by more than a factor of 2 on either node,
+or when a load exceeds the 190 fF.
+
 ## Comparison with the reference documents
 
 `make compare` prints the inductor tables of two reference documents beside the figures of our own

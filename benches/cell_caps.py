@@ -13,7 +13,7 @@ from becket_coil.spice import cards
 NODES = ("outp", "outn")  # the tank nodes
 GROUND = "vss"
 FACTOR = 2.0  # extraction over the hand estimate, either way
-BUDGET_FF = 190.0  # wiring a tank node may carry before the fixed MIM is trimmed
+BUDGET_FF = 160.0  # wiring a tank node may carry before the fixed MIM is trimmed (VCO notes, layout budget)
 EQUAL = 1e-3  # relative difference under which the two sides count as equal
 
 # conductors bottom up, and the cut above each

@@ -690,25 +690,51 @@ net with via2, and the straps of a net under its own plate rise to it with via3.
 11.09 um by 13.26 um to the ring's outer edge (153.2 um2 with the implants). The met5 plates are
 3.07 um by 12.2 um, 1.6 um apart, so the coil's leads can land on them directly.
 
-We read these wiring capacitances from the extraction (``signoff extract signoff/vco.toml
-nmos_xpair``). The junctions and gate overlaps are in the device models, not here.
+``make cell-caps`` reads the wiring capacitance of the pair's extraction (``signoff extract
+signoff/vco.toml nmos_xpair``) and sets it beside a hand estimate from the drawn shapes of each
+net, their area and edge on poly, li and every metal times the substrate coefficients of Magic's
+technology file. The junctions and gate overlaps are in the device models, not here. On the tree
+of commit 33e4320:
 
-=============  ========
-between        C, fF
-=============  ========
-outp and vss   24.0
-outn and vss   24.0
-outp and outn  13.7
-=============  ========
+=======  ============  ======  ======  ============  ==========================  ==========
+node     to vss, fF    hand    ratio   to the other  to vss + 2 x to the other   budget
+=======  ============  ======  ======  ============  ==========================  ==========
+outp     23.99         17.48   1.37    13.69         51.37                        32%
+outn     23.99         17.48   1.37    13.69         51.37                        32%
+=======  ============  ======  ======  ============  ==========================  ==========
 
-About 9 fF of each node's capacitance to vss lies between its drain strips and the source strips
-beside them, as the generator draws them. The two nodes carry the same load, and in differential
-operation, where the coupling counts twice, the whole adds about 51 fF to each side of the tank.
+The hand estimate leaves out the coupling between neighbouring shapes of the same net and others,
+so it lies under the extraction. About 9 fF of each node's capacitance to vss lies between its
+drain strips and the source strips beside them, as the generator draws them. The two nodes carry
+the same load, and in differential operation, where the coupling counts twice, the pair adds about
+51 fF to each side of the tank, 32% of the 160 fF that the layout budget leaves a node before the
+fixed MIM is trimmed. This capacitance is present at both ends of the range, so the trim takes it
+back at the cost of nothing but fixed MIM.
+
+``python3 -m becket_coil.checks.ring build/gds/nmos_xpair.gds`` confirms the guard ring, which no
+extraction sees: one closed ring of tap under p implant that encloses every device diffusion, a
+closed ring on li and on met1 over it with licon and mcon along every side, and a vss label on its
+met1. ``make test`` runs it. On the default pair it reads a ring from -5.545 um to 5.545 um by
+-6.63 um to 6.63 um, 0.41 um wide, with 136 licon and 128 mcon, and at pair_w 40 um in 8 fingers
+one 1.92 um narrower with 124 licon and 118 mcon, which is what the generator draws. Each
+planted case in ``tests/cases/ring/`` (the ring removed, gaps on tap, li or met1 alone, the label
+off the ring, no implant, a device outside the ring and more) fails with its own message.
 
 The dummies have every terminal on vss, so LVS drops them and the schematic keeps two devices.
 A size that the rows can't hold is refused before Magic runs: a finger count that is no multiple
 of 4, a finger below the generator's 0.42 um, and a finger or gate length that is no even number
 of 5 nm grid steps, because the generator draws both about their centre lines.
+
+The fault pair_w_quarter (``tests/faults/pair_w_quarter.patch``) cuts the pair's width to a quarter
+in ``VcoParams``, which the schematic and the layout both take. Before the entries were written we
+ran the osc bench on the schematic with pair_w 15 um at all 25 corners (``signoff sim
+signoff/vco.toml osc --schematic`` on the design of commit 7ea8a57). The low end never settled at
+22 corners, and 16 of the 50 ends stayed under 0.5 V, down to 0.3 mV at tt_rchi_1v9_125, where
+neither end starts. The loop can't hide the fault, because it only takes current away. Two entries
+plant it, pair_w_quarter_startup and pair_w_quarter_amplitude, and each fails a project row with
+the startup or amplitude limit over tt and tt_rchi_1v9_125, so the two cost four osc runs each. In
+``signoff run signoff/vco.toml --only faults`` on the tree of this change, startup read 125 ns at
+tt and the amplitude 0.33 mV at tt_rchi_1v9_125, so both are caught.
 
 Notes on Magic 8.3.629 in batch:
 

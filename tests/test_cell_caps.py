@@ -86,7 +86,7 @@ def test_ratio_limit_is_a_factor_of_two(extracted, tmp_path, ratio, passes):
     assert (judge(sides) == []) == passes
 
 
-@pytest.mark.parametrize("load, passes", [(189.9, True), (190.1, False)])
+@pytest.mark.parametrize("load, passes", [(BUDGET_FF - 0.1, True), (BUDGET_FF + 0.1, False)])
 def test_budget_limit(extracted, tmp_path, load, passes):
     # the coupling counts twice, so it is scaled until C_vss + 2 C_between reaches the load
     netlist, gds = extracted

@@ -91,9 +91,9 @@ outn to vss and between the two from the extraction, beside a hand estimate of e
 capacitance to the substrate. The estimate takes the area and edge of the node's drawn poly, li and
 metal, with the nets joined through the contacts and named by the labels, times the area and fringe
 capacitance of Magic's technology file. Each node's differential load, C_vss + 2 C_between, is
-printed as a share of the 190 fF that a tank node may carry before the fixed MIM is trimmed. The
+printed as a share of the 160 fF that a tank node may carry before the fixed MIM is trimmed. The
 script fails when the extraction and the estimate differ by more than a factor of 2 on either node,
-or when a load exceeds the 190 fF.
+or when a load exceeds the 160 fF.
 
 ## Comparison with the reference documents
 

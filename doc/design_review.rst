@@ -25,8 +25,8 @@ part is not built yet names the bench or block that will cover it, and its open 
        current at about the kT/C noise of the tank.
      - ``benches/osc.py`` with ``becket_coil/waveform.py``: ``tests/test_waveform.py`` (settling,
        growing, ringing-down and creeping waveforms, values just past each limit) and
-       ``tests/test_osc_bench.py`` (a tt run against an FFT and a 2 ps run). The pair_w_quarter
-       fault entry is not built yet.
+       ``tests/test_osc_bench.py`` (a tt run against an FFT and a 2 ps run); the
+       pair_w_quarter_startup and pair_w_quarter_amplitude fault entries.
    * - R2
      - A coil of 3 turns and 10 um to 20 um width has too little parallel resistance at
        tt_rchi_1v9_125 for 0.5 V within 4 mA.

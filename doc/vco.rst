@@ -794,7 +794,7 @@ Open items
   current there and only startup failed. At ff_1v9_125 and fs_1v9_125 ngspice stopped on the
   varactor model's cosh overflow, which is no catch. mirror_ratio_double therefore does not fail
   core_current, and it is a listed miss until the fault entries are written.
-- The fault entries pair_w_quarter, mirror_ratio_double and bank_unit_short are not written yet.
+- The fault entries mirror_ratio_double and bank_unit_short are not written yet.
 - In some mismatch samples the reference has a second operating point with its start-up device
   half on, around which it oscillates (Testbenches). The osc bench starts from the state reached
   from sleep, so it no longer lands there, but the start-up branch should have hysteresis or a

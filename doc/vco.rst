@@ -694,7 +694,7 @@ net with via2, and the straps of a net under its own plate rise to it with via3.
 signoff/vco.toml nmos_xpair``) and sets it beside a hand estimate from the drawn shapes of each
 net, their area and edge on poly, li and every metal times the substrate coefficients of Magic's
 technology file. The junctions and gate overlaps are in the device models, not here. On the tree
-of commit 33e4320:
+of commit 77ed06f:
 
 =======  ============  ======  ======  ============  ==========================  ==========
 node     to vss, fF    hand    ratio   to the other  to vss + 2 x to the other   budget

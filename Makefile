@@ -7,27 +7,42 @@ CONFIG := signoff/vco.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: default all gds spice signoff test compare budget mc loop-share leakage check-fixtures clean
+.PHONY: default all gds spice signoff test compare budget mc loop-share leakage cell-caps check-fixtures clean
 
 default: signoff
 
 all: gds spice
 
-gds: $(BUILD)/gds/ind_diff.gds
+gds: $(BUILD)/gds/ind_diff.gds $(BUILD)/gds/nmos_xpair.gds $(BUILD)/gds/guard_rings.gds
 
-spice: $(BUILD)/gds/ind_diff.gds $(BUILD)/spice/vco_core.spice
+spice: $(BUILD)/gds/ind_diff.gds $(BUILD)/spice/vco_core.spice $(BUILD)/spice/nmos_xpair.spice \
+	$(BUILD)/spice/guard_rings.spice
 
-$(BUILD)/spice/vco_core.spice: $(BUILD)/gds/ind_diff.gds becket_coil/cells/*.py templates/spice/vco_core.spice.j2
+$(BUILD)/spice/vco_core.spice $(BUILD)/spice/nmos_xpair.spice &: $(BUILD)/gds/ind_diff.gds becket_coil/cells/vco.py \
+		becket_coil/cells/devices.py becket_coil/kit.py templates/spice/vco_core.spice.j2
 	$(PYTHON) -m becket_coil.cells.vco --build $(BUILD)
 
 $(BUILD)/gds/ind_diff.gds: becket_coil/inductor/*.py becket_coil/kit.py templates/spice/ind_diff.spice.j2
 	$(PYTHON) -m becket_coil.inductor.generate --build $(BUILD)
+
+# the layouts drawn in Magic
+MAGIC_SOURCES := becket_coil/magic.py becket_coil/kit.py becket_coil/cells/layout.py becket_coil/cells/guard.py \
+	templates/magic/layout.tcl.j2 templates/magic/probe.tcl.j2
+
+$(BUILD)/gds/nmos_xpair.gds: $(MAGIC_SOURCES) becket_coil/cells/pair.py becket_coil/cells/vco.py \
+		templates/magic/nmos_xpair.tcl.j2
+	$(PYTHON) -m becket_coil.cells.pair --build $(BUILD)
+
+$(BUILD)/gds/guard_rings.gds $(BUILD)/spice/guard_rings.spice &: $(MAGIC_SOURCES) becket_coil/cells/devices.py \
+		templates/magic/guard_rings.tcl.j2
+	$(PYTHON) -m becket_coil.cells.guard --build $(BUILD)
 
 signoff: all
 	signoff run $(CONFIG) -j $(JOBS)
 
 test: all
 	$(PYTHON) -m becket_coil.checks.geometry $(BUILD)/gds/ind_diff.gds --expect $(BUILD)/gds/ind_diff.json
+	$(PYTHON) -m becket_coil.checks.ring $(BUILD)/gds/nmos_xpair.gds
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) -j $(JOBS)
 
@@ -53,6 +68,13 @@ leakage: spice
 	signoff sim $(CONFIG) sleep --schematic --corner $(CORNER) --out $(BUILD)/signoff/leakage
 	SPICE_USERINIT_DIR=$(abspath $(BUILD)/signoff/leakage/spice) $(PYTHON) -m benches.leakage \
 		$(BUILD)/signoff/leakage/spec/sleep/$(CORNER) --out $(BUILD)/leakage/$(CORNER)
+
+# the pair's wiring capacitance on the tank nodes, extracted and estimated from the drawn metal
+# signoff extract writes into build/extracted whatever BUILD is, as vco.toml names build/ itself
+cell-caps: $(BUILD)/gds/nmos_xpair.gds $(BUILD)/spice/nmos_xpair.spice
+	signoff extract $(CONFIG) nmos_xpair
+	$(PYTHON) -m benches.cell_caps nmos_xpair --extracted build/extracted/nmos_xpair.spice \
+		--gds $(BUILD)/gds/nmos_xpair.gds
 
 # the reference text lies outside the repository, so this runs by hand with REFERENCES=folder
 check-fixtures:

@@ -663,6 +663,92 @@ Sixteen of the 300 samples start in more than 20 ns, the slowest in 59.8 ns, aga
 schematic of commit 53b5ad9. The least amplitude, 0.571 V, lies 2.8 sigma below the mean, and the
 greatest current, 3.28 mA, 3.3 sigma above it.
 
+Layout of the pair
+------------------
+
+nmos_xpair is drawn by ``python3 -m becket_coil.cells.pair`` from the sizes in ``VcoParams``. Each
+device is split into four units of three fingers (5 um by 0.15 um), and the units stand in two
+rows, ABBA over BAAB, with a dummy of one finger at each row end. The lower row is the upper one
+turned by half a turn with A and B exchanged, so the whole cell is point symmetric and the cross
+wiring is drawn the same in both halves. Each device has two units with the drain on the left of
+the first finger and two with it on the right. Every unit and dummy is a separate diffusion from
+Magic's nfet_01v8 generator, and its gate contacts alternate between the top and the bottom of
+the fingers, because the generator interleaves them at L 0.15 um.
+
+=====  ==============================================================================================
+net    wiring
+=====  ==============================================================================================
+outp   A's drains on a met2 track in each row, B's gates on a met3 strap per unit, met4 and met5
+       plates over the left half, pin on met5
+outn   the same turned by half a turn: B's drains, A's gates, plates over the right half
+vss    sources and dummies on the middle met2 track of each row, into the p+ guard ring at both
+       ends, pin on the ring's met1
+=====  ==============================================================================================
+
+Each met3 strap joins the top and bottom gate contacts of its unit and drops onto the track of its
+net with via2, and the straps of a net under its own plate rise to it with via3. The units are
+2.0 um apart and the rows 6.25 um. The guard ring is one contact wide, and the cell measures
+11.09 um by 13.26 um to the ring's outer edge (153.2 um2 with the implants). The met5 plates are
+3.07 um by 12.2 um, 1.6 um apart, so the coil's leads can land on them directly.
+
+``make cell-caps`` reads the wiring capacitance of the pair's extraction (``signoff extract
+signoff/vco.toml nmos_xpair``) and sets it beside a hand estimate from the drawn shapes of each
+net, their area and edge on poly, li and every metal times the substrate coefficients of Magic's
+technology file. The junctions and gate overlaps are in the device models, not here. On the tree
+of commit 77ed06f:
+
+=======  ============  ======  ======  ============  ==========================  ==========
+node     to vss, fF    hand    ratio   to the other  to vss + 2 x to the other   budget
+=======  ============  ======  ======  ============  ==========================  ==========
+outp     23.99         17.48   1.37    13.69         51.37                        32%
+outn     23.99         17.48   1.37    13.69         51.37                        32%
+=======  ============  ======  ======  ============  ==========================  ==========
+
+The hand estimate leaves out the coupling between neighbouring shapes of the same net and others,
+so it lies under the extraction. About 9 fF of each node's capacitance to vss lies between its
+drain strips and the source strips beside them, as the generator draws them. The two nodes carry
+the same load, and in differential operation, where the coupling counts twice, the pair adds about
+51 fF to each side of the tank, 32% of the 160 fF that the layout budget leaves a node before the
+fixed MIM is trimmed. This capacitance is present at both ends of the range, so the trim takes it
+back at the cost of nothing but fixed MIM.
+
+``python3 -m becket_coil.checks.ring build/gds/nmos_xpair.gds`` confirms the guard ring, which no
+extraction sees: one closed ring of tap under p implant that encloses every device diffusion, a
+closed ring on li and on met1 over it with licon and mcon along every side, and a vss label on its
+met1. ``make test`` runs it. On the default pair it reads a ring from -5.545 um to 5.545 um by
+-6.63 um to 6.63 um, 0.41 um wide, with 136 licon and 128 mcon, and at pair_w 40 um in 8 fingers
+one 1.92 um narrower with 124 licon and 118 mcon, which is what the generator draws. Each
+planted case in ``tests/cases/ring/`` (the ring removed, gaps on tap, li or met1 alone, the label
+off the ring, no implant, a device outside the ring and more) fails with its own message.
+
+The dummies have every terminal on vss, so LVS drops them and the schematic keeps two devices.
+A size that the rows can't hold is refused before Magic runs: a finger count that is no multiple
+of 4, a finger below the generator's 0.42 um, and a finger or gate length that is no even number
+of 5 nm grid steps, because the generator draws both about their centre lines.
+
+The fault pair_w_quarter (``tests/faults/pair_w_quarter.patch``) cuts the pair's width to a quarter
+in ``VcoParams``, which the schematic and the layout both take. Before the entries were written we
+ran the osc bench on the schematic with pair_w 15 um at all 25 corners (``signoff sim
+signoff/vco.toml osc --schematic`` on the design of commit 7ea8a57). The low end never settled at
+22 corners, and 16 of the 50 ends stayed under 0.5 V, down to 0.3 mV at tt_rchi_1v9_125, where
+neither end starts. The loop can't hide the fault, because it only takes current away. Two entries
+plant it, pair_w_quarter_startup and pair_w_quarter_amplitude, and each fails a project row with
+the startup or amplitude limit over tt and tt_rchi_1v9_125, so the two cost four osc runs each. In
+``signoff run signoff/vco.toml --only faults`` on the tree of this change, startup read 125 ns at
+tt and the amplitude 0.33 mV at tt_rchi_1v9_125, so both are caught.
+
+Notes on Magic 8.3.629 in batch:
+
+- Magic goes on after a Tcl error in a sourced script and exits with 0. The runner sources the
+  template under ``catch``, exits with 1 on an error and also reads the log for error lines.
+- ``magic::gencell`` can't name its instance without a window, and it clamps a size with only a
+  line on stdout. We make each device cell with ``magic::gencell_makecell``, place it with
+  ``getcell`` at its centre and call the generator's own check first, so that a clamp stops the run.
+- A contact is painted as its contact area, which is its cut grown by the border of Magic's GDS
+  output rules. The cuts are placed by our code at the kit's pitch, one contact area each.
+- Each device's geometry is read back from a small probe run before the cell is drawn, so the
+  routing follows the generator's pads and strips wherever they fall.
+
 CI time budget
 --------------
 
@@ -698,8 +784,8 @@ minutes, which would need the per-run cost cut before the layout lands.
 Open items
 ----------
 
-- No primitive of the core is laid out yet, so every row above is met on the schematic only and
-  stands in ``signoff/pending`` for the layout. The wake deck names the mirror's diode by its
+- Only the cross-coupled pair is laid out so far, so every row above is met on the schematic only
+  and stands in ``signoff/pending`` for the layout. The wake deck names the mirror's diode by its
   schematic instance and will need a probe that an extraction keeps.
 - The loop is proportional, so its amplitude follows the share it takes, and its detector's offset
   depends on the process corner. A loop with gain ahead of the steering pair would hold the
@@ -709,7 +795,7 @@ Open items
   current there and only startup failed. At ff_1v9_125 and fs_1v9_125 ngspice stopped on the
   varactor model's cosh overflow, which is no catch. mirror_ratio_double therefore does not fail
   core_current, and it is a listed miss until the fault entries are written.
-- The fault entries pair_w_quarter, mirror_ratio_double and bank_unit_short are not written yet.
+- The fault entries mirror_ratio_double and bank_unit_short are not written yet.
 - In some mismatch samples the reference has a second operating point with its start-up device
   half on, around which it oscillates (Testbenches). The osc bench starts from the state reached
   from sleep, so it no longer lands there, but the start-up branch should have hysteresis or a

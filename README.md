@@ -22,7 +22,8 @@ make
 make test
 ```
 
-which runs the geometry check on the built coil, pytest, and then the whole signoff run.
+which runs the geometry checks on the built coil and on the pair's guard ring, pytest, and then the whole
+signoff run.
 
 ## Generators
 
@@ -36,6 +37,27 @@ drawn within the kit's rules is refused with an error and nothing is written.
 `python3 -m becket_coil.checks.geometry build/gds/ind_diff.gds --expect build/gds/ind_diff.json`
 measures every side of the drawn met5, checks every crossunder's via arrays, the shunt and the
 shield, and the slit guard ring, and compares them with the generator's record.
+
+The layouts of the core's primitives are drawn in Magic. `becket_coil/magic.py` renders a Tcl
+template from `templates/magic/` and runs it in Magic 8.3 in batch, in a folder of its own under
+`build/magic/`. The transistors come from Magic's sky130 device generators, while the placement,
+dummies, wiring and guard rings are our own. A run that reports an error, stops before the end of
+its script or writes no GDS is refused, and then no GDS of that cell is left in `build/gds/`.
+
+`python3 -m becket_coil.cells.pair` draws the cross-coupled pair into `build/gds/nmos_xpair.gds`,
+with the sizes of `VcoParams` (`-D pair_w=60 -D pair_nf=12`), and the schematic generator writes its
+netlist to `build/spice/nmos_xpair.spice`. A finger count that is no multiple of 4, a finger below
+the generator's minimum width or a width that is no whole number of fingers on the grid is
+refused before Magic runs. `python3 -m becket_coil.cells.guard` draws `guard_rings`, a p+ substrate
+ring and an n-well ring each around one transistor, which signoff checks as a cell of its own
+until the pfet cells use the n-well ring.
+
+Extraction can't see a missing or open guard ring, so `python3 -m becket_coil.checks.ring GDS` checks
+it on the flattened top cell (`--cell NAME` for another). The p+ ring must be one tap polygon with
+exactly one hole under psdm, closed on tap, li and met1, contacted by licon and mcon on every side,
+around every device diffusion of the cell and labelled vss on its met1. `--kind n` checks an n-well
+ring tied to vdd instead, around the diffusion in the well. The check prints the ring's box, hole,
+width and contact counts and exits with 1 on a fault and 2 on a GDS it can't read.
 
 `python3 -m becket_coil.inductor.greenhouse -D ...` prints the Greenhouse inductance of a drawn coil
 beside the current-sheet value. `make budget` prints the tank budget over sizes and options and the
@@ -62,6 +84,16 @@ prints the share of the tail reference that the amplitude loop takes at every co
 signoff run. `make leakage` runs the sleep bench at one corner (`CORNER=fs_1v9_125` unless given)
 and prints, for each of its points, the devices that draw the supply current and those that return
 it to vss, largest first. The design of the core and its figures are in `doc/vco.rst`.
+
+`make cell-caps` extracts nmos_xpair with `signoff extract` and runs `python3 -m benches.cell_caps
+nmos_xpair --extracted build/extracted/nmos_xpair.spice`. It prints the wiring capacitance of outp and
+outn to vss and between the two from the extraction, beside a hand estimate of each node's
+capacitance to the substrate. The estimate takes the area and edge of the node's drawn poly, li and
+metal, with the nets joined through the contacts and named by the labels, times the area and fringe
+capacitance of Magic's technology file. Each node's differential load, C_vss + 2 C_between, is
+printed as a share of the 160 fF that a tank node may carry before the fixed MIM is trimmed. The
+script fails when the extraction and the estimate differ by more than a factor of 2 on either node,
+or when a load exceeds the 160 fF.
 
 ## Comparison with the reference documents
 
@@ -93,7 +125,7 @@ text is not part of the repository.
 | folder | contents |
 |---|---|
 | `becket_coil/` | the generators, the kit reader and the views |
-| `templates/` | Jinja2 templates of SPICE schematics |
+| `templates/` | Jinja2 templates of SPICE schematics and Magic scripts |
 | `benches/` | testbenches and their measurement scripts |
 | `signoff/` | the signoff configuration, the locked specification and the pending list |
 | `tests/` | pytest, with `cases/` written here, `fixtures/` taken from elsewhere and `faults/` |

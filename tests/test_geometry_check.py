@@ -10,6 +10,7 @@ import pytest
 from becket_coil.checks.geometry import InputError, check, main, predominant
 from becket_coil.inductor.generate import generate
 from becket_coil.inductor.geometry import CoilParams, outer_dimension
+from planted import apply_changes
 
 CASES = sorted((Path(__file__).parent / "cases" / "geometry").glob("*.toml"))
 SIZES = [
@@ -42,27 +43,6 @@ def views(tmp_path_factory):
 
 def um(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
-
-
-def apply_changes(source, target, changes):
-    layout = db.Layout()
-    layout.read(str(source))
-    top = layout.top_cell()
-    layout.flatten(top.cell_index(), -1, True)
-    for change in changes:
-        box = db.DBox(*change["box_um"]).to_itype(layout.dbu)
-        for number, datatype in change["layers"]:
-            index = layout.layer(number, datatype)
-            region = db.Region(top.begin_shapes_rec(index))
-            if change["action"] == "add":
-                region = region + db.Region(box)
-            elif change["action"] == "remove":
-                region = region - db.Region(box)
-            else:
-                raise ValueError(f"unknown action {change['action']!r}")
-            top.shapes(index).clear()
-            top.shapes(index).insert(region.merged())
-    layout.write(str(target))
 
 
 def apply_record(source, target, changes):

@@ -9,10 +9,10 @@ from becket_coil.cells import guard, pair
 from becket_coil.cells.layout import nm
 from becket_coil.cells.vco import VcoParams
 from becket_coil.checks.ring import InputError, check, main
+from planted import apply_changes
 
 CASES = sorted((Path(__file__).parent / "cases" / "ring").glob("*.toml"))
 SIZES = [VcoParams(), VcoParams(pair_w=40.0, pair_nf=8)]
-LABELS = [kit.GDS_LAYERS["met1_label"], kit.GDS_LAYERS["met1_pin"]]
 
 
 def size_id(params):
@@ -25,36 +25,6 @@ def um(value):
 
 def corners(box):
     return " ".join(um(value) for value in (box.x0, box.y0, box.x1, box.y1))
-
-
-def apply_changes(source, target, changes):
-    layout = db.Layout()
-    layout.read(str(source))
-    top = layout.top_cell()
-    layout.flatten(top.cell_index(), -1, True)
-    for change in changes:
-        if change["action"] == "move_label":
-            for number, datatype in LABELS:
-                shapes = top.shapes(layout.layer(number, datatype))
-                for shape in list(shapes.each()):
-                    if shape.is_text() and shape.text_string == change["text"]:
-                        text = shape.text
-                        text.trans = db.Trans(db.DPoint(*change["to_um"]).to_itype(layout.dbu).to_v())
-                        shape.text = text
-            continue
-        box = db.DBox(*change["box_um"]).to_itype(layout.dbu)
-        for number, datatype in change["layers"]:
-            index = layout.layer(number, datatype)
-            region = db.Region(top.begin_shapes_rec(index))
-            if change["action"] == "add":
-                region = region + db.Region(box)
-            elif change["action"] == "remove":
-                region = region - db.Region(box)
-            else:
-                raise ValueError(f"unknown action {change['action']!r}")
-            top.shapes(index).clear()
-            top.shapes(index).insert(region.merged())
-    layout.write(str(target))
 
 
 def cut_count(plan, layer):

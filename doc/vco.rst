@@ -773,6 +773,15 @@ faults                                    3 layout entries                    16
 whole run                                                                     2206
 ========================================  ==================================  ============
 
+CI was timed again on commit 8de2404, with the pair laid out and the pair_w_quarter entries in,
+from a clean clone with an empty HOME pinned to two cores. It took 1873 s: pytest 337 s (870
+tests, 2 expected failures), drc, lvs and pex of ind_diff, nmos_xpair and guard_rings 74 s, 3 s
+and 4 s, the spec group 1396 s and the five fault entries 127 s. The spec group took less than the
+1760 s before, although every osc run now begins with a 2 us wake; we have not looked into why.
+The fault entries on spec rows reuse the runs of the spec
+group, so only their own four osc runs each are new. That run failed on two pending rows that the
+new project rows needed, which were added afterwards.
+
 One osc transient costs about 45 s of one core at the 6 ps step (1122 s for 50 transients, two
 at a time). Still to come are the fault entries on spec rows (about 20 osc
 transients at two or three corners, about 8 minutes), DRC, LVS and extraction of vco_core and

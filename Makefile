@@ -13,12 +13,13 @@ default: signoff
 
 all: gds spice
 
-gds: $(BUILD)/gds/ind_diff.gds $(BUILD)/gds/nmos_xpair.gds $(BUILD)/gds/guard_rings.gds
+gds: $(BUILD)/gds/ind_diff.gds $(BUILD)/gds/nmos_xpair.gds $(BUILD)/gds/varactor.gds $(BUILD)/gds/guard_rings.gds
 
-spice: $(BUILD)/gds/ind_diff.gds $(BUILD)/spice/vco_core.spice $(BUILD)/spice/nmos_xpair.spice \
-	$(BUILD)/spice/guard_rings.spice
+SCHEMATICS := $(BUILD)/spice/vco_core.spice $(BUILD)/spice/nmos_xpair.spice $(BUILD)/spice/varactor.spice
 
-$(BUILD)/spice/vco_core.spice $(BUILD)/spice/nmos_xpair.spice &: $(BUILD)/gds/ind_diff.gds becket_coil/cells/vco.py \
+spice: $(BUILD)/gds/ind_diff.gds $(SCHEMATICS) $(BUILD)/spice/guard_rings.spice
+
+$(SCHEMATICS) &: $(BUILD)/gds/ind_diff.gds becket_coil/cells/vco.py \
 		becket_coil/cells/devices.py becket_coil/kit.py templates/spice/vco_core.spice.j2
 	$(PYTHON) -m becket_coil.cells.vco --build $(BUILD)
 
@@ -33,6 +34,10 @@ $(BUILD)/gds/nmos_xpair.gds: $(MAGIC_SOURCES) becket_coil/cells/pair.py becket_c
 		templates/magic/nmos_xpair.tcl.j2
 	$(PYTHON) -m becket_coil.cells.pair --build $(BUILD)
 
+$(BUILD)/gds/varactor.gds: $(MAGIC_SOURCES) becket_coil/cells/varactor.py becket_coil/cells/vco.py \
+		templates/magic/varactor.tcl.j2
+	$(PYTHON) -m becket_coil.cells.varactor --build $(BUILD)
+
 $(BUILD)/gds/guard_rings.gds $(BUILD)/spice/guard_rings.spice &: $(MAGIC_SOURCES) becket_coil/cells/devices.py \
 		templates/magic/guard_rings.tcl.j2
 	$(PYTHON) -m becket_coil.cells.guard --build $(BUILD)
@@ -43,6 +48,7 @@ signoff: all
 test: all
 	$(PYTHON) -m becket_coil.checks.geometry $(BUILD)/gds/ind_diff.gds --expect $(BUILD)/gds/ind_diff.json
 	$(PYTHON) -m becket_coil.checks.ring $(BUILD)/gds/nmos_xpair.gds
+	$(PYTHON) -m becket_coil.checks.ring $(BUILD)/gds/varactor.gds
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) -j $(JOBS)
 

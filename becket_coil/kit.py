@@ -379,6 +379,16 @@ _VIA2_MET2 = re.compile(r"^\s*surround\s+v2/m2\s+\S+\s+(\d+)\s+directional", re.
 _VIA3_MET4 = re.compile(r"^\s*surround\s+v3/m4\s+\S+\s+(\d+)\s+absence_illegal", re.M)
 
 
+# a varactor rule that only Magic's DRC section gives
+_VARACTOR_WELL = re.compile(r"^\s*templayer\s+var_poly_no_nwell\s*\n\s*bloat-all\s+varactor\S*\s+\*poly\s*\n"
+                            r"\s*grow\s+(\d+)", re.M)
+
+
+def varactor_well_overlap(kit=DEFAULT_KIT):
+    """um of n-well that must reach past a varactor's poly (varac.5)."""
+    return _magic_value(_VARACTOR_WELL, kit)
+
+
 def _magic_squares(layer, kit):
     """Border, size and spacing in um of the cuts that Magic's GDS output draws for a contact layer."""
     text = magic_tech(kit).read_text()

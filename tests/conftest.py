@@ -57,3 +57,10 @@ def pair_layout(tmp_path_factory):
             built[params] = pair.build(params, tmp_path_factory.mktemp(name))
         return built[params]
     return build
+
+
+@pytest.fixture(scope="session")
+def varactor_layout(tmp_path_factory):
+    """The varactor pair drawn once a session at the default sizes, as (gds, floorplan)."""
+    from becket_coil.cells import varactor
+    return varactor.build(build_dir=tmp_path_factory.mktemp("varactor"))

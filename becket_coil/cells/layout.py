@@ -229,3 +229,24 @@ def read_device(cell):
         raise LayoutError(f"{cell.name}: no gate contact above or below the diffusion")
     extents["pc"] = bounding(gate_contacts)
     return DeviceCell(diff, tuple(strips), top, bottom, extents)
+
+
+# VIA STACKS
+STACK = ("li", "met1", "met2", "met3", "met4", "met5")
+
+
+def stack(region, bottom, top, net, rules, grid):
+    """Cuts from layer bottom up to layer top within region, and region itself on every layer
+    between them. Each cut array keeps the larger of its two end enclosures from the region's edge."""
+    low, high = STACK.index(bottom), STACK.index(top)
+    if high <= low:
+        raise LayoutError(f"no stack leads up from {bottom} to {top}")
+    shapes = []
+    for index in range(low, high):
+        rule = rules.cut(STACK[index], STACK[index + 1])
+        margin = nm(max(rule.below_end, rule.above_end))
+        inner = shrink(region, margin, margin, "x")
+        shapes += [replace(cut, net=net) for cut in via_cuts(rule, inner, grid)]
+        if index > low:
+            shapes.append(Shape(STACK[index], region, net))
+    return shapes

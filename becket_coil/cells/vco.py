@@ -9,7 +9,7 @@ from becket_coil import kit, spice
 from becket_coil.cells import devices
 
 CELLS = ("nmos_xpair", "cap_bank", "varactor", "ptat_bias", "pmos_mirror", "amp_loop", "vco_core")
-LEAF_SCHEMATICS = ("nmos_xpair",)  # cells laid out so far, each with its own netlist for LVS
+LEAF_SCHEMATICS = ("nmos_xpair", "varactor")  # cells laid out so far, each with its own netlist for LVS
 
 
 OPTIONAL = ("loop_ptat",)  # may be zero

@@ -45,9 +45,13 @@ xe{{ k }}{{ side }} u{{ k }}{{ side }} run_b vdd vdd {{ mos(p, 0.42, 0.15) }}
 {%- if "varactor" in cells %}
 
 * VARACTOR PAIR
+* The fingers are counted with m, because the generator draws every finger as a device of its own
+* and LVS multiplies by m alone. m gives exactly the charge of one card a finger, which is 0.15 fF
+* more from the gate to the substrate a finger than vm, and it draws the mismatch once for all the
+* fingers of a side. One card a finger simulates about seven times slower.
 .subckt varactor outp outn vctrl vss
-xvp outp vctrl vss {{ "sky130_fd_pr__cap_var_lvt" }} w={{ v.var_w }} l={{ v.var_l }} vm={{ v.var_fingers }}
-xvn outn vctrl vss {{ "sky130_fd_pr__cap_var_lvt" }} w={{ v.var_w }} l={{ v.var_l }} vm={{ v.var_fingers }}
+xvp outp vctrl vss {{ "sky130_fd_pr__cap_var_lvt" }} w={{ v.var_w }} l={{ v.var_l }} m={{ v.var_fingers }}
+xvn outn vctrl vss {{ "sky130_fd_pr__cap_var_lvt" }} w={{ v.var_w }} l={{ v.var_l }} m={{ v.var_fingers }}
 .ends varactor
 {%- endif %}
 {%- if "ptat_bias" in cells %}

@@ -22,8 +22,8 @@ make
 make test
 ```
 
-which runs the geometry checks on the built coil and on the pair's guard ring, pytest, and then the whole
-signoff run.
+which runs the geometry checks on the built coil and on the guard rings of the pair and the
+varactors, pytest, and then the whole signoff run.
 
 ## Generators
 
@@ -48,7 +48,12 @@ its script or writes no GDS is refused, and then no GDS of that cell is left in 
 with the sizes of `VcoParams` (`-D pair_w=60 -D pair_nf=12`), and the schematic generator writes its
 netlist to `build/spice/nmos_xpair.spice`. A finger count that is no multiple of 4, a finger below
 the generator's minimum width or a width that is no whole number of fingers on the grid is
-refused before Magic runs. `python3 -m becket_coil.cells.guard` draws `guard_rings`, a p+ substrate
+refused before Magic runs.
+
+`python3 -m becket_coil.cells.varactor` draws the varactor pair into `build/gds/varactor.gds` with the
+sizes of `VcoParams`, and the schematic generator writes `build/spice/varactor.spice`. The schematic
+counts the varactor's fingers with m, because the generator draws each finger as a device of its own
+and LVS multiplies by m alone. `python3 -m becket_coil.cells.guard` draws `guard_rings`, a p+ substrate
 ring and an n-well ring each around one transistor, which signoff checks as a cell of its own
 until the pfet cells use the n-well ring.
 

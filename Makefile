@@ -7,15 +7,17 @@ CONFIG := signoff/vco.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: default all gds spice signoff test compare budget mc loop-share leakage cell-caps check-fixtures clean
+.PHONY: default all gds spice signoff test compare budget mc loop-share leakage cell-caps tank-caps check-fixtures clean
 
 default: signoff
 
 all: gds spice
 
-gds: $(BUILD)/gds/ind_diff.gds $(BUILD)/gds/nmos_xpair.gds $(BUILD)/gds/varactor.gds $(BUILD)/gds/guard_rings.gds
+gds: $(BUILD)/gds/ind_diff.gds $(BUILD)/gds/nmos_xpair.gds $(BUILD)/gds/cap_bank.gds $(BUILD)/gds/varactor.gds \
+	$(BUILD)/gds/guard_rings.gds
 
-SCHEMATICS := $(BUILD)/spice/vco_core.spice $(BUILD)/spice/nmos_xpair.spice $(BUILD)/spice/varactor.spice
+SCHEMATICS := $(BUILD)/spice/vco_core.spice $(BUILD)/spice/nmos_xpair.spice $(BUILD)/spice/cap_bank.spice \
+	$(BUILD)/spice/varactor.spice
 
 spice: $(BUILD)/gds/ind_diff.gds $(SCHEMATICS) $(BUILD)/spice/guard_rings.spice
 
@@ -34,6 +36,10 @@ $(BUILD)/gds/nmos_xpair.gds: $(MAGIC_SOURCES) becket_coil/cells/pair.py becket_c
 		templates/magic/nmos_xpair.tcl.j2
 	$(PYTHON) -m becket_coil.cells.pair --build $(BUILD)
 
+$(BUILD)/gds/cap_bank.gds: $(MAGIC_SOURCES) becket_coil/cells/bank.py becket_coil/cells/vco.py \
+		templates/magic/cap_bank.tcl.j2
+	$(PYTHON) -m becket_coil.cells.bank --build $(BUILD)
+
 $(BUILD)/gds/varactor.gds: $(MAGIC_SOURCES) becket_coil/cells/varactor.py becket_coil/cells/vco.py \
 		templates/magic/varactor.tcl.j2
 	$(PYTHON) -m becket_coil.cells.varactor --build $(BUILD)
@@ -48,6 +54,8 @@ signoff: all
 test: all
 	$(PYTHON) -m becket_coil.checks.geometry $(BUILD)/gds/ind_diff.gds --expect $(BUILD)/gds/ind_diff.json
 	$(PYTHON) -m becket_coil.checks.ring $(BUILD)/gds/nmos_xpair.gds
+	$(PYTHON) -m becket_coil.checks.ring $(BUILD)/gds/cap_bank.gds
+	$(PYTHON) -m becket_coil.checks.ring $(BUILD)/gds/cap_bank.gds --kind n
 	$(PYTHON) -m becket_coil.checks.ring $(BUILD)/gds/varactor.gds
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG) -j $(JOBS)
@@ -81,6 +89,13 @@ cell-caps: $(BUILD)/gds/nmos_xpair.gds $(BUILD)/spice/nmos_xpair.spice
 	signoff extract $(CONFIG) nmos_xpair
 	$(PYTHON) -m benches.cell_caps nmos_xpair --extracted build/extracted/nmos_xpair.spice \
 		--gds $(BUILD)/gds/nmos_xpair.gds
+
+# the tank capacitance of the bank and the varactors at both ends of the range, extracted against
+# the schematic, at tt
+tank-caps: $(BUILD)/gds/cap_bank.gds $(BUILD)/gds/varactor.gds $(SCHEMATICS)
+	signoff extract $(CONFIG) cap_bank varactor
+	$(PYTHON) -m benches.tank_caps cap_bank varactor --extracted build/extracted --schematic $(BUILD)/spice \
+		--gds $(BUILD)/gds --work $(BUILD)/tank_caps
 
 # the reference text lies outside the repository, so this runs by hand with REFERENCES=folder
 check-fixtures:

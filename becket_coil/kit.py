@@ -41,6 +41,7 @@ GDS_LAYERS = {  # sky130 GDS layer and datatype
     "nwell": (64, 20),
     "nsdm": (93, 44),
     "npc": (95, 20),
+    "capm": (89, 44),
 }
 
 
@@ -379,9 +380,15 @@ _VIA2_MET2 = re.compile(r"^\s*surround\s+v2/m2\s+\S+\s+(\d+)\s+directional", re.
 _VIA3_MET4 = re.compile(r"^\s*surround\s+v3/m4\s+\S+\s+(\d+)\s+absence_illegal", re.M)
 
 
-# a varactor rule that only Magic's DRC section gives
+# MIM and varactor rules that only Magic's DRC section gives
+_MIM_MET3 = re.compile(r"^\s*spacing\s+\*metal3\s+\*mimcap\s+(\d+)\s+surround_ok", re.M)
 _VARACTOR_WELL = re.compile(r"^\s*templayer\s+var_poly_no_nwell\s*\n\s*bloat-all\s+varactor\S*\s+\*poly\s*\n"
                             r"\s*grow\s+(\d+)", re.M)
+
+
+def mim_met3_space(kit=DEFAULT_KIT):
+    """um from a MIM's capm to met3 of any other MIM or net (capm.11)."""
+    return _magic_value(_MIM_MET3, kit)
 
 
 def varactor_well_overlap(kit=DEFAULT_KIT):

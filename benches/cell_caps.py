@@ -60,11 +60,16 @@ def drawn_nets(gds):
     layout.flatten(top.cell_index(), -1, True)
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: _layer(layout, l2n, name) for name in ("diff", "tap", "poly", "licon") + CONDUCTORS + CUTS}
+    layers = {name: _layer(layout, l2n, name) for name in ("diff", "tap", "poly", "licon", "capm") + CONDUCTORS + CUTS}
     # the gate splits each diffusion into its source and drain
     layers["sd"] = layers["diff"] - layers["poly"]
     l2n.register(layers["sd"], "sd")
-    for name in ("sd", "tap", "poly", "licon") + CONDUCTORS + CUTS:
+    # a MIM's top plate is capm, which via3 over it joins to met4, so that via3 never reaches met3
+    layers["mimcc"] = layers["via3"] & layers["capm"]
+    layers["via3"] = layers["via3"] - layers["capm"]
+    l2n.register(layers["mimcc"], "mimcc")
+    l2n.register(layers["via3"], "via3_plain")
+    for name in ("sd", "tap", "poly", "licon", "capm", "mimcc") + CONDUCTORS + CUTS:
         l2n.connect(layers[name])
     for below in ("sd", "tap", "poly"):
         l2n.connect(layers[below], layers["licon"])
@@ -72,6 +77,8 @@ def drawn_nets(gds):
     for below, cut, above in zip(CONDUCTORS, CUTS, CONDUCTORS[1:]):
         l2n.connect(layers[below], layers[cut])
         l2n.connect(layers[cut], layers[above])
+    l2n.connect(layers["capm"], layers["mimcc"])
+    l2n.connect(layers["mimcc"], layers["met4"])
     for conductor in CONDUCTORS:
         for suffix in ("label", "pin"):
             name = f"{conductor}_{suffix}"

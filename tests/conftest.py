@@ -60,6 +60,13 @@ def pair_layout(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def bank_layout(tmp_path_factory):
+    """cap_bank drawn once a session at the default sizes, as (gds, floorplan)."""
+    from becket_coil.cells import bank
+    return bank.build(build_dir=tmp_path_factory.mktemp("bank"))
+
+
+@pytest.fixture(scope="session")
 def varactor_layout(tmp_path_factory):
     """The varactor pair drawn once a session at the default sizes, as (gds, floorplan)."""
     from becket_coil.cells import varactor

@@ -9,7 +9,7 @@ from becket_coil import kit, spice
 from becket_coil.cells import devices
 
 CELLS = ("nmos_xpair", "cap_bank", "varactor", "ptat_bias", "pmos_mirror", "amp_loop", "vco_core")
-LEAF_SCHEMATICS = ("nmos_xpair", "varactor")  # cells laid out so far, each with its own netlist for LVS
+LEAF_SCHEMATICS = ("nmos_xpair", "cap_bank", "varactor")  # cells laid out so far, each with its own netlist for LVS
 
 
 OPTIONAL = ("loop_ptat",)  # may be zero
@@ -32,11 +32,14 @@ class VcoParams:
     # tank capacitance
     bits: int = 4
     fixed_units: int = 4  # fixed MIMs on each tank node
-    fixed_w: float = 15.575  # side of each fixed MIM, um
+    fixed_w: float = 15.57  # side of each fixed MIM, um
     unit_w: float = 7.4  # side of a unit MIM of the bank
     switch_w: float = 64.0  # bottom-plate switch width of one unit, um
     switch_l: float = 0.15
     switch_finger: float = 4.0
+    pullup_w: float = 0.42  # off-state pull-up of a bit and its enable, one finger each
+    pullup_l: float = 2.0
+    enable_l: float = 0.15
     var_w: float = 2.0  # varactor finger
     var_l: float = 0.5
     var_fingers: int = 35

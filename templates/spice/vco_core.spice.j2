@@ -36,8 +36,8 @@ xf{{ side }}{{ unit }} out{{ side }} vss {{ mim }} w={{ v.fixed_w }} l={{ v.fixe
 xc{{ k }}{{ side }}{{ unit }} out{{ side }} b{{ k }}{{ side }} {{ mim }} w={{ v.unit_w }} l={{ v.unit_w }}
 {%- endfor %}
 xs{{ k }}{{ side }} b{{ k }}{{ side }} code{{ k }} vss vss {{ mos(n, v.switch_w * 2 ** k, v.switch_l, (v.switch_w * 2 ** k / v.switch_finger) | int) }}
-xu{{ k }}{{ side }} b{{ k }}{{ side }} code{{ k }} u{{ k }}{{ side }} vdd {{ mos(p, 0.42, 2) }}
-xe{{ k }}{{ side }} u{{ k }}{{ side }} run_b vdd vdd {{ mos(p, 0.42, 0.15) }}
+xu{{ k }}{{ side }} b{{ k }}{{ side }} code{{ k }} u{{ k }}{{ side }} vdd {{ mos(p, v.pullup_w, v.pullup_l) }}
+xe{{ k }}{{ side }} u{{ k }}{{ side }} run_b vdd vdd {{ mos(p, v.pullup_w, v.enable_l) }}
 {%- endfor %}
 {%- endfor %}
 .ends cap_bank

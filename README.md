@@ -22,7 +22,7 @@ make
 make test
 ```
 
-which runs the geometry checks on the built coil and on the guard rings of the pair and the
+which runs the geometry checks on the built coil and on the guard rings of the pair, the bank and the
 varactors, pytest, and then the whole signoff run.
 
 ## Generators
@@ -50,12 +50,18 @@ netlist to `build/spice/nmos_xpair.spice`. A finger count that is no multiple of
 the generator's minimum width or a width that is no whole number of fingers on the grid is
 refused before Magic runs.
 
-`python3 -m becket_coil.cells.varactor` draws the varactor pair into `build/gds/varactor.gds` with the
-sizes of `VcoParams`, and the schematic generator writes `build/spice/varactor.spice`. The schematic
-counts the varactor's fingers with m, because the generator draws each finger as a device of its own
-and LVS multiplies by m alone. `python3 -m becket_coil.cells.guard` draws `guard_rings`, a p+ substrate
-ring and an n-well ring each around one transistor, which signoff checks as a cell of its own
-until the pfet cells use the n-well ring.
+`python3 -m becket_coil.cells.bank` draws the switched capacitor bank into `build/gds/cap_bank.gds`
+and `python3 -m becket_coil.cells.varactor` draws the varactor pair into `build/gds/varactor.gds`,
+both with the sizes of `VcoParams`, and the schematic generator writes `build/spice/cap_bank.spice`
+and `build/spice/varactor.spice`. The bank refuses a MIM side outside the generator's limits or off
+the 0.01 um steps that it draws exactly, an odd bit count, which its three-row array can't hold
+point symmetric, and a switch width that is no whole number of fingers, all before Magic runs. The
+schematic counts the varactor's fingers with m, because the generator draws each finger as a device
+of its own and LVS multiplies by m alone.
+
+`python3 -m becket_coil.cells.guard` draws `guard_rings`, a p+ substrate ring and an n-well ring
+each around one transistor, which signoff checks as a cell of its own until the pfet cells use the
+n-well ring.
 
 Extraction can't see a missing or open guard ring, so `python3 -m becket_coil.checks.ring GDS` checks
 it on the flattened top cell (`--cell NAME` for another). The p+ ring must be one tap polygon with
@@ -99,6 +105,15 @@ capacitance of Magic's technology file. Each node's differential load, C_vss + 2
 printed as a share of the 190 fF that a tank node may carry before the fixed MIM is trimmed. The
 script fails when the extraction and the estimate differ by more than a factor of 2 on either node,
 or when a load exceeds the 190 fF.
+
+`make tank-caps` extracts cap_bank and varactor and runs `python3 -m benches.tank_caps`. It prints the
+capacitance that each cell puts on outp and on outn at both ends of the range at tt (codes 15 and 0
+with run_b low, vctrl at 0.2 V and at vdd less 0.2 V), read as Im(Y)/omega at 2.4 GHz with the other
+node held, from the extraction and from the schematic, and which node carries more. The difference
+at the high end less that at the low end is printed as a share of the 160 fF that a tank node may
+gain at code 0 alone. For the bank it also sums the MIMs drawn on each node with the area and edge
+capacitance of the kit's generator, and it fails when the extraction at code 15 lies outside a factor
+of 2 of that sum.
 
 ## Comparison with the reference documents
 

@@ -36,8 +36,8 @@ xf{{ side }}{{ unit }} out{{ side }} vss {{ mim }} w={{ v.fixed_w }} l={{ v.fixe
 xc{{ k }}{{ side }}{{ unit }} out{{ side }} b{{ k }}{{ side }} {{ mim }} w={{ v.unit_w }} l={{ v.unit_w }}
 {%- endfor %}
 xs{{ k }}{{ side }} b{{ k }}{{ side }} code{{ k }} vss vss {{ mos(n, v.switch_w * 2 ** k, v.switch_l, (v.switch_w * 2 ** k / v.switch_finger) | int) }}
-xu{{ k }}{{ side }} b{{ k }}{{ side }} code{{ k }} u{{ k }}{{ side }} vdd {{ mos(p, 0.42, 2) }}
-xe{{ k }}{{ side }} u{{ k }}{{ side }} run_b vdd vdd {{ mos(p, 0.42, 0.15) }}
+xu{{ k }}{{ side }} b{{ k }}{{ side }} code{{ k }} u{{ k }}{{ side }} vdd {{ mos(p, v.pullup_w, v.pullup_l) }}
+xe{{ k }}{{ side }} u{{ k }}{{ side }} run_b vdd vdd {{ mos(p, v.pullup_w, v.enable_l) }}
 {%- endfor %}
 {%- endfor %}
 .ends cap_bank
@@ -45,9 +45,13 @@ xe{{ k }}{{ side }} u{{ k }}{{ side }} run_b vdd vdd {{ mos(p, 0.42, 0.15) }}
 {%- if "varactor" in cells %}
 
 * VARACTOR PAIR
+* The fingers are counted with m, because the generator draws every finger as a device of its own
+* and LVS multiplies by m alone. m gives exactly the charge of one card a finger, which is 0.15 fF
+* more from the gate to the substrate a finger than vm, and it draws the mismatch once for all the
+* fingers of a side. One card a finger simulates about seven times slower.
 .subckt varactor outp outn vctrl vss
-xvp outp vctrl vss {{ "sky130_fd_pr__cap_var_lvt" }} w={{ v.var_w }} l={{ v.var_l }} vm={{ v.var_fingers }}
-xvn outn vctrl vss {{ "sky130_fd_pr__cap_var_lvt" }} w={{ v.var_w }} l={{ v.var_l }} vm={{ v.var_fingers }}
+xvp outp vctrl vss {{ "sky130_fd_pr__cap_var_lvt" }} w={{ v.var_w }} l={{ v.var_l }} m={{ v.var_fingers }}
+xvn outn vctrl vss {{ "sky130_fd_pr__cap_var_lvt" }} w={{ v.var_w }} l={{ v.var_l }} m={{ v.var_fingers }}
 .ends varactor
 {%- endif %}
 {%- if "ptat_bias" in cells %}

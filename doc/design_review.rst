@@ -90,9 +90,11 @@ part is not built yet names the bench or block that will cover it, and its open 
      - A short on one least significant bank unit moves f_high by about 1%, so it is caught only
        if the margin is below one step.
      - medium
-     - The bank_unit_short patch shorts the largest bit. A short on a small bit is a listed miss
-       or is caught by a per-bit step check.
-     - Not built. The bank_unit_short fault entry.
+     - The bank_unit_short patch shorts the largest bit in the schematic and the layout alike, and
+       it fails a project row of f_high over tt and tt_rchi_1v9_125 (2.253 GHz at the latter on
+       the schematic). The same short on the least bit moves f_high there from 2.5425 GHz to
+       2.4987 GHz, inside the margin, and stays in as an entry that is not caught, a listed miss.
+     - The bank_unit_short and bank_unit_short_lsb fault entries.
    * - R9
      - A fault on a row that is not yet met can't turn a pass into a fail, and a pending row over
        a whole binding row hides a regression at corners already met.

@@ -465,7 +465,11 @@ slowest where that reference is smallest, at the cold corners. No run has isolat
 Layout budget
 -------------
 
-These are the starting figures that the layout may spend, from the spec run of commit 7ea8a57.
+The varactor's fingers were later counted with m and the fixed MIM trimmed to 15.57 um (Layout of
+the bank and the varactors). The whole signoff run of commit f467cd0 (``signoff run
+signoff/vco.toml -j 7``) then read f_low 2.2784 GHz, f_high 2.5409 GHz, core current 3.666 mA,
+amplitude 0.590 V, startup 55.2 ns and sleep 1.160 uA at the same corners as above, and 3.036 mA,
+0.649 V and 54.3 ns over the 30 samples. These are the starting figures that the layout may spend.
 
 .. list-table::
    :header-rows: 1
@@ -475,14 +479,14 @@ These are the starting figures that the layout may spend, from the spec run of c
      - Worst on the schematic
      - What the layout may add
    * - f_high
-     - 2.5425 GHz at tt_rchi_1v9_125, 2.9%
+     - 2.5409 GHz at tt_rchi_1v9_125, 2.8%
      - about 5.7% of the tank's capacitance that appears at code 0 only (some 160 fF a node);
        capacitance present at both ends is trimmed with the fixed MIM
    * - f_low
-     - 2.2796 GHz at tt_rclo_1v7_m40, 2.1%
+     - 2.2784 GHz at tt_rclo_1v7_m40, 2.1%
      - nothing that the fixed-MIM trim takes away beyond what is present at code 15
    * - core_current
-     - 3.665 mA at fs_1v9_125, 8.4%
+     - 3.666 mA at fs_1v9_125, 8.3%
      - about 8% of R_d in tank loss, which the loop answers with more current
    * - amplitude
      - 0.590 V at tt_rchi_1v7_m40, 18%, with 6.2% of the reference left to take
@@ -749,6 +753,90 @@ Notes on Magic 8.3.629 in batch:
 - Each device's geometry is read back from a small probe run before the cell is drawn, so the
   routing follows the generator's pads and strips wherever they fall.
 
+Layout of the bank and the varactors
+------------------------------------
+
+cap_bank is drawn by ``python3 -m becket_coil.cells.bank`` from ``VcoParams`` and measures 252.4 um
+by 80.3 um. Its two halves are mirror images about the axis between outp and outn.
+
+- The 15 units of each side stand in an array of 3 rows by 5 columns at 12.42 um by 8.94 um next
+  to the axis. The placement is point symmetric with bit 0 in the middle, so every bit's centroid
+  is the array's centre and a linear gradient scales all bits alike, which keeps the steps
+  monotonic. Each bottom plate runs down a 1.2 um met4 line between the columns to one met3 bus
+  per bit.
+- The four fixed MIMs of a side sit 2 by 2 above the array. Their bottom plates are one met3 plate
+  joined across the axis, so their large current passes through no via, and a 2.8 um met4 spine
+  carries vss down to the switches.
+- The switches (nfet_01v8 in fingers of 4 um, 16 to 128 a side) stand in one row under the array
+  in a p+ ring, under a met4 and met5 vss sheet, with bit 3 nearest the axis. The pull-ups and
+  their enables stand below in an n-well ring, and code0 to code3 and run_b arrive on met4 buses.
+- Each tank node is one L-shaped met5 sheet over its array and fixed block, 1.6 um from the other
+  at the axis.
+
+varactor is drawn by ``python3 -m becket_coil.cells.varactor`` and measures 48.8 um by 21.9 um. Each
+side is one block of 5 rows of 7 fingers (W 2 um, L 0.5 um) from the kit's cap_var_lvt generator
+under one n-well, mirrored about the axis, with the gates on met5 plates and the wells on a met2
+vctrl bus, in a p+ ring. The generator gives every finger an n-well of its own that ends 15 nm past
+the gate, under the 0.15 um that varac.5 needs, so the block is drawn under one well. The schematic
+now counts the 35 fingers of a side with m rather than vm, because LVS multiplies by m alone. m
+gives the charge of 35 cards of one finger each, 5.1 fF a node more than vm, and it draws the
+mismatch once for the 35 fingers, which overstates the varactor's share of the Monte Carlo spread.
+35 cards of one finger each simulate about seven times slower. The fixed MIM is now 15.57 um,
+because the generator draws a side about its centre and drew 15.575 um as 15.58 um.
+
+drc, lvs and pex pass for cap_bank (``parasitics = "rc"``, 1810 fF and 16960 resistors of wiring).
+The varactor passes lvs and pex (``"c"``, because Magic's resistance extraction stops with a
+segmentation fault on its fingers) and KLayout's deck, but Magic's full rules flag licon.16 on all
+70 of its gates, because the technology file counts the varactor gate among the taps and finds
+contacts on n+ tap alone. The kit's own generator draws the same marks on one varactor alone
+(``tests/cases/magic/varactor_drc.tcl.j2``). That item stands in ``signoff/pending`` as a tool row,
+and ``tests/test_varactor.py`` checks instead that every licon.16 mark lies on a varactor gate and
+that every tap of the cell holds a contact.
+
+``make tank-caps`` reads each cell's capacitance on a tank node as Im(Y)/omega at 2.4 GHz at tt,
+with the other node held, from the extraction and from the schematic. On the tree of commit
+f862cd3, in fF a node (outp and outn agree within 0.4 fF):
+
+=====================  =========  =========  ==========
+cell and end           extracted  schematic  difference
+=====================  =========  =========  ==========
+bank, code 15          3883.7     3685.8     +197.9
+bank, code 0           2651.1     2339.2     +311.9
+varactor, vctrl 0.2 V  380.1      317.2      +63.0
+varactor, vctrl 1.6 V  142.4      79.5       +63.0
+=====================  =========  =========  ==========
+
+The 19 MIMs drawn on a node add up to 3713.9 fF with the generator's area and edge capacitance
+(1791.1 um2, 693.1 um of edge), and the extraction at code 15 is 1.046 times that. Of the bank's
+extra 198 fF at code 15, about 169 fF is Magic counting each MIM's top plate over its own bottom
+plate as wiring capacitance, which the MIM layer shields on silicon. It is in the netlist that
+signoff simulates, so the fixed MIM's trim must take it. The bank adds 114 fF a node at code 0
+alone (311.9 less 197.9), 71% of the 160 fF that the layout budget leaves, mostly its switches'
+drain strips against their source strips and the bottom plates against the substrate. The
+varactors add nothing at code 0 alone. About 263 fF a node present at both ends (198 fF of the
+bank and 63 fF of the varactor) is left to the fixed-MIM trim, beside the pair's 51 fF.
+
+The bank costs much more loss on the extraction than on the schematic. Its differential Q is 46.7
+at code 15 against 105.6 on the schematic, and 193.5 at code 0 against 289.3. At 2.03 GHz, with
+1.94 pF between the nodes, that is a parallel resistance of 1.89 kohm against 4.27 kohm. Beside an
+R_d of 250 ohm to 290 ohm at the worst point, the bank's share of the loss grows from about 6% to
+13% to 15%, so the tank loses 7% to 9% more at the low end, all of the 8% of R_d that the current
+row may spend. About half of it is the contact resistance that
+Magic gives every diffusion contact of the switches (185 ohm a contact), the rest the metal. It
+must be won back, or the loop changed, before vco_core is laid out (the tank cells' cost at the
+tight corners, next). The extraction of cap_bank also holds about 17,000 resistors and that of the
+varactors 70 cards, which will make an osc run on the extracted core far dearer than today's.
+
+The fault bank_unit_short (``tests/faults/bank_unit_short.patch``) ties the largest bit's switched
+node to vss on both sides, in the schematic with a short piece of met2 and in the layout with a
+met2 bridge across each bit-3 switch. On the schematic (``signoff sim`` at four corners on the
+design of commit f467cd0's parent) it moved f_high to 2.380 GHz at tt and 2.253 GHz at
+tt_rchi_1v9_125, while tt_rclo_1v7_m40 and tt_rclo_1v9_125 still read 2.518 GHz and 2.513 GHz, so
+its entry fails a project row of f_high over tt and tt_rchi_1v9_125. The same short on the least
+bit (``bank_unit_short_lsb``) moves f_high at tt_rchi_1v9_125 only from 2.5425 GHz to 2.4987 GHz,
+inside the row's margin. It stays in as an entry that is not caught, a listed miss, because only a
+check of the step of every code would see it.
+
 CI time budget
 --------------
 
@@ -804,7 +892,9 @@ Open items
   current there and only startup failed. At ff_1v9_125 and fs_1v9_125 ngspice stopped on the
   varactor model's cosh overflow, which is no catch. mirror_ratio_double therefore does not fail
   core_current, and it is a listed miss until the fault entries are written.
-- The fault entries mirror_ratio_double and bank_unit_short are not written yet.
+- The fault entry mirror_ratio_double is not written yet. bank_unit_short_lsb is not caught.
+- The bank's switches and wiring cost 7% to 9% more tank loss at the low end on the extraction,
+  which the current row can't afford as the loop stands.
 - In some mismatch samples the reference has a second operating point with its start-up device
   half on, around which it oscillates (Testbenches). The osc bench starts from the state reached
   from sleep, so it no longer lands there, but the start-up branch should have hysteresis or a

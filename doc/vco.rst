@@ -480,7 +480,7 @@ amplitude 0.590 V, startup 55.2 ns and sleep 1.160 uA at the same corners as abo
      - What the layout may add
    * - f_high
      - 2.5409 GHz at tt_rchi_1v9_125, 2.8%
-     - about 5.7% of the tank's capacitance that appears at code 0 only (some 160 fF a node);
+     - about 5.6% of the tank's capacitance that appears at code 0 only (some 160 fF a node);
        capacitance present at both ends is trimmed with the fixed MIM
    * - f_low
      - 2.2784 GHz at tt_rclo_1v7_m40, 2.1%

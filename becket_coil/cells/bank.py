@@ -7,9 +7,8 @@ from pathlib import Path
 
 from becket_coil import kit, magic
 from becket_coil.cells import guard, vco
-from becket_coil.cells.layout import (MAGIC_ORIENTATIONS, SPACED, Box, Instance, LayoutError, Shape, bounding,
-                                      gds_boxes, nm, paint_list, read_device, shrink, snap_up, stack, um,
-                                      via_cuts)
+from becket_coil.cells.layout import (SPACED, Box, Instance, LayoutError, Shape, bounding, draw_plan, gds_boxes, nm,
+                                      read_device, shrink, snap_up, stack, um, via_cuts)
 
 CELL = "cap_bank"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -648,12 +647,7 @@ def build(params=vco.VcoParams(), build_dir="build", kit_name=kit.DEFAULT_KIT):
         nwell = bounding(gds_boxes(drawn[name], "nwell"))
         cells[name] = replace(cells[name], extents=dict(cells[name].extents, nwell=nwell))
     plan = floorplan(cells, size, kit_name)
-    rules = kit.routing_rules(kit_name)
-    instances = [{"name": item.name, "cell": item.cell, "magic_orientation": MAGIC_ORIENTATIONS[item.orientation],
-                  "x": um(item.x), "y": um(item.y)} for item in plan.instances]
-    magic.run(f"magic/{CELL}.tcl.j2", target, CELL, root / "magic" / CELL / "cell", kit_name=kit_name,
-              context={"devices": list(devices.values()), "instances": instances,
-                       "shapes": paint_list(plan.shapes, rules), "pins": plan.pins})
+    draw_plan(CELL, plan, devices.values(), target, root, kit_name)
     return target, plan
 
 

@@ -1,6 +1,6 @@
 from dataclasses import dataclass, replace
 
-from becket_coil import kit
+from becket_coil import kit, magic
 
 NM = 1000  # nm per um
 
@@ -250,3 +250,13 @@ def stack(region, bottom, top, net, rules, grid):
         if index > low:
             shapes.append(Shape(STACK[index], region, net))
     return shapes
+
+
+def draw_plan(cell, plan, devices, target, root, kit_name=kit.DEFAULT_KIT):
+    """Place the plan's device instances and paint its shapes and pins in Magic, into target."""
+    rules = kit.routing_rules(kit_name)
+    instances = [{"name": item.name, "cell": item.cell, "magic_orientation": MAGIC_ORIENTATIONS[item.orientation],
+                  "x": um(item.x), "y": um(item.y)} for item in plan.instances]
+    magic.run(f"magic/{cell}.tcl.j2", target, cell, root / "magic" / cell / "cell", kit_name=kit_name,
+              context={"devices": list(devices), "instances": instances, "shapes": paint_list(plan.shapes, rules),
+                       "pins": plan.pins})

@@ -6,8 +6,8 @@ from pathlib import Path
 
 from becket_coil import kit, magic
 from becket_coil.cells import guard, vco
-from becket_coil.cells.layout import (MAGIC_ORIENTATIONS, SPACED, Box, Instance, LayoutError, Shape, bounding,
-                                      nm, paint_list, read_device, shrink, snap_up, um, via_cuts)
+from becket_coil.cells.layout import (SPACED, Box, Instance, LayoutError, Shape, bounding, draw_plan, nm, read_device,
+                                      shrink, snap_up, um, via_cuts)
 
 CELL = "nmos_xpair"
 DEVICE = "sky130_fd_pr__nfet_01v8"
@@ -372,12 +372,7 @@ def build(params=vco.VcoParams(), build_dir="build", kit_name=kit.DEFAULT_KIT):
     drawn = magic.probe(generators.values(), root / "magic" / CELL / "probe", kit_name)
     devices = {name: read_device(cell) for name, cell in drawn.items()}
     plan = floorplan(devices, kit_name)
-    rules = kit.routing_rules(kit_name)
-    instances = [{"name": item.name, "cell": item.cell, "magic_orientation": MAGIC_ORIENTATIONS[item.orientation],
-                  "x": um(item.x), "y": um(item.y)} for item in plan.instances]
-    magic.run(f"magic/{CELL}.tcl.j2", target, CELL, root / "magic" / CELL / "cell", kit_name=kit_name,
-              context={"devices": list(generators.values()), "instances": instances,
-                       "shapes": paint_list(plan.shapes, rules), "pins": plan.pins})
+    draw_plan(CELL, plan, generators.values(), target, root, kit_name)
     return target, plan
 
 

@@ -6,8 +6,8 @@ from pathlib import Path
 
 from becket_coil import kit, magic
 from becket_coil.cells import guard, vco
-from becket_coil.cells.layout import (MAGIC_ORIENTATIONS, Box, Instance, LayoutError, Shape, bounding, gds_boxes,
-                                      nm, paint_list, snap_up, stack, um)
+from becket_coil.cells.layout import (Box, Instance, LayoutError, Shape, bounding, draw_plan, gds_boxes, nm, snap_up,
+                                      stack, um)
 
 CELL = "varactor"
 DEVICE = "sky130_fd_pr__cap_var_lvt"
@@ -259,12 +259,7 @@ def build(params=vco.VcoParams(), build_dir="build", kit_name=kit.DEFAULT_KIT):
     drawn = magic.probe([device], root / "magic" / CELL / "probe", kit_name)
     block = read_block(drawn["var"], kit_name)
     plan = floorplan(block, kit_name)
-    rules = kit.routing_rules(kit_name)
-    instances = [{"name": item.name, "cell": item.cell, "magic_orientation": MAGIC_ORIENTATIONS[item.orientation],
-                  "x": um(item.x), "y": um(item.y)} for item in plan.instances]
-    magic.run(f"magic/{CELL}.tcl.j2", target, CELL, root / "magic" / CELL / "cell", kit_name=kit_name,
-              context={"devices": [device], "instances": instances, "shapes": paint_list(plan.shapes, rules),
-                       "pins": plan.pins})
+    draw_plan(CELL, plan, [device], target, root, kit_name)
     return target, plan
 
 

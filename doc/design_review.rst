@@ -92,7 +92,7 @@ part is not built yet names the bench or block that will cover it, and its open 
      - medium
      - The bank_unit_short patch shorts the largest bit in the schematic and the layout alike, and
        it fails a project row of f_high over tt and tt_rchi_1v9_125 (2.253 GHz at the latter on
-       the schematic). The same short on the least bit moves f_high there from 2.5425 GHz to
+       the schematic). The same short on the least bit moves f_high there from 2.5409 GHz to
        2.4987 GHz, inside the margin, and stays in as an entry that is not caught, a listed miss.
      - The bank_unit_short and bank_unit_short_lsb fault entries.
    * - R9

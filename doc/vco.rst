@@ -830,10 +830,10 @@ varactors 70 cards, which will make an osc run on the extracted core far dearer 
 The fault bank_unit_short (``tests/faults/bank_unit_short.patch``) ties the largest bit's switched
 node to vss on both sides, in the schematic with a short piece of met2 and in the layout with a
 met2 bridge across each bit-3 switch. On the schematic (``signoff sim`` at four corners on the
-design of commit f467cd0's parent) it moved f_high to 2.380 GHz at tt and 2.253 GHz at
+design of commit 6ea087e) it moved f_high to 2.380 GHz at tt and 2.253 GHz at
 tt_rchi_1v9_125, while tt_rclo_1v7_m40 and tt_rclo_1v9_125 still read 2.518 GHz and 2.513 GHz, so
 its entry fails a project row of f_high over tt and tt_rchi_1v9_125. The same short on the least
-bit (``bank_unit_short_lsb``) moves f_high at tt_rchi_1v9_125 only from 2.5425 GHz to 2.4987 GHz,
+bit (``bank_unit_short_lsb``) moves f_high at tt_rchi_1v9_125 only from 2.5409 GHz to 2.4987 GHz,
 inside the row's margin. It stays in as an entry that is not caught, a listed miss, because only a
 check of the step of every code would see it.
 

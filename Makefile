@@ -7,7 +7,7 @@ CONFIG := signoff/vco.toml
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: default all gds spice signoff test compare budget mc loop-share leakage cell-caps tank-caps check-fixtures clean
+.PHONY: default all gds spice signoff test compare budget mc mc-osc mc-start start-margin loop-share leakage cell-caps tank-caps check-fixtures clean
 
 default: signoff
 
@@ -66,11 +66,23 @@ compare:
 budget:
 	$(PYTHON) -m becket_coil.inductor.budget
 
-# the long Monte Carlo run of the osc_mc bench, outside CI
+# the long Monte Carlo runs of the osc_mc and start benches, outside CI
 MC_SAMPLES ?= 300
-mc: spice
+mc: mc-osc mc-start
+
+mc-osc: spice
 	signoff sim $(CONFIG) osc_mc --schematic --samples $(MC_SAMPLES) -j $(JOBS) --out $(BUILD)/signoff/mc
 	$(PYTHON) -m benches.mc_summary $(BUILD)/signoff/mc/spec/values.csv
+
+# where the start-up acts, as a share of the reference's current, from the loop decks of the last
+# signoff run or of RUNS
+RUNS ?= $(BUILD)/signoff/vco
+start-margin:
+	SPICE_USERINIT_DIR=$(abspath $(RUNS)/spice) $(PYTHON) -m benches.start_margin $(RUNS)/spec/start -j $(JOBS)
+
+mc-start: spice
+	signoff sim $(CONFIG) start --schematic --samples $(MC_SAMPLES) -j $(JOBS) --out $(BUILD)/signoff/mc_start
+	$(PYTHON) -m benches.mc_summary $(BUILD)/signoff/mc_start/spec/values.csv
 
 # the amplitude loop's share of the tail reference at every corner, rerun from the last signoff run
 loop-share:

@@ -55,8 +55,11 @@ _RECOVERED = re.compile(r"stepping completed", re.I)
 _NEXT_ANALYSIS = re.compile(r"^Doing analysis at|^Initial Transient Solution|^No\. of Data Rows", re.I)
 
 
-def log_errors(log):
+def log_errors(log, allowed=None):
     """Lines of the log that report an error, each with its indented continuation lines.
+
+    An error that matches `allowed`, with its continuation lines, is left out. A deck passes one
+    only for an iterate that ngspice rejects and retries, never for a result.
 
     A singular matrix met while gmin or source stepping searches for the operating point is not an
     error when that stepping then completes, because the point it finds is a true solution. The
@@ -65,13 +68,20 @@ def log_errors(log):
     """
     lines = log.splitlines()
     found = []
-    quoting = False
+    quoting = skipping = False
     for index, line in enumerate(lines):
         if quoting and line[:1].isspace() and line.strip():
             found.append(line)
             continue
         # the title echo is skipped because a deck title may well contain the word "error"
         quoting = bool(_LOG_ERROR.search(line)) and not line.startswith("Circuit:")
+        if quoting and allowed is not None and allowed.search(line):
+            quoting = False
+            skipping = True
+            continue
+        if not quoting and skipping and line[:1].isspace() and line.strip():
+            continue
+        skipping = False
         if quoting and "singular matrix" in line.lower():
             for later in lines[index + 1:]:
                 if _RECOVERED.search(later):
@@ -84,8 +94,10 @@ def log_errors(log):
     return found
 
 
-def run_ngspice(deck_text, workdir, name="run", timeout_s=900):
-    """Run one deck in batch mode in workdir and return its log (also kept as NAME.log)."""
+def run_ngspice(deck_text, workdir, name="run", timeout_s=900, allowed=None):
+    """Run one deck in batch mode in workdir and return its log (also kept as NAME.log).
+
+    allowed is a pattern of error lines that the deck may report (see log_errors)."""
     threads = _THREADS.findall(deck_text)
     if not threads:
         raise SpiceError(f"deck {name} does not set num_threads; its control block must hold "
@@ -118,7 +130,7 @@ def run_ngspice(deck_text, workdir, name="run", timeout_s=900):
     log = result.stdout.decode(errors="replace")
     log_path.write_text(log)
 
-    errors = log_errors(log)
+    errors = log_errors(log, allowed)
     if result.returncode != 0:
         quoted = errors or log.splitlines()[-QUOTED_LINES:]
         raise SpiceError(f"ngspice on {deck} exited with {result.returncode}"

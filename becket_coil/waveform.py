@@ -15,8 +15,11 @@ class WaveformError(RuntimeError):
 
 
 # INPUT
-def read_columns(path, names):
-    """The columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+def read_columns(path, names, rising=True):
+    """The columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name.
+
+    The first column is the scale, and it must rise strictly unless rising is false (a sweep down).
+    """
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path} is missing; the simulation wrote no waveform")
@@ -41,9 +44,24 @@ def read_columns(path, names):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not rise strictly")
+    if rising and np.any(np.diff(data[:, 0]) <= 0):
+        raise WaveformError(f"{path}: {header[0]} does not rise strictly")
     return {name: data[:, header.index(name)] for name in names}
+
+
+def checked(scale, values, error, least, names=("time", "current"), unit="samples"):
+    """scale and values as float arrays, refused with `error` unless they are 1-D, of one length,
+    at least `least` long, finite, and the scale rises strictly."""
+    scale = np.asarray(scale, dtype=float)
+    values = np.asarray(values, dtype=float)
+    count = {3: "three", 10: "ten"}.get(least, str(least))
+    if scale.ndim != 1 or scale.shape != values.shape or len(scale) < least:
+        raise error(f"{names[0]} and {names[1]} must be 1-D arrays of one length, {count} {unit} at least")
+    if not (np.all(np.isfinite(scale)) and np.all(np.isfinite(values))):
+        raise error(f"the {names[0]} or the {names[1]} holds a value that is not finite")
+    if np.any(np.diff(scale) <= 0):
+        raise error(f"the {names[0]} does not rise from one of its {unit} to the next")
+    return scale, values
 
 
 # CYCLES

@@ -60,14 +60,17 @@ def summary(values, low=-math.inf, high=math.inf):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Spread of the Monte Carlo rows from a signoff values.csv")
     parser.add_argument("values", help="spec/values.csv of a signoff sim with --samples")
-    parser.add_argument("--limits", default="signoff/vco.limits.toml")
+    parser.add_argument("--limits", nargs="+", default=["signoff/vco.limits.toml", "signoff/vco.toml"],
+                        help="the files whose rows bound the samples, the specification's and the project's")
     args = parser.parse_args(argv)
     try:
-        bounds = limits(args.limits)
+        bounds = {}
+        for path in args.limits:
+            bounds.update(limits(path))
         samples = read_samples(args.values)
         unknown = sorted(set(samples) - set(bounds))
         if unknown:
-            raise SummaryError(f"rows {', '.join(unknown)} are not Monte Carlo rows of {args.limits}")
+            raise SummaryError(f"rows {', '.join(unknown)} are not Monte Carlo rows of {' or '.join(args.limits)}")
         print(f"{'row':<18} {'count':>5} {'mean':>10} {'sigma':>10} {'least':>10} {'greatest':>10} {'outside':>7}")
         for name in sorted(samples):
             low, high = bounds[name]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from becket_coil.waveform import WaveformError, read_columns
+from becket_coil.waveform import WaveformError, checked, read_columns
 
 EDGE = 100e-9  # s, 50% point of the en_bias edge
 BAND = 0.01  # the bias must stay within 1% of its final value
@@ -27,14 +27,7 @@ def wake(time, current, edge=EDGE, band=BAND, final_share=FINAL):
     before that one lies within the band too, so a current still creeping at the end is not taken
     for its final value.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or len(time) < 10:
-        raise WakeError("time and current must be 1-D arrays of one length, ten samples at least")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise WakeError("the waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise WakeError("the time column does not rise from sample to sample")
+    time, current = checked(time, current, WakeError, 10)
     if not time[0] <= edge < time[-1]:
         raise WakeError(f"the edge at {edge * 1e9:g} ns lies outside the run")
     span = time[-1] - edge

@@ -433,3 +433,48 @@ before any active cell was drawn.
        with the loop's share held at zero, and each gain change shows its phase margin and t_start
        at the cold corners.
      - The same issue (the loop's offset table, gain and phase margin).
+   * - D1
+     - Magic's extraction writes one card a finger. The varactors as 70 cards take 31 s to 45 s of
+       an osc run against about 1 s as two cards of m=35, so the extracted core would cost 4 to 5
+       times the schematic. The nodeset rule names the varactor model's inner node, which KLU
+       refuses.
+     - high
+     - Not built yet. The project's own netlist for signoff merges fingers that share their nets,
+       and decks set nodesets only on nets of the netlist's own cards.
+     - The issue of the netlist that signoff simulates.
+   * - D2
+     - About 100 osc-type runs must fit in the 48 minutes that CI has for signoff on two cores,
+       and the tune bench, the lsb entry and the start bench were not costed.
+     - high
+     - The start bench costs about 20 s of one core a run, 55 runs in CI. CI on two cores is timed
+       at each layout issue (the VCO notes, CI time budget).
+     - The CI table of the VCO notes.
+   * - D3
+     - Transient starts from a few points only show that the full state can be reached, while the
+       reference's second state is a DC solution. A fast ramp behaves like the wake from sleep, and
+       30 samples can pass a start-up that leaves a few parts in 100 bad.
+     - high
+     - The start bench breaks the reference's loop at its gate line and counts the crossings of a
+       sweep of the forced line, compares the supply's branch on a 100 us ramp with a ``.dc``
+       sweep down from standby, and reads the current after a wake, the ramp and a dip to 1.0 V.
+       On the schematic of commit c6f29a1 it finds one equilibrium at every corner and in 300
+       samples, and the start-up acts only once the reference has fallen to about a third of its
+       current at the closest corner, so the start-up is unchanged. A weaker sink would double
+       that margin but slowed the wake from 0.377 us to 0.675 us, and a Schmitt stage has states
+       that ngspice's sweep does not follow (the VCO notes, Start-up).
+     - The start_ rows at 25 corners and 30 samples (``benches/start.py``,
+       ``tests/test_start_bench.py``), ``make mc-start`` over 300 samples and ``make start-margin``.
+   * - D4
+     - Magic counts the met4 over each MIM's bottom plate as wiring capacitance, which the MIM's
+       top plate shields on silicon (about 169 fF a node at code 15), so a fixed MIM trimmed
+       against it leaves f_low too high on silicon.
+     - high
+     - Not built yet. The project's netlist takes that coupling out of each MIM from its drawn
+       area and edge.
+     - The issue of the netlist that signoff simulates.
+   * - D5
+     - A step in hertz scales as f cubed, so a bar on the step in hertz can't tell a healthy least
+       step at the low end from a unit shorted on one plate.
+     - medium
+     - Not built yet. Steps are read in 1/f^2 and normalised by the mean step.
+     - The issue of the tuning map.

@@ -281,6 +281,11 @@ Testbenches
    * - wake
      - deck, ``benches/wake.spice``, with ``benches/wake.py``
      - t_wake_us and bias_ratio
+   * - start
+     - command, ``benches/start.py``
+     - crossings and cross_ratio of the reference's loop broken at its gate line, branch_ratio of
+       the supply's branch, wake_ratio, ramp_ratio and dip_ratio, and the start-up's margins
+       (Start-up)
 
 The osc bench starts every run from standby and raises en_osc at 2 ns. The standby state is
 the one the reference reaches from sleep. For each end, a first run raises en_bias out of sleep
@@ -291,10 +296,10 @@ draws the supply current of the end of the wake within 1%, and stops with an err
 A blind operating point is not enough. In 4 of the 30 mismatch samples of the spec run on the
 corrected schematic of commit 1b72699, Newton found a state in which the reference's start-up
 device is half on (its sense node at 0.70 V, the inverter's own threshold) and the core carries
-about 13% of its current. Around that state the reference oscillates with a period of about
+about 13% of its current. Around that state the reference oscillated with a period of about
 1 us, for the whole 30 us of a standby run of sample 12, while the wake from sleep of the same
-sample reaches the right state in 0.3 us. The start-up branch itself is left for the layout of
-ptat_bias, and the weakness stands in ``signoff/pending``.
+sample reaches the right state in 0.3 us. The start bench looks for every equilibrium of the
+reference and finds only one (Start-up).
 
 A trrandom current between outp and outn with a fixed seed starts the oscillation. It is held for
 200 ps per value, and its level is raised by the hold's sinc at 2.4 GHz so that its density there
@@ -630,6 +635,115 @@ and the mirror's current at the end of the 8 us run equals its standby operating
 commit 53b5ad9. A tt run of 300 us in ``tests/test_wake.py`` gives the same final current as the
 8 us run.
 
+Start-up
+--------
+
+The reference has a zero-current state as well as its operating point, and the start-up branch
+(Bias) must leave the operating point as the only equilibrium. The start bench checks this on
+vco_core with en_osc low, at code 15 and vctrl 0.2 V, at every corner and in the 30 mismatch
+samples. It reads the supply current, which a layout keeps at its port, and gives every current
+as a ratio to the standby current that the osc bench starts from: the operating point set from
+the state at the end of a 2 us wake from sleep.
+
+- **Loop broken at the gate line.** In a copy of the netlist every gate on pg, the diode xmp2
+  aside, moves to a new port, which a source sweeps from 0 V to vdd in 2 mV steps while the
+  diode returns the line. Each place where the returned line crosses the forced one, or comes
+  within 1 mV of it, is an equilibrium. The bench prints their number (crossings) and the supply
+  current at each (cross_ratio).
+- **Supply branch.** vdd ramps from 0 V to the corner's supply in 100 us with en_bias and the
+  codes tied to it, and a ``.dc`` sweep runs down from the standby state to 1.69 V. branch_ratio
+  is the least ratio of the ramp's current to the down sweep's at every supply from 1.7 V up.
+- **Three starts.** The wake from sleep, the same ramp held 10 us at the supply, and a dip of vdd
+  to 1.0 V for 1 us (10 ns edges) out of standby, held 5 us after. The current over the last
+  window (0.1 us, 2 us and 1 us) is read only if the window before has the same mean within 1%
+  and its own peak-to-peak stays within 1%, so a current still rising or one that oscillates is
+  never read as a ratio.
+
+We state the macro's supply as rising from 0 V to its value in 100 us or less. The rows hold the
+crossings at one and every ratio between 0.95 and 1.05.
+
+The plan asked for a ``.dc`` sweep of vdd up from 0 V as well. We ran one, and ngspice can't follow
+that branch on this netlist. Below about 1.2 V the tank (under xidle's threshold), the loop's
+detector nodes and the bank's pull-up nodes float, and Newton fails from the previous point at 40
+to 150 of the 181 points. ngspice then restarts the point from scratch with gmin or source
+stepping. From scratch it now and then lands on a root of the kit's res_xhigh_po model, whose
+body resistance turns negative some tens of volts across it (55 V for r1). In one sample the
+detector's hold node sat at 7 kV from 1.27 V up, and at tt_rchi_1v9_125 the last point put a
+node of r2 at 30 kV. Smaller steps, other tolerances, a larger gmin and rshunt did not stop the
+restarts. The ramp follows the branch in time with no restart, and its displacement current is
+small: it reads 1.0003 to 1.0012 of the down sweep.
+
+The decks need a few aids, each checked where it could hide a result:
+
+- 1 Gohm from each tank node to vss, because below xidle's threshold Newton throws the floating
+  tank far enough to overflow the varactor model's cosh. In standby xidle holds the tank at vss,
+  so they carry nothing.
+- An error line of that overflow is let through, because ngspice rejects such an iterate and
+  searches on. Every point of a sweep must still be written, and any other error stops the run.
+- reltol 1e-4 in the ramp and the dip. At the cold corners the ramp otherwise stopped on a time
+  step too small where the pnp pair turns on.
+- The standby operating point and the down sweep's first point must draw the wake's final current
+  within 1%, and the down sweep may not change by 10% from one point to the next.
+- A point of the broken loop whose returned line lies beyond the rails is such a spurious root.
+  It is dropped only where the points on either side lie on one side of the forced line, and at
+  most 5% of the points.
+
+Results
+~~~~~~~
+
+On the schematic of commit c6f29a1, in ``signoff sim signoff/vco.toml start --schematic
+--samples 30`` with the bench as committed, every start row is met. Every corner and sample has
+one crossing, at its standby current within 0.07%. branch_ratio lies between 1.0003 and 1.0012, and
+the wake, the ramp and the dip each end within 0.002% of standby. No corner or sample fails a row,
+so the case that a fix answers did not show on today's design.
+
+At the operating point the sense copy xsc, four times the reference, easily outruns the sink (an
+nfet of 0.5 um by 20 um on en_bias). The sense node therefore sits 9 mV to 44 mV below vdd, far
+above the comparator's threshold. The node has a large gain, so the margin that matters is in
+current. ``make start-margin`` reruns each loop deck with xmp1's drain current saved and gives the
+share of the operating reference at which the start-up begins to act (its output at 10% of vdd).
+The closest corners are the cold ones:
+
+===============  ==========  ===========  ===========  ==========  =========
+corner           standby uA  sense V      threshold V  margin mV   share
+===============  ==========  ===========  ===========  ==========  =========
+sf_1v7_m40       61.6        1.657        0.570        61.0        32.9%
+sf_1v9_m40       72.6        1.856        0.663        66.2        31.7%
+tt_rchi_1v7_m40  58.6        1.664        0.629        66.6        31.2%
+ss_1v7_m40       61.2        1.671        0.645        71.8        27.7%
+ff_1v9_m40       78.7        1.857        0.714        73.3        31.3%
+tt               82.3        1.782        0.682        146.7       13.6%
+fs_1v7_125       105.7       1.691        0.739        269.1       5.6%
+===============  ==========  ===========  ===========  ==========  =========
+
+The margin is the forced gate voltage above the operating point at which the start-up begins to
+act, and the share is the reference's current there over its current at the operating point. In
+the 30 samples at tt the margin is 112 mV to 168 mV (sigma 10.9 mV) and the share 11.1% to 20.0%,
+against 147 mV and 13.6% at nominal. The 61 mV at sf_1v7_m40 is about six of these sigma. The
+threshold is lowest at sf_1v7_m40 (0.570 V) and the sense node closest to it at the 1.7 V corners.
+
+As a hand check at tt, the comparator is a square-law inverter with r = sqrt(kn/kp) of about 2, Vtn
+0.5 V and |Vtp| 0.45 V. Its threshold comes to (r Vtn + vdd - |Vtp|) / (1 + r) = 0.78 V, against
+0.68 V simulated. The sink at that threshold, with a mobility-current factor of 300 uA/V2, W/L of
+0.025 and 1.3 V of overdrive, carries 0.025 x 300 uA/V2 x (1.3 x 0.68 - 0.68^2 / 2) V2 = 4.9 uA,
+or 3.5 uA with the mobility lowered by 1 / (1 + 0.3 / V x 1.3 V). The copy where the start-up
+begins to act is four times the reference there, 4 x 4.71 uA x 0.136 = 2.56 uA at tt, 1.4 times
+below the hand figure.
+
+We tried a weaker sink before keeping this one. Two such nfets in series halved the share where
+the start-up acts (16% at sf_1v7_m40, 6.5% at tt) and saved 1.7 uA of standby. But the start-up
+then lets go of the wake later, and bias_wake rose from 0.377 us to 0.675 us at ss_1v7_125 in a
+spec run of that schematic (not committed), which spends half of the row's margin. Every row of the start bench already holds
+with one sink, so we kept it. We also considered hysteresis in the comparator, but a Schmitt stage
+has two states between its thresholds, and ngspice's ``.dc`` sweep of the broken loop did not
+follow the held one: sweeps up and down gave the same curve although two operating points exist
+at 1.385 V of the forced line at tt. The crossing count could not be trusted with it.
+
+The state seen at commit 1b72699 came from blind operating points, and we did not rerun that
+commit. Newton can land on the spurious roots of res_xhigh_po described above, and the mismatch
+draws of those samples differ from today's because the netlist has changed since. Either could
+explain it.
+
 Monte Carlo
 -----------
 
@@ -870,6 +984,11 @@ The fault entries on spec rows reuse the runs of the spec
 group, so only their own four osc runs each are new. That run failed on two pending rows that the
 new project rows needed, which were added afterwards.
 
+CI was timed again on commit c6f29a1, with cap_bank and varactor laid out and seven fault entries,
+from a clean clone with an empty HOME pinned to two cores. It passed in 1399 s: pytest 283 s (919
+tests, 2 expected failures), drc 54 s, lvs 54 s, pex 65 s, the spec group 904 s and the fault
+entries 191 s.
+
 One osc transient costs about 45 s of one core at the 6 ps step (1122 s for 50 transients, two
 at a time). Still to come are the fault entries on spec rows (about 20 osc
 transients at two or three corners, about 8 minutes), DRC, LVS and extraction of vco_core and
@@ -895,9 +1014,8 @@ Open items
 - The fault entry mirror_ratio_double is not written yet. bank_unit_short_lsb is not caught.
 - The bank's switches and wiring cost 7% to 9% more tank loss at the low end on the extraction,
   which the current row can't afford as the loop stands.
-- In some mismatch samples the reference has a second operating point with its start-up device
-  half on, around which it oscillates (Testbenches). The osc bench starts from the state reached
-  from sleep, so it no longer lands there, but the start-up branch should have hysteresis or a
-  threshold with margin, so that the state does not exist.
+- The start bench finds one equilibrium of the reference everywhere, but its up branch is a
+  100 us ramp rather than a ``.dc`` sweep, which ngspice can't follow on this netlist (Start-up).
+  Its loop sweep names pg, sx and su inside xbias, so ptat_bias must label them once it is drawn.
 - The loop's steal mirror is slow where the loop takes little. L 0.5 um settles tt_rchi_1v7_m40,
   but the loop's gain and phase margin at the weak and cold corners are not measured yet.

@@ -101,3 +101,13 @@ def test_command_refuses_a_row_without_samples_in_the_limits(tmp_path, capsys):
     path = values_file(tmp_path, ["f_low,tt sample 1,2.2,GHz,schematic", "f_low,tt sample 2,2.3,GHz,schematic"])
     assert main([str(path), "--limits", str(LIMITS)]) == 1
     assert "f_low are not Monte Carlo rows" in capsys.readouterr().err
+
+
+def test_command_reads_the_project_rows_beside_the_specification(tmp_path, capsys):
+    path = values_file(tmp_path, ["start_crossings_mc,tt sample 1,1,,schematic",
+                                  "start_crossings_mc,tt sample 2,3,,schematic"])
+    assert main([str(path), "--limits", str(LIMITS)]) == 1
+    assert "start_crossings_mc are not Monte Carlo rows" in capsys.readouterr().err
+    assert main([str(path), "--limits", str(LIMITS), str(ROOT / "signoff" / "vco.toml")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split() == ["start_crossings_mc", "2", "2", "1.414", "1", "3", "1"]

@@ -348,3 +348,11 @@ def test_bench_leaves_out_the_figures_of_an_unsettled_end(monkeypatch, tmp_path,
     assert names == ["amp_diff_v", "t_start_ns", "f_high_ghz", "i_core_ma", "amp_diff_v", "t_start_ns"]
     assert lines[1][1] == pytest.approx(125.0, rel=1e-6)
     assert "the low end (code 15) is not settled" in errors
+
+
+def test_sweep_down_is_read_only_when_asked(tmp_path):
+    path = tmp_path / "down.data"
+    path.write_text(" v-sweep supply\n1.8 8e-5\n1.79 7.9e-5\n")
+    with pytest.raises(WaveformError, match="v-sweep does not rise"):
+        read_columns(path, ["v-sweep", "supply"])
+    assert list(read_columns(path, ["v-sweep", "supply"], rising=False)["v-sweep"]) == [1.8, 1.79]

@@ -83,6 +83,7 @@ coil it chooses.
 | `osc_mc` (`benches/osc.py --ends low`) | vco_core | the low end's current, amplitude and start-up time for each mismatch sample |
 | `sleep` (`benches/sleep.spice`) | vco_core | supply current in sleep and in the illegal state at codes 0 and 15 and both vctrl ends, and the standby current |
 | `wake` (`benches/wake.spice`, `benches/wake.py`) | vco_core | the bias wake time from sleep and the final bias current over its standby value |
+| `start` (`benches/start.py`) | vco_core | the reference's equilibria with its loop broken at the gate line, the supply's branch on a ramp against a sweep down from standby, the current after a wake, a ramp and a supply dip, and the start-up's margin |
 
 The `ind` bench merges the segmented coil model into signoff's extraction
 (`becket_coil/inductor/merge.py`) and runs ngspice AC sweeps at each corner. The design of the coil,
@@ -90,7 +91,10 @@ its model and its figures are in `doc/inductor.rst`.
 
 The VCO schematic is written by `python3 -m becket_coil.cells.vco` (sizes as `-D NAME=VALUE`, see
 `VcoParams`) into `build/spice/vco_core.spice`, with the coil's subcircuit. `make mc` runs the
-osc_mc bench on 300 mismatch samples and prints the spread of each row, and `make loop-share`
+osc_mc and start benches on 300 mismatch samples and prints the spread of each row (`make mc-osc`
+and `make mc-start` run one each). `make start-margin` prints, for each run of the start bench in the
+last signoff run (or in `RUNS`), the share of the reference's current at which the start-up begins to
+act, and `make loop-share`
 prints the share of the tail reference that the amplitude loop takes at every corner of the last
 signoff run. `make leakage` runs the sleep bench at one corner (`CORNER=fs_1v9_125` unless given)
 and prints, for each of its points, the devices that draw the supply current and those that return

@@ -212,6 +212,17 @@ def final_current(time, current, window, band=BAND):
     return final
 
 
+def check_standby_branch(woken, standby, supply, current, match=STANDBY_MATCH, jump=JUMP):
+    """The standby point and the down sweep from it must lie on the state that the wake reaches."""
+    for name, value in (("the standby operating point", standby), ("the down sweep's first point", current[0])):
+        if abs(value - woken) > match * woken:
+            raise StartError(f"{name} draws {value * 1e6:.4g} uA, but the wake from sleep ends on {woken * 1e6:.4g} uA")
+    steps = np.abs(np.diff(current)) / np.maximum(current[:-1], current[1:])
+    if steps.max() > jump:
+        at = supply[int(np.argmax(steps)) + 1]
+        raise StartError(f"the down sweep's current jumps by {steps.max():.1%} at {at:.3g} V, so it left the standby branch")
+
+
 # DECKS
 def _control(lines):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end", ""]
@@ -377,13 +388,7 @@ def main(argv=None):
     log = run_ngspice(standby_deck(header, cells, vdd, standby_nodes), workdir, name="down", allowed=REJECTED_ITERATE)
     standby = read_standby(log)
     down_v, down_i = read_sweep(workdir / "down.data", ["supply"])
-    for name, value in (("the standby operating point", standby), ("the down sweep's first point", down_i[0])):
-        if abs(value - woken) > STANDBY_MATCH * woken:
-            raise StartError(f"{name} draws {value * 1e6:.4g} uA, but the wake from sleep ends on {woken * 1e6:.4g} uA")
-    steps = np.abs(np.diff(down_i)) / np.maximum(down_i[:-1], down_i[1:])
-    if steps.max() > JUMP:
-        at = down_v[int(np.argmax(steps)) + 1]
-        raise StartError(f"the down sweep's current jumps by {steps.max():.1%} at {at:.3g} V, so it left the standby branch")
+    check_standby_branch(woken, standby, down_v, down_i)
     printed["i_standby_ua"] = standby * 1e6
 
     # loop broken at the gate line

@@ -446,8 +446,9 @@ before any active cell was drawn.
      - About 100 osc-type runs must fit in the 48 minutes that CI has for signoff on two cores,
        and the tune bench, the lsb entry and the start bench were not costed.
      - high
-     - The start bench costs about 20 s of one core a run, 55 runs in CI. CI on two cores is timed
-       at each layout issue (the VCO notes, CI time budget).
+     - The start bench costs about 18 s of one core a run, 55 runs in CI, and CI on two cores took
+       1874 s with it on commit e64225c. CI on two cores is timed at each layout issue (the VCO
+       notes, CI time budget).
      - The CI table of the VCO notes.
    * - D3
      - Transient starts from a few points only show that the full state can be reached, while the
@@ -459,7 +460,9 @@ before any active cell was drawn.
        sweep down from standby, and reads the current after a wake, the ramp and a dip to 1.0 V.
        On the schematic of commit c6f29a1 it finds one equilibrium at every corner and in 300
        samples, and the start-up acts only once the reference has fallen to about a third of its
-       current at the closest corner, so the start-up is unchanged. A weaker sink would double
+       current at the closest corner, so the start-up is unchanged. The state seen at commit
+       1b72699 was a spurious root of the kit's res_xhigh_po model (the top of r1 at about 19 kV
+       in all four samples, rerun on that commit). A weaker sink would double
        that margin but slowed the wake from 0.377 us to 0.675 us, and a Schmitt stage has states
        that ngspice's sweep does not follow (the VCO notes, Start-up).
      - The start_ rows at 25 corners and 30 samples (``benches/start.py``,

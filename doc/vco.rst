@@ -298,8 +298,8 @@ corrected schematic of commit 1b72699, Newton found a state in which the referen
 device is half on (its sense node at 0.70 V, the inverter's own threshold) and the core carries
 about 13% of its current. Around that state the reference oscillated with a period of about
 1 us, for the whole 30 us of a standby run of sample 12, while the wake from sleep of the same
-sample reaches the right state in 0.3 us. The start bench looks for every equilibrium of the
-reference and finds only one (Start-up).
+sample reaches the right state in 0.3 us. That state is a spurious root of the kit's resistor
+model, not a state of the circuit, and the start bench finds only one equilibrium (Start-up).
 
 A trrandom current between outp and outn with a fixed seed starts the oscillation. It is held for
 200 ps per value, and its level is raised by the hold's sinc at 2.4 GHz so that its density there
@@ -662,15 +662,15 @@ the state at the end of a 2 us wake from sleep.
 We state the macro's supply as rising from 0 V to its value in 100 us or less. The rows hold the
 crossings at one and every ratio between 0.95 and 1.05.
 
-The plan asked for a ``.dc`` sweep of vdd up from 0 V as well. We ran one, and ngspice can't follow
-that branch on this netlist. Below about 1.2 V the tank (under xidle's threshold), the loop's
-detector nodes and the bank's pull-up nodes float, and Newton fails from the previous point at 40
-to 150 of the 181 points. ngspice then restarts the point from scratch with gmin or source
-stepping. From scratch it now and then lands on a root of the kit's res_xhigh_po model, whose
-body resistance turns negative some tens of volts across it (55 V for r1). In one sample the
-detector's hold node sat at 7 kV from 1.27 V up, and at tt_rchi_1v9_125 the last point put a
-node of r2 at 30 kV. Smaller steps, other tolerances, a larger gmin and rshunt did not stop the
-restarts. The ramp follows the branch in time with no restart, and its displacement current is
+A ``.dc`` sweep of vdd up from 0 V would be the plain way to follow the branch. We ran one, and
+ngspice can't follow that branch on this netlist. Below about 1.2 V the tank (under xidle's
+threshold), the loop's detector nodes and the bank's pull-up nodes float, and Newton fails from the
+previous point at 40 to 150 of the 181 points. ngspice then restarts the point from scratch with
+gmin or source stepping. From scratch it now and then lands on a root of the kit's res_xhigh_po
+model, whose body resistance turns negative some tens of volts across it (55 V for r1). In one
+sample the detector's hold node sat at 7 kV from 1.27 V up, and at tt_rchi_1v9_125 the last point
+put a node of r2 at 30 kV. Smaller steps, other tolerances, a larger gmin and rshunt did not stop
+the restarts. The ramp follows the branch in time with no restart, and its displacement current is
 small: it reads 1.0003 to 1.0012 of the down sweep.
 
 The decks need a few aids, each checked where it could hide a result:
@@ -719,7 +719,7 @@ fs_1v7_125       105.7       1.691        0.739        269.1       5.6%
 The margin is the forced gate voltage above the operating point at which the start-up begins to
 act, and the share is the reference's current there over its current at the operating point. In
 the 30 samples at tt the margin is 112 mV to 168 mV (sigma 10.9 mV) and the share 11.1% to 20.0%,
-against 147 mV and 13.6% at nominal. The 61 mV at sf_1v7_m40 is about six of these sigma. The
+against 147 mV and 13.6% at nominal (Monte Carlo gives the spread over 300 samples). The
 threshold is lowest at sf_1v7_m40 (0.570 V) and the sense node closest to it at the 1.7 V corners.
 
 As a hand check at tt, the comparator is a square-law inverter with r = sqrt(kn/kp) of about 2, Vtn
@@ -739,10 +739,14 @@ has two states between its thresholds, and ngspice's ``.dc`` sweep of the broken
 follow the held one: sweeps up and down gave the same curve although two operating points exist
 at 1.385 V of the forced line at tt. The crossing count could not be trusted with it.
 
-The state seen at commit 1b72699 came from blind operating points, and we did not rerun that
-commit. Newton can land on the spurious roots of res_xhigh_po described above, and the mismatch
-draws of those samples differ from today's because the netlist has changed since. Either could
-explain it.
+The state seen at commit 1b72699 is such a spurious root. We ran ``signoff sim signoff/vco.toml
+osc_mc --schematic --samples 30`` on that commit again, and the same four samples (12, 24, 25 and
+27) did not settle. Their blind operating points put the top of r1 (qb) at 18.5 kV to 19.1 kV and
+the emitters of the eight pnps at about -540 MV. That cuts xmn2 off and leaves the start-up half
+on, its input at 0.684 V to 0.700 V, which is what was read as a second state. No circuit with a
+1.8 V supply holds such voltages, and the osc transients that started there were still unwinding
+them. The osc bench now starts from the state of a wake from sleep, and the start bench drops such
+points where they can't hide a crossing.
 
 Monte Carlo
 -----------
@@ -780,6 +784,23 @@ startup_mc          300    11.45    10.41    7.508    59.78     0
 Sixteen of the 300 samples start in more than 20 ns, the slowest in 59.8 ns, against seven on the
 schematic of commit 53b5ad9. The least amplitude, 0.571 V, lies 2.8 sigma below the mean, and the
 greatest current, 3.28 mA, 3.3 sigma above it.
+
+``make mc-start`` runs the start bench on the same 300 samples. On commit e64225c, whose schematic
+is that of commit c6f29a1, every sample held every start row:
+
+==================  =====  =========  =========  =======  ========  =======
+row                 count  mean       sigma      least    greatest  outside
+==================  =====  =========  =========  =======  ========  =======
+start_branch_mc     300    1.001      0.000175   0.9999   1.001     0
+start_cross_mc      300    1          1.0e-06    1        1         0
+start_crossings_mc  300    1          0          1        1         0
+start_dip_mc        300    1          2.0e-07    1        1         0
+start_ramp_mc       300    1          0          1        1         0
+start_wake_mc       300    1          4.9e-06    1        1         0
+==================  =====  =========  =========  =======  ========  =======
+
+No sample has more than one crossing. The start-up's margin runs from 112 mV to 170 mV with a sigma
+of 9.2 mV. If sf_1v7_m40 spreads as tt does, its 61 mV is 6.6 of these sigma.
 
 Layout of the pair
 ------------------
@@ -988,6 +1009,11 @@ CI was timed again on commit c6f29a1, with cap_bank and varactor laid out and se
 from a clean clone with an empty HOME pinned to two cores. It passed in 1399 s: pytest 283 s (919
 tests, 2 expected failures), drc 54 s, lvs 54 s, pex 65 s, the spec group 904 s and the fault
 entries 191 s.
+
+With the start bench in, CI on commit e64225c took 1874 s on two cores from a clean clone with an
+empty HOME: pytest 277 s (968 tests, 2 expected failures), drc 11 s, lvs 58 s, pex 110 s, the spec
+group 1392 s and the fault entries 183 s. The start bench's 55 runs add about 490 s to the spec
+group, about 18 s of one core a run.
 
 One osc transient costs about 45 s of one core at the 6 ps step (1122 s for 50 transients, two
 at a time). Still to come are the fault entries on spec rows (about 20 osc

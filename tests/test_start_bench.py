@@ -7,8 +7,8 @@ import pytest
 from becket_coil.spice import log_errors
 from becket_coil.waveform import WaveformError
 from benches.start import (BAND, FORCED, REJECTED_ITERATE, TOUCH, StartError, branch_ratio, crossings,
-                           final_current, open_loop, physical, read_standby, read_sweep, release,
-                           threshold)
+                           check_standby_branch, final_current, open_loop, physical, read_standby,
+                           read_sweep, release, threshold)
 from benches.start_margin import probe_deck, share
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -319,3 +319,43 @@ def test_points_outside_the_rails_are_dropped_only_where_no_crossing_can_hide():
     many[700:760] = -2.58
     with pytest.raises(StartError, match="60 of 901"):
         physical(FORCED_LINE, many, -0.6, 2.4)
+
+
+def test_points_outside_the_rails_up_to_a_twentieth_of_the_sweep():
+    returned = 1.2 + 0.3 * (1.2 - FORCED_LINE)
+    inside = returned.copy()
+    inside[700:745] = -2.58  # 45 of 901 points
+    assert np.count_nonzero(~physical(FORCED_LINE, inside, -0.6, 2.4)) == 45
+    past = returned.copy()
+    past[700:746] = -2.58
+    with pytest.raises(StartError, match="46 of 901"):
+        physical(FORCED_LINE, past, -0.6, 2.4)
+
+
+# STANDBY BRANCH
+DOWN = np.linspace(1.8, 1.69, 12)
+
+
+@pytest.mark.parametrize("standby, first", [(80e-6 * 1.0099, 80e-6), (80e-6, 80e-6 * 0.9901)])
+def test_standby_within_a_percent_of_the_wake_is_taken(standby, first):
+    current = first * (1 - 0.1 * (1.8 - DOWN))
+    check_standby_branch(80e-6, standby, DOWN, current)
+
+
+@pytest.mark.parametrize("standby, first, name", [(80e-6 * 1.0101, 80e-6, "standby operating point"),
+                                                  (80e-6, 80e-6 * 0.9899, "first point")])
+def test_standby_just_past_a_percent_of_the_wake_fails(standby, first, name):
+    current = first * (1 - 0.1 * (1.8 - DOWN))
+    with pytest.raises(StartError, match=name):
+        check_standby_branch(80e-6, standby, DOWN, current)
+
+
+@pytest.mark.parametrize("drop, fails", [(0.099, False), (0.101, True)])
+def test_down_sweep_may_not_jump_a_tenth(drop, fails):
+    current = np.full(len(DOWN), 80e-6)
+    current[6:] *= 1 - drop
+    if fails:
+        with pytest.raises(StartError, match="jumps by 10.1% at 1.74 V"):
+            check_standby_branch(80e-6, 80e-6, DOWN, current)
+    else:
+        check_standby_branch(80e-6, 80e-6, DOWN, current)

@@ -54,9 +54,8 @@ def checked(scale, values, error, least, names=("time", "current"), unit="sample
     at least `least` long, finite, and the scale rises strictly."""
     scale = np.asarray(scale, dtype=float)
     values = np.asarray(values, dtype=float)
-    count = {3: "three", 10: "ten"}.get(least, str(least))
     if scale.ndim != 1 or scale.shape != values.shape or len(scale) < least:
-        raise error(f"{names[0]} and {names[1]} must be 1-D arrays of one length, {count} {unit} at least")
+        raise error(f"{names[0]} and {names[1]} must be 1-D arrays of one length, {least} {unit} at least")
     if not (np.all(np.isfinite(scale)) and np.all(np.isfinite(values))):
         raise error(f"the {names[0]} or the {names[1]} holds a value that is not finite")
     if np.any(np.diff(scale) <= 0):

@@ -61,7 +61,7 @@ def test_sweep_that_never_crosses():
 
 @pytest.mark.parametrize("forced, returned, message", [
     (FORCED_LINE, FORCED_LINE[:-1], "one length"),
-    (FORCED_LINE[:2], FORCED_LINE[:2], "three points"),
+    (FORCED_LINE[:2], FORCED_LINE[:2], "3 points"),
     (FORCED_LINE, np.where(FORCED_LINE > 1, np.nan, FORCED_LINE), "not finite"),
     (FORCED_LINE[::-1], FORCED_LINE, "does not rise"),
 ])

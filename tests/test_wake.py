@@ -161,7 +161,7 @@ def test_ten_evenly_spaced_samples():
 # BAD INPUT
 @pytest.mark.parametrize("time, current, message", [
     (TIME, steady()[:-1], "one length"),
-    (TIME[:9], np.full(9, FULL), "ten samples"),
+    (TIME[:9], np.full(9, FULL), "10 samples"),
     (TIME.reshape(1, -1), steady().reshape(1, -1), "1-D"),
 ])
 def test_bad_arrays(time, current, message):

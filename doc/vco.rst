@@ -638,8 +638,8 @@ commit 53b5ad9. A tt run of 300 us in ``tests/test_wake.py`` gives the same fina
 Start-up
 --------
 
-The reference has a zero-current state as well as its operating point, and the start-up branch
-(Bias) must leave the operating point as the only equilibrium. The start bench checks this on
+Without its start-up branch (Bias) the reference has a zero-current state as well as its operating
+point, and the branch must leave the operating point as the only equilibrium. The start bench checks this on
 vco_core with en_osc low, at code 15 and vctrl 0.2 V, at every corner and in the 30 mismatch
 samples. It reads the supply current, which a layout keeps at its port, and gives every current
 as a ratio to the standby current that the osc bench starts from: the operating point set from
@@ -692,7 +692,7 @@ Results
 ~~~~~~~
 
 On the schematic of commit c6f29a1, in ``signoff sim signoff/vco.toml start --schematic
---samples 30`` with the bench as committed, every start row is met. Every corner and sample has
+--samples 30`` with the bench of commit e64225c, every start row is met. Every corner and sample has
 one crossing, at its standby current within 0.07%. branch_ratio lies between 1.0003 and 1.0012, and
 the wake, the ramp and the dip each end within 0.002% of standby. No corner or sample fails a row,
 so the case that a fix answers did not show on today's design.
@@ -733,11 +733,12 @@ below the hand figure.
 We tried a weaker sink before keeping this one. Two such nfets in series halved the share where
 the start-up acts (16% at sf_1v7_m40, 6.5% at tt) and saved 1.7 uA of standby. But the start-up
 then lets go of the wake later, and bias_wake rose from 0.377 us to 0.675 us at ss_1v7_125 in a
-spec run of that schematic (not committed), which spends half of the row's margin. Every row of the start bench already holds
-with one sink, so we kept it. We also considered hysteresis in the comparator, but a Schmitt stage
-has two states between its thresholds, and ngspice's ``.dc`` sweep of the broken loop did not
-follow the held one: sweeps up and down gave the same curve although two operating points exist
-at 1.385 V of the forced line at tt. The crossing count could not be trusted with it.
+spec run of that schematic (not committed), which spends half of the row's margin. Every row of the
+start bench already holds with one sink, so we kept it. We also tried hysteresis, a second sink of
+the same size switched on by the start-up's output. It has two states between its thresholds, and
+ngspice's ``.dc`` sweep of the broken loop did not follow the held one: sweeps up and down gave the
+same curve although two operating points exist at 1.385 V of the forced line at tt. The crossing
+count could not be trusted with it, so it was not kept either.
 
 The state seen at commit 1b72699 is such a spurious root. We ran ``signoff sim signoff/vco.toml
 osc_mc --schematic --samples 30`` on that commit again, and the same four samples (12, 24, 25 and

@@ -63,8 +63,10 @@ def main():
     figures = {
         "srf_ghz": measured.srf_hz / 1e9,
         "q_2g4": measured.q,
-        "l_err_pct": abs(measured.l_h - l_closed) / l_closed * 100,
-        "q_err_pct": abs(measured.q - q_closed) / q_closed * 100,
+        "l_err_pct": abs(measured.l_h - l_lumped) / l_lumped * 100,
+        "q_err_pct": abs(measured.q - q_lumped) / q_lumped * 100,
+        "l_seg_err_pct": abs(measured.l_h - l_closed) / l_closed * 100,
+        "q_seg_err_pct": abs(measured.q - q_closed) / q_closed * 100,
         "c_ratio": winding / lumped.differential()["cf"],
         "srf_diff_ghz": differential / 1e9,
         "l_2g4_nh": measured.l_h * 1e9,

@@ -42,14 +42,25 @@ def test_bench_prints_every_row_figure(tmp_path):
     values = figures(result.stdout)
     for name in FIGURES:
         assert name in values
-    # the same fixture read at tt in tests/test_merge.py; both errors sit well inside 10%
-    assert values["l_err_pct"] < 2 and values["q_err_pct"] < 2
+    # the same fixture read at tt in tests/test_merge.py, against the segmented model
+    assert values["l_seg_err_pct"] < 2 and values["q_seg_err_pct"] < 2
     assert values["c_ratio"] == pytest.approx(334.340 / values["cf_ff"], rel=1e-3)
     assert values["srf_diff_ghz"] > values["srf_ghz"] > 4.8
     # a 1.8 pF tank on the segmented coil resonates where the closed form puts it, and above the
     # lumped closed form, which counts every capacitance at the port voltage
     assert values["f_tank_ghz"] == pytest.approx(values["f_tank_closed_ghz"], rel=0.01)
     assert values["f_tank_ghz"] > 1.03 * values["f_tank_lumped_ghz"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the lumped model counts the winding's capacitance at the "
+                   "port voltage, so its L and Q lie far from Y11 (signoff/pending)")
+def test_row_figures_compare_y11_with_the_lumped_model(tmp_path):
+    result = run_bench(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["l_err_pct"] == pytest.approx(abs(values["l_2g4_nh"] / values["l_lumped_nh"] - 1) * 100, rel=1e-3)
+    assert values["q_err_pct"] == pytest.approx(abs(values["q_2g4"] / values["q_lumped"] - 1) * 100, rel=1e-3)
+    assert values["l_err_pct"] < 10 and values["q_err_pct"] < 10
 
 
 @pytest.mark.parametrize("drop", ["SIGNOFF_NETLIST", "SIGNOFF_TEMP"])

@@ -335,10 +335,16 @@ def test_merged_extraction_agrees_with_the_closed_form(tmp_path):
     l_closed, q_closed = model.l_q()
     assert measured.l_h == pytest.approx(l_closed, rel=0.02)
     assert measured.q == pytest.approx(q_closed, rel=0.03)
-    # the lumped closed form, which counts every capacitance at the port voltage, reads L far higher
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the lumped model counts the winding's capacitance at the "
+                   "port voltage (signoff/pending)")
+def test_merged_extraction_agrees_with_the_lumped_model(tmp_path):
+    merged, _, _ = merge(EXTRACTED, INFO)
+    measured = read_back(tmp_path, merged)
     l_lumped, q_lumped = coil_model(INFO).l_q()
-    assert l_lumped > 1.08 * measured.l_h
-    assert q_lumped < 0.85 * measured.q
+    assert measured.l_h == pytest.approx(l_lumped, rel=0.1)
+    assert measured.q == pytest.approx(q_lumped, rel=0.1)
 
 
 def test_merge_follows_the_resistor_corner():

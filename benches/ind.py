@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from becket_coil.inductor.merge import MergeError, merge, winding_capacitance
-from becket_coil.inductor.model import Corner, coil_inductance, coil_model, crowding_onset
+from becket_coil.inductor.model import Corner, coil_inductance, coil_model, crowding_onset, segment_voltages
 from becket_coil.inductor.geometry import CoilParams
 from becket_coil.inductor.segmented import HALVES
 from becket_coil.inductor.yparams import YParamError, ac_differential, ac_y11, reading, self_resonance
@@ -44,7 +44,8 @@ def main():
     merged, model, chain = merge(extracted, info, corner)
     (workdir / "merged.spice").write_text(merged)
     groups = {half: [chain.nodes[net] for net in model.segments[half]] for half in HALVES}
-    winding = winding_capacitance(extracted, groups, "vss")
+    voltages = {chain.nodes[net]: value for net, value in segment_voltages(info).items() if net in chain.nodes}
+    winding = winding_capacitance(extracted, groups, "vss", voltages)
     include = [f".include {header}", f".include {workdir / 'merged.spice'}"]
 
     # Y11 with port n grounded, the differential admittance, and the coil across a fixed tank

@@ -247,9 +247,10 @@ def test_half_circuit_of_table_one_by_hand():
     #   3572 um * 155 aF/um / (2.8 + 0.5) um = 167.776 fF between the sidewalls
     #   1000 um2 * 68.33 aF/um2 + 100 um * (82.82 + 46.98) aF/um = 81.310 fF at the crossings
     #   Cs = 249.086 fF port to port, so 2 Cs = 498.17 fF to the centre tap
-    # his Cf / our 2 Cf = 179 / (2 * 342.431 fF of coil_model) = 179 / 684.86 = 0.2614
-    # Fr: 1 / (2 pi sqrt(5.111 nH * 684.86 fF)) = 2.690 GHz, and the sweep's Fr must agree. Cf in place
-    #   of 2 Cf gives 3.804 GHz, and Ls in place of Ls/2 gives 1.902 GHz.
+    # his Cf / our 2 Cf = 179 / (2 * 99.963 fF of coil_model) = 179 / 199.927 = 0.8953
+    # Fr: 1 / (2 pi sqrt(5.111 nH * 199.927 fF)) = 4.979 GHz, and the sweep's Fr must agree within 5%,
+    #   because Cf is read at 2.4 GHz and its share through the substrate shrinks towards Fr. Cf in
+    #   place of 2 Cf gives 7.041 GHz, and Ls in place of Ls/2 gives 3.521 GHz.
     row = table_one_first_row()
     figures, reason = compare.ours(row, compare.table_frequency(row))
     assert reason is None
@@ -258,10 +259,11 @@ def test_half_circuit_of_table_one_by_hand():
     assert half["ls"] == pytest.approx(5.111, rel=1e-3)
     assert figures["cs"] == pytest.approx(249.086, rel=1e-4)
     assert half["cs"] == pytest.approx(498.17, rel=1e-4)
-    assert half["cf"] == pytest.approx(684.86, rel=1e-4)
-    assert float(row.values["cf"]) / half["cf"] == pytest.approx(0.2614, abs=5e-4)
-    assert compare.lc_resonance(half["ls"], half["cf"]) == pytest.approx(2.690, rel=1e-3)
-    assert half["fr"] == pytest.approx(2.690, rel=0.01)
+    assert half["cf"] == pytest.approx(199.927, rel=1e-4)
+    assert float(row.values["cf"]) / half["cf"] == pytest.approx(0.8953, abs=5e-4)
+    assert compare.lc_resonance(half["ls"], half["cf"]) == pytest.approx(4.979, rel=1e-3)
+    assert half["fr"] == pytest.approx(4.979, rel=0.05)
+    assert half["fr"] != pytest.approx(7.041, rel=0.05) and half["fr"] != pytest.approx(3.521, rel=0.05)
     assert half["rs"] == pytest.approx(figures["rs"] / 2) and half["rf"] == pytest.approx(figures["rf"] / 2)
     assert half["q"] == figures["q"]
 
@@ -327,9 +329,10 @@ def test_printed_half_circuit_and_gap(capsys):
         return line[len(label):].split()[0]
 
     assert first_cell("lumped Ls/2 nH") == "5.11"
-    assert first_cell("lumped 2 Cf fF") == "685"
-    assert first_cell("  between the halves fF") == "498"
-    assert first_cell("his Cf / lumped 2 Cf") == "0.261"
+    assert first_cell("lumped 2 Cf fF") == "200"
+    assert first_cell("  between the halves as drawn fF") == "498"
+    assert first_cell("  weighted between the halves fF") == "136"
+    assert first_cell("his Cf / lumped 2 Cf") == "0.895"
     assert first_cell("his 1/(2 pi sqrt(Ls Cf)) GHz") == "5.41"
     headings = next(index for index, line in enumerate(lines) if line.startswith("table  row  ") and "Ls nH" in line)
     assert lines[headings + 1].split() == ["half"] * 4 + ["either"] * 2

@@ -44,16 +44,14 @@ def test_bench_prints_every_row_figure(tmp_path):
         assert name in values
     # the same fixture read at tt in tests/test_merge.py, against the segmented model
     assert values["l_seg_err_pct"] < 2 and values["q_seg_err_pct"] < 2
-    assert values["c_ratio"] == pytest.approx(334.340 / values["cf_ff"], rel=1e-3)
+    # Magic's winding capacitance at the segments' voltages, tests/test_merge.py
+    assert values["c_ratio"] == pytest.approx(98.9777 / values["cf_ff"], rel=1e-3)
     assert values["srf_diff_ghz"] > values["srf_ghz"] > 4.8
-    # a 1.8 pF tank on the segmented coil resonates where the closed form puts it, and above the
-    # lumped closed form, which counts every capacitance at the port voltage
+    # a 1.8 pF tank on the segmented coil resonates where both closed forms put it
     assert values["f_tank_ghz"] == pytest.approx(values["f_tank_closed_ghz"], rel=0.01)
-    assert values["f_tank_ghz"] > 1.03 * values["f_tank_lumped_ghz"]
+    assert values["f_tank_ghz"] == pytest.approx(values["f_tank_lumped_ghz"], rel=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the lumped model counts the winding's capacitance at the "
-                   "port voltage, so its L and Q lie far from Y11 (signoff/pending)")
 def test_row_figures_compare_y11_with_the_lumped_model(tmp_path):
     result = run_bench(tmp_path)
     assert result.returncode == 0, result.stderr
@@ -107,6 +105,6 @@ def test_budget_figures_against_the_bench(tmp_path):
     model = segmented_model(json.loads((FIXTURES / "ind_diff.json").read_text()))
     assert single_ended_resonance(model) / 1e9 == pytest.approx(values["srf_ghz"], rel=0.1)
     assert model.l_q()[1] == pytest.approx(values["q_2g4"], rel=0.1)
-    # half the self-resonance, or Q from the lumped model, would be caught
+    # half the self-resonance, or Q of the bare metal, would be caught
     assert single_ended_resonance(model) / 2e9 != pytest.approx(values["srf_ghz"], rel=0.1)
-    assert values["q_lumped"] != pytest.approx(values["q_2g4"], rel=0.1)
+    assert values["q_bare"] != pytest.approx(values["q_2g4"], rel=0.1)

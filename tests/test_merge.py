@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from becket_coil.inductor.merge import MergeError, find_chain, merge, winding_capacitance
-from becket_coil.inductor.model import Corner, coil_model
+from becket_coil.inductor.model import Corner, coil_model, segment_voltages
 from becket_coil.inductor.segmented import HALVES, effective_capacitance, lumped_voltages, segmented_model
 from becket_coil.inductor.yparams import ac_differential, ac_y11, reading, self_resonance
 
@@ -204,6 +204,26 @@ def test_winding_capacitance_of_the_fixture():
         winding_capacitance(EXTRACTED, ports_only, "vss")
 
 
+def test_winding_capacitance_at_the_voltages_of_the_segments():
+    # differential drive, each node at its segment's mean voltage (segment_voltages)
+    # between the halves, C x (v_a - v_b)^2: Cw43 p4-n4 142.51 x 0.214587 = 30.5808, and the pairs
+    #   10.4594 x 0.224927, 10.912 x 0.232842, 4.588 x 0.305473 and 0.868 x 0.142822, each twice,
+    #   2 x 6.41885 = 12.8377, so 43.4185 fF
+    # to vss, C x mean v^2: p and n 8.56219 x 0.25, p1 and n1 30.5098 x 0.243985, p2 and n2
+    #   50.3732 x 0.180324, p3 and n3 48.6608 x 0.108298, p5 and n5 35.3068 x 0.021836, p6 and n6
+    #   51.0936 x 0.004343, each twice, 49.8614, with p4 39.1886 and n4 65.4406 x 0.054457, 5.6978,
+    #   so 55.5592 fF
+    # 43.4185 + 55.5592 = 98.9777 fF, against 334.2641 fF with every node at its port's voltage
+    _, model, chain = merge(EXTRACTED, INFO)
+    voltages = {chain.nodes[net]: value for net, value in segment_voltages(INFO).items() if net in chain.nodes}
+    value = winding_capacitance(EXTRACTED, groups(model, chain), "vss", voltages) * 1e15
+    assert value == pytest.approx(98.9777, rel=1e-4)
+    assert value != pytest.approx(334.2641, rel=0.5)
+    del voltages[chain.nodes["p3"]]
+    with pytest.raises(MergeError, match=f"no voltage for node {chain.nodes['p3']}"):
+        winding_capacitance(EXTRACTED, groups(model, chain), "vss", voltages)
+
+
 def test_winding_capacitance_needs_the_capacitance_between_the_halves():
     _, model, chain = merge(EXTRACTED, INFO)
     text = EXTRACTED
@@ -337,8 +357,6 @@ def test_merged_extraction_agrees_with_the_closed_form(tmp_path):
     assert measured.q == pytest.approx(q_closed, rel=0.03)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the lumped model counts the winding's capacitance at the "
-                   "port voltage (signoff/pending)")
 def test_merged_extraction_agrees_with_the_lumped_model(tmp_path):
     merged, _, _ = merge(EXTRACTED, INFO)
     measured = read_back(tmp_path, merged)

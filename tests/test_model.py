@@ -1,3 +1,4 @@
+import copy
 import math
 
 import pytest
@@ -6,7 +7,7 @@ from becket_coil.inductor.geometry import CoilParams
 from becket_coil.kit import KitError
 from becket_coil.inductor.layout import build
 from becket_coil.inductor.model import (Corner, coil_inductance, coil_model, crowding_onset,
-                                        current_sheet_inductance, skin_factor)
+                                        current_sheet_inductance, segment_voltages, skin_factor, voltage_profile)
 
 
 # the reference coil of the hand calculations: two turns of 30 um around 210 um, no shunt
@@ -97,19 +98,89 @@ def test_cs_against_a_hand_sum(default_info):
     assert model.cs * 1e15 != pytest.approx(55.403 + 7.788, rel=0.05)
 
 
-def test_closed_form_is_the_pi_model_admittance(default_info):
-    # Y11 written out again: series branch with Cs, plus port p's oxide and substrate branch
+def test_voltage_profile_against_hand_values(default_info):
+    # Each half has a 91 um lead at its port's voltage and 1088 um of spiral, 2176 um in all, along
+    # which the voltage falls evenly, so the spiral of p spans s = 0 to 0.5.
+    #   mean (1 - s)^2 = (91 + 1088 x 7/12) / 1179 = 0.615494, mean s (1 - s) = 1088 / 6 / 1179 = 0.153803,
+    #   mean s^2 = 1088 / 12 / 1179 = 0.076901, and n mirrors p
+    # Left side: the outer turn of p at height y has walked 120 + (y + 152) um, the inner turn of n
+    #   848 - y um from its end, so s_n - s_p = 1 - 1120 / 2176 = 0.48529 at every y, squared 0.23551.
+    # The crossing's middle lies 592 um along either half, s_n - s_p = 1 - 2 x 592 / 2176 = 0.45588,
+    #   squared 0.20783.
+    profile = voltage_profile(default_info)
+    assert profile.ground["p"] == pytest.approx((0.615494, 0.153803, 0.076901), rel=1e-5)
+    assert profile.ground["n"] == pytest.approx((0.076901, 0.153803, 0.615494), rel=1e-5)
+    assert profile.facing == pytest.approx(0.23551, rel=0.01)
+    assert profile.crossing == pytest.approx(0.20783, rel=1e-4)
+    # with the leads counted along the spiral, or the ports' full voltage, the figures move by more
+    assert profile.ground["p"][0] != pytest.approx(7 / 12, rel=0.02)
+    assert profile.facing != pytest.approx(1.0, rel=0.5)
+
+
+def test_voltage_profile_refuses_a_record_it_cannot_place(default_info):
+    leads_only = copy.deepcopy(default_info)
+    for half in ("p", "n"):
+        for segment in leads_only["segments"][half]:
+            for bar in segment["bars"]:
+                bar["part"] = "lead"
+    with pytest.raises(ValueError, match="no winding beyond the leads"):
+        voltage_profile(leads_only)
+    no_crossing = copy.deepcopy(default_info)
+    for segment in no_crossing["segments"]["n"]:
+        for bar in segment["bars"]:
+            if bar["part"] == "crossing 0":
+                bar["part"] = "turn 1"
+    with pytest.raises(ValueError, match="half n has no bar of crossing 0"):
+        voltage_profile(no_crossing)
+    apart = copy.deepcopy(default_info)
+    apart["params"]["spacing"] = 3.0
+    with pytest.raises(ValueError, match="faces met5 of n"):
+        voltage_profile(apart)
+
+
+def test_segment_voltages_in_differential_drive(default_info):
+    # the pin at the port, +0.5 V; p1 holds 75 um of lead at 0.5 V and 60 um of spiral from s = 0 to
+    # 60 / 2176 = 0.027574, where 0.5 - s falls to 0.472426: mean (75 x 0.5 + 60 x 0.486213) / 135 = 0.493873
+    voltages = segment_voltages(default_info)
+    assert voltages["p"] == pytest.approx((0.5, 0.25))
+    assert voltages["p1"][0] == pytest.approx(0.493873, rel=1e-5)
+    assert voltages["n1"][0] == pytest.approx(-voltages["p1"][0], rel=1e-9)
+    assert voltages["ct"][0] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_closed_form_against_hand_values(default_info):
+    # at 2.4 GHz, omega = 1.50796e10 rad/s, with the branches of test_cf_and_rf_against_hand_values
+    #   b_p = 1 / (165.594 - j 272.341) = 1.63000e-3 + j 2.68077e-3 S
+    #   b_n = 1 / (180.140 - j 259.997) = 1.80052e-3 + j 2.59870e-3 S
+    # Cs as seen: 55.403 fF facing x 0.23585 + 130.782 fF of crossing x 0.20783 = 40.247 fF,
+    #   j omega 40.247 fF = j 6.06909e-4 S
+    # series: 1 / (3.02396 + j omega 1.95689 nH) = 1 / (3.02396 + j 29.5091) = 3.43659e-3 - j 3.353571e-2 S
+    # Y11 = series + j 6.06909e-4 + 0.615494 b_p + 0.076901 b_n = 4.578307e-3 - j 3.107896e-2 S
+    # L = 1 / (omega x 3.107896e-2) = 2.13373 nH, Q = 3.107896e-2 / 4.578307e-3 = 6.7883
     model = coil_model(default_info)
-    omega = 2 * math.pi * 2.4e9
-    half = model.halves["p"]
-    bulk = 1 / (1 / half.substrate_r + 1j * omega * half.substrate_c)
-    y = (1 / (model.rs + 1j * omega * model.ls) + 1j * omega * model.cs
-         + 1 / (1 / (1j * omega * half.oxide_c) + bulk))
+    assert model.cs_seen() * 1e15 == pytest.approx(40.247, rel=1e-3)
     l_closed, q_closed = model.l_q()
-    assert l_closed * 1e9 == pytest.approx(-1e9 / (omega * y.imag), rel=1e-9)
-    assert q_closed == pytest.approx(-y.imag / y.real, rel=1e-9)
+    assert l_closed * 1e9 == pytest.approx(2.13373, rel=1e-4)
+    assert q_closed == pytest.approx(6.7883, rel=1e-4)
+    # every capacitance at the port's voltage, as the pi form counted it before, reads far off
+    omega = 2 * math.pi * 2.4e9
+    full = 1 / complex(3.02396, 29.5091) + 1j * omega * model.cs + 1 / complex(165.594, -272.341)
+    assert -1e9 / (omega * full.imag) != pytest.approx(l_closed * 1e9, rel=0.05)
+    assert -full.imag / full.real != pytest.approx(q_closed, rel=0.1)
     assert l_closed > model.ls
     assert q_closed < omega * model.ls / model.rs
+
+
+def test_closed_form_is_the_pi_form_with_port_n_grounded(default_info):
+    model = coil_model(default_info)
+    (y11, y12), (y21, y22) = model.admittance_matrix()
+    assert y12 == y21
+    assert model.y11() == y11
+    # symmetric halves give a symmetric two-port, but for the crossunder on n
+    assert abs(y22 / y11 - 1) < 0.02
+    assert model.differential_admittance() == pytest.approx((y11 - y12 - y21 + y22) / 4, rel=1e-12)
+    tank = model.tank_admittance(2.4e9, 1e-12)
+    assert (tank - model.differential_admittance()).imag == pytest.approx(2 * math.pi * 2.4e9 * 1e-12, rel=1e-9)
 
 
 def test_substrate_branch_against_hand_values(default_info):
@@ -138,28 +209,28 @@ def test_cf_and_rf_against_hand_values(default_info):
     # at 2.4 GHz, omega = 1.50796e10 rad/s
     # half p: 1 / (omega x 269.054 fF) = 246.473 ohm in series with 169.635 ohm || 61.067 fF
     #   169.635 / (1 + j omega R C) with omega R C = 0.156213: 165.594 - j 25.868 ohm
-    #   branch p = 165.594 - j 272.341 ohm
+    #   branch p = 165.594 - j 272.341 ohm, b_p = 1.63000e-3 + j 2.68077e-3 S
     # half n: 1 / (omega x 286.015 fF) = 231.857 ohm, 184.536 || 56.136 fF = 180.140 - j 28.140 ohm
-    #   branch n = 180.140 - j 259.997 ohm
-    # in series: 345.734 - j 532.338 ohm, admittance 8.58081e-4 + j 1.321213e-3 S
-    # Rf = 1 / 8.58081e-4 = 1165.39 ohm, Cf = Cs + 1.321213e-3 / omega = 186.185 + 87.616 = 273.801 fF
+    #   branch n = 180.140 - j 259.997 ohm, b_n = 1.80052e-3 + j 2.59870e-3 S
+    # In differential drive a half's lead sits at 0.5 V and its spiral falls from 0.5 V to 0, so the
+    # branch counts (91 x 0.25 + 1088 / 12) / 1179 = 0.0961975 of its admittance:
+    #   0.0961975 x (b_p + b_n) = 3.30008e-4 + j 5.07872e-4 S, and j omega 40.247 fF = j 6.06909e-4 S
+    # Rf = 1 / 3.30008e-4 = 3030.23 ohm, Cf = 1.114781e-3 / omega = 73.926 fF
     form = coil_model(default_info).differential()
-    assert form["rf"] == pytest.approx(1165.39, rel=0.02)
-    assert form["cf"] * 1e15 == pytest.approx(273.801, rel=0.02)
-    assert form["rf"] == pytest.approx(1165.39, rel=1e-4)
-    assert form["cf"] * 1e15 == pytest.approx(273.801, rel=1e-4)
-    # one branch alone instead of the two in series, or Cs left out, misses by far more than 2%
-    assert 1 / (1 / complex(165.594, -272.341)).real != pytest.approx(form["rf"], rel=0.02)
-    assert 87.616 != pytest.approx(form["cf"] * 1e15, rel=0.02)
+    assert form["rf"] == pytest.approx(3030.23, rel=1e-4)
+    assert form["cf"] * 1e15 == pytest.approx(73.926, rel=1e-4)
+    # the two branches in series at the ports' voltage, or Cs counted in full, miss by far more
+    assert 1165.39 != pytest.approx(form["rf"], rel=0.1)
+    assert (186.185 + 5.07872e-4 / 1.50796e10 * 1e15) != pytest.approx(form["cf"] * 1e15, rel=0.1)
 
 
-def test_differential_form_reduces_the_two_substrate_branches_in_series(default_info):
+def test_differential_form_is_the_differential_drive(default_info):
     model = coil_model(default_info)
     omega = 2 * math.pi * model.frequency
-    series = 1 / model.substrate_branch("p", omega) + 1 / model.substrate_branch("n", omega)
+    shunt = model.differential_admittance() - 1 / (model.rs + 1j * omega * model.ls)
     form = model.differential()
-    assert form["cf"] * 1e15 == pytest.approx((model.cs + (1 / series).imag / omega) * 1e15, rel=1e-9)
-    assert form["rf"] == pytest.approx(1 / (1 / series).real, rel=1e-9)
+    assert form["cf"] == pytest.approx(shunt.imag / omega, rel=1e-9)
+    assert form["rf"] == pytest.approx(1 / shunt.real, rel=1e-9)
 
 
 def test_model_refuses_an_unknown_resistor_corner(default_info):

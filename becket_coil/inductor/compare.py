@@ -164,13 +164,6 @@ def read_fixture(path, document):
 
 
 # OUR FIGURES
-def differential_admittance(model, frequency):
-    """Y between p and n of the pi model with the centre tap open, at each frequency in Hz."""
-    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-    shunt = 1 / (1 / model.substrate_branch("p", omega) + 1 / model.substrate_branch("n", omega))
-    return 1 / (model.rs + 1j * omega * model.ls) + 1j * omega * model.cs + shunt
-
-
 def resonance(frequency, admittance):
     """First rising zero crossing of Im Y in Hz, or None when Im Y stays below zero over the sweep."""
     susceptance = np.asarray(admittance).imag
@@ -235,11 +228,11 @@ def geometry_record(params):
 def _lumped(params, frequency):
     model = coil_model(geometry_record(params), CORNER, frequency)
     circuit = model.differential()
-    admittance = differential_admittance(model, [frequency])[0]
-    resonant = resonance(SWEEP, differential_admittance(model, SWEEP))
+    admittance = complex(model.differential_admittance(frequency))
+    resonant = resonance(SWEEP, model.differential_admittance(SWEEP))
     return dict(ls=circuit["ls"] * 1e9, rs=circuit["rs"], cf=circuit["cf"] * 1e15, rf=circuit["rf"],
                 fr=None if resonant is None else resonant / 1e9, q=-admittance.imag / admittance.real,
-                cs=model.cs * 1e15)
+                cs=model.cs * 1e15, cs_seen=model.cs_seen() * 1e15)
 
 
 def ours(row, frequency):
@@ -317,8 +310,9 @@ def half_circuit(figures):
     half = dict(figures)
     for name, factor in HALF.items():
         half[name] = figures[name] * factor
-    if "cs" in figures:
-        half["cs"] = figures["cs"] * HALF["cf"]
+    for name in ("cs", "cs_seen"):
+        if name in figures:
+            half[name] = figures[name] * HALF["cf"]
     return half
 
 
@@ -470,8 +464,8 @@ def segmented_intro():
         "ports that stores as much energy as all of them do at the voltages the coil itself sets along the",
         "winding in differential drive (effective_capacitance), with the oxide to the substrate taken",
         "without the substrate behind it. The lumped count is the same capacitance with every segment at",
-        "its port's voltage (lumped_voltages), which is how a lumped model counts it. L and C are converted",
-        f"to the half circuit like Ls and Cf ({conversion('ls', 'L')} and {conversion('cf', 'C')}).",
+        "its port's voltage (lumped_voltages), as a model that lumps it at the ports would count it. L and",
+        f"C are converted to the half circuit like Ls and Cf ({conversion('ls', 'L')} and {conversion('cf', 'C')}).",
         "",
         "Yang reads his equivalent circuit under differential operation, with the ports in antiphase",
         "(section II, for Figure 2 and Table I), and the measurements of Table II are fitted to the same",
@@ -528,8 +522,9 @@ def half_circuit_table(readings):
         line(f"his Ls / segmented {l_half}", lambda reading: ratio(his(reading, "ls"), reading.segmented_mine["ls"])),
         line("lumped Cf port to port fF", lambda reading: reading.port["cf"]),
         line(f"lumped {cf} fF", lambda reading: reading.mine["cf"]),
-        line("  between the halves fF", lambda reading: reading.mine["cs"]),
-        line("  through the substrate fF", lambda reading: reading.mine["cf"] - reading.mine["cs"]),
+        line("  between the halves as drawn fF", lambda reading: reading.mine["cs"]),
+        line("  weighted between the halves fF", lambda reading: reading.mine["cs_seen"]),
+        line("  weighted through the substrate fF", lambda reading: reading.mine["cf"] - reading.mine["cs_seen"]),
         line(f"segmented {c_half} lumped count fF", lambda reading: reading.segmented_mine["counted"]),
         line("segmented C port to port fF", lambda reading: reading.segmented["cf"]),
         line(f"segmented {c_half} fF", lambda reading: reading.segmented_mine["cf"]),

@@ -114,26 +114,38 @@ def capacitances(text):
     return between
 
 
-def winding_capacitance(text, groups, substrate):
-    """C(P,N) + C(P,sub) C(N,sub) / (C(P,sub) + C(N,sub)) from the capacitor cards.
+def winding_capacitance(text, groups, substrate, voltages=None):
+    """The winding's capacitance across the ports from the capacitor cards, F.
 
-    groups gives the nodes of each half, so a segmented coil is read as the lumped one.
+    groups gives the nodes of each half, port first. Without voltages every node sits at its port's
+    voltage, which gives C(P,N) + C(P,sub) C(N,sub) / (C(P,sub) + C(N,sub)). voltages maps each node
+    to its mean and mean square voltage per volt between the ports in differential drive, and then
+    each capacitance counts the energy it stores at those voltages.
     """
     between = capacitances(text)
     p, n = set(groups["p"]), set(groups["n"])
+    if voltages is not None:
+        missing = sorted(node for node in p | n if node not in voltages)
+        if missing:
+            raise MergeError(f"no voltage for node {', '.join(missing)} of the winding")
     sums = {"pn": 0.0, "p": 0.0, "n": 0.0}
+    seen = {"pn": 0.0, "ground": 0.0}
     for pair, value in between.items():
         if len(pair) != 2:
             continue
         a, b = tuple(pair)
         if (a in p and b in n) or (a in n and b in p):
             sums["pn"] += value
+            if voltages is not None:
+                seen["pn"] += value * (voltages[a][0] - voltages[b][0]) ** 2
         elif substrate in pair:
             other = next(iter(pair - {substrate}))
             if other in p:
                 sums["p"] += value
             elif other in n:
                 sums["n"] += value
+            if voltages is not None and other in p | n:
+                seen["ground"] += value * voltages[other][1]
     port_p, port_n = groups["p"][0], groups["n"][0]
     names = {"pn": (port_p, port_n), "p": (port_p, substrate), "n": (port_n, substrate)}
     for key, value in sums.items():
@@ -142,6 +154,8 @@ def winding_capacitance(text, groups, substrate):
             raise MergeError(f"the netlist has no capacitance between {a} and {b}"
                              + (" or their segments" if key == "pn" else "")
                              + ", so the winding capacitance can't be read")
+    if voltages is not None:
+        return seen["pn"] + seen["ground"]
     return sums["pn"] + sums["p"] * sums["n"] / (sums["p"] + sums["n"])
 
 

@@ -1,6 +1,8 @@
 import math
 from dataclasses import asdict, dataclass
 
+import numpy as np
+
 from becket_coil import kit
 from becket_coil.inductor.crowding import filament_factor
 from becket_coil.inductor.geometry import CoilParams, outer_dimension
@@ -79,11 +81,21 @@ class HalfModel:
 
 
 @dataclass(frozen=True)
+class Profile:
+    """Where the winding sits between the ports: a bar at fraction s of the spiral sees Vp (1 - s) + Vn s."""
+    ground: dict  # half -> mean of (1 - s)^2, s (1 - s) and s^2 over its length
+    facing: float  # mean of (s_n - s_p)^2 over the edges where the halves face each other
+    crossing: float  # the same over the crossings
+
+
+@dataclass(frozen=True)
 class CoilModel:
     frequency: float
     ls: float
     rs: float
-    cs: float
+    cs: float  # F between the halves, facing edges and crossings, as drawn
+    cs_crossing: float  # F of cs in the crossings' overlap
+    profile: Profile
     halves: dict
     skin_met5: float  # AC over DC resistance applied to the winding, the larger of the two below
     skin_met4: float
@@ -98,18 +110,40 @@ class CoilModel:
         bulk = 1 / (1 / half.substrate_r + 1j * omega * half.substrate_c)
         return 1 / (1 / (1j * omega * half.oxide_c) + bulk)
 
+    def cs_seen(self):
+        """The capacitance between the halves that stores their energy across the ports."""
+        facing = self.cs - self.cs_crossing
+        return facing * self.profile.facing + self.cs_crossing * self.profile.crossing
+
+    def admittance_matrix(self, frequency=None):
+        """Y of the pi form between p and n, centre tap open, each capacitance at the voltage it sees.
+
+        A ground branch spread along a half draws i(s) = y V(s), which reaches p as (1 - s) i and n
+        as s i. That keeps the energy of every part of the winding for any pair of port voltages.
+        """
+        omega = 2 * np.pi * np.asarray(self.frequency if frequency is None else frequency, dtype=float)
+        series = 1 / (self.rs + 1j * omega * self.ls) + 1j * omega * self.cs_seen()
+        matrix = [[series, -series], [-series, series]]
+        for half, (outer, mixed, inner) in self.profile.ground.items():
+            branch = self.substrate_branch(half, omega)
+            matrix[0][0] = matrix[0][0] + branch * outer
+            matrix[0][1] = matrix[0][1] + branch * mixed
+            matrix[1][0] = matrix[1][0] + branch * mixed
+            matrix[1][1] = matrix[1][1] + branch * inner
+        return matrix
+
     def y11(self, frequency=None):
         """Y11 of the pi model with port n grounded and the centre tap open."""
-        omega = 2 * math.pi * (frequency or self.frequency)
-        series = 1 / (self.rs + 1j * omega * self.ls) + 1j * omega * self.cs
-        return series + self.substrate_branch("p", omega)
+        return self.admittance_matrix(frequency)[0][0]
+
+    def differential_admittance(self, frequency=None):
+        """Current into p per volt between the ports driven at +0.5 V and -0.5 V."""
+        (a, b), (c, d) = self.admittance_matrix(frequency)
+        return (a - b - c + d) / 4
 
     def tank_admittance(self, frequency, tank):
-        """Current into p per volt between the ports driven at +0.5 V and -0.5 V, with a capacitor tank
-        across them; the substrate branches return to ground."""
-        omega = 2 * math.pi * frequency
-        series = 1 / (self.rs + 1j * omega * self.ls) + 1j * omega * (self.cs + tank)
-        return series + 0.5 * self.substrate_branch("p", omega)
+        """The differential admittance with a capacitor tank across the ports."""
+        return self.differential_admittance(frequency) + 2j * math.pi * frequency * tank
 
     def l_q(self, frequency=None):
         f = frequency or self.frequency
@@ -122,9 +156,8 @@ class CoilModel:
         Yang, Design Considerations of Differential Inductors in CMOS Technology for RFIC, Figure 2.
         """
         omega = 2 * math.pi * self.frequency
-        # the two substrate branches are in series between the ports
-        shunt = 1 / (1 / self.substrate_branch("p", omega) + 1 / self.substrate_branch("n", omega))
-        return dict(ls=self.ls, rs=self.rs, cf=self.cs + shunt.imag / omega, rf=1 / shunt.real)
+        shunt = complex(self.differential_admittance() - 1 / (self.rs + 1j * omega * self.ls))
+        return dict(ls=self.ls, rs=self.rs, cf=shunt.imag / omega, rf=1 / shunt.real)
 
 
 # CONDUCTORS AT A CORNER
@@ -301,6 +334,13 @@ def via_ohm(info, half, conductor):
                for count in crossing["vias"])
 
 
+def crossing_overlap(info, kit_name=kit.DEFAULT_KIT):
+    """Capacitance of the met5-met4 overlap of every crossing, F."""
+    stack = kit.metal_stack(kit_name)
+    return (info["crossing_overlap_um2"] * stack.met5_over_met4
+            + info["crossing_edge_um"] * (stack.met5_edge_to_met4 + stack.met4_edge_to_met5)) * 1e-18
+
+
 def between_halves(info, kit_name=kit.DEFAULT_KIT):
     """Capacitance between the halves, F: facing edges on met5 (and on the shunt) and the crossings."""
     stack = kit.metal_stack(kit_name)
@@ -312,9 +352,120 @@ def between_halves(info, kit_name=kit.DEFAULT_KIT):
         run = run_of(record_bars(info["segments"]["p"] + info["segments"]["n"]), info["shunt"])
         share = run.shunted / run.met5_total
         sidewall += facing * share * stack.met4_sidewall / (spacing + stack.met4_sidewall_offset)
-    overlap = (info["crossing_overlap_um2"] * stack.met5_over_met4
-               + info["crossing_edge_um"] * (stack.met5_edge_to_met4 + stack.met4_edge_to_met5))
-    return (sidewall + overlap) * 1e-18
+    return sidewall * 1e-18 + crossing_overlap(info, kit_name)
+
+
+# VOLTAGE ALONG THE WINDING
+def _bar_length(start, end):
+    return abs(end[0] - start[0]) + abs(end[1] - start[1])
+
+
+def winding_positions(info):
+    """(layer, start, end, part, s at start, s at end) of every bar of each half, port first.
+
+    s runs from 0 at port p to 1 at port n along the spiral's centre line, so a bar sees
+    Vp (1 - s) + Vn s. The current-sheet Ls holds the turns alone, so the leads stay at their
+    port's voltage and the voltage falls evenly along the rest.
+    """
+    bars = {half: [(bar["layer"], tuple(bar["points_um"][0]), tuple(bar["points_um"][1]), bar["part"])
+                   for segment in info["segments"][half] for bar in segment["bars"]] for half in ("p", "n")}
+    total = sum(_bar_length(start, end) for half in bars.values() for _, start, end, part in half if part != "lead")
+    if total <= 0:
+        raise ValueError("the geometry record holds no winding beyond the leads")
+    positions = {}
+    for half, rows in bars.items():
+        walked, placed = 0.0, []
+        for layer, start, end, part in rows:
+            first = walked / total
+            if part != "lead":
+                walked += _bar_length(start, end)
+            last = walked / total
+            if half == "n":
+                first, last = 1 - first, 1 - last
+            placed.append((layer, start, end, part, first, last))
+        positions[half] = placed
+    return positions
+
+
+def _mean(shape, first, last):
+    """Mean of a quadratic in s over a bar where s runs linearly from first to last (Simpson, exact)."""
+    return (shape(first) + 4 * shape((first + last) / 2) + shape(last)) / 6
+
+
+def _along(point, start, end, first, last):
+    axis = 0 if start[1] == end[1] else 1
+    return first + (last - first) * (point - start[axis]) / (end[axis] - start[axis])
+
+
+def voltage_profile(info):
+    """The means of the winding's voltage shape that weight its ground branches and its capacitance
+    between the halves."""
+    positions = winding_positions(info)
+    shapes = (lambda s: (1 - s) ** 2, lambda s: s * (1 - s), lambda s: s * s)
+    ground = {}
+    for half, rows in positions.items():
+        total = sum(_bar_length(start, end) for _, start, end, _, _, _ in rows)
+        ground[half] = tuple(sum(_bar_length(start, end) * _mean(shape, first, last)
+                                 for _, start, end, _, first, last in rows) / total for shape in shapes)
+
+    # facing met5 edges one pitch apart; s differs linearly along them
+    pitch = info["params"]["width"] + info["params"]["spacing"]
+    weighted = facing = 0.0
+    for layer_p, start_p, end_p, _, first_p, last_p in positions["p"]:
+        for layer_n, start_n, end_n, _, first_n, last_n in positions["n"]:
+            if layer_p != "met5" or layer_n != "met5" or _bar_length(start_p, end_p) == 0 \
+                    or _bar_length(start_n, end_n) == 0:
+                continue
+            axis = 0 if start_p[1] == end_p[1] else 1
+            if (0 if start_n[1] == end_n[1] else 1) != axis \
+                    or abs(abs(start_p[1 - axis] - start_n[1 - axis]) - pitch) > 1e-6:
+                continue
+            low = max(min(start_p[axis], end_p[axis]), min(start_n[axis], end_n[axis]))
+            high = min(max(start_p[axis], end_p[axis]), max(start_n[axis], end_n[axis]))
+            if high <= low:
+                continue
+            ends = [_along(x, start_n, end_n, first_n, last_n) - _along(x, start_p, end_p, first_p, last_p)
+                    for x in (low, high)]
+            weighted += (high - low) * (ends[0] ** 2 + ends[0] * ends[1] + ends[1] ** 2) / 3
+            facing += high - low
+    if facing == 0 and info["facing_length_um"] > 0:
+        raise ValueError("no met5 of p faces met5 of n one pitch away, although the record has facing edges")
+
+    # each crossing at the middle of either half's path through it
+    crossings = []
+    for k in range(len(info["crossings"])):
+        middle = {}
+        for half, rows in positions.items():
+            inside = [(first, last) for _, _, _, part, first, last in rows if part == f"crossing {k}"]
+            if not inside:
+                raise ValueError(f"half {half} has no bar of crossing {k}")
+            middle[half] = (inside[0][0] + inside[-1][1]) / 2
+        crossings.append((middle["n"] - middle["p"]) ** 2)
+    return Profile(ground=ground, facing=weighted / facing if facing else 0.0,
+                   crossing=sum(crossings) / len(crossings) if crossings else 0.0)
+
+
+def segment_voltages(info):
+    """Mean voltage and mean square voltage of every segment net, per volt between the ports driven at
+    +0.5 V and -0.5 V."""
+    positions = winding_positions(info)
+    found = {}
+    for half in ("p", "n"):
+        rows = iter(positions[half])
+        for segment in info["segments"][half]:
+            placed = [next(rows) for _ in segment["bars"]]
+            total = sum(_bar_length(start, end) for _, start, end, _, _, _ in placed)
+            if total == 0:
+                raise ValueError(f"segment {segment['net']} of half {half} has no length")
+            mean = sum(_bar_length(start, end) * _mean(lambda s: 0.5 - s, first, last)
+                       for _, start, end, _, first, last in placed) / total
+            square = sum(_bar_length(start, end) * _mean(lambda s: (0.5 - s) ** 2, first, last)
+                         for _, start, end, _, first, last in placed) / total
+            if segment["net"] in found:
+                mean = (found[segment["net"]][0] + mean) / 2
+                square = (found[segment["net"]][1] + square) / 2
+            found[segment["net"]] = (mean, square)
+    return found
 
 
 def coil_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT_KIT):
@@ -338,7 +489,7 @@ def coil_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT_KIT)
             oxide_c=oxide, substrate_r=substrate_r, substrate_c=substrate_c)
     return CoilModel(frequency=frequency, ls=coil_inductance(CoilParams(**info["params"])),
                      rs=halves["p"].resistance + halves["n"].resistance, cs=between_halves(info, kit_name),
-                     halves=halves, skin_met5=conductor.met5_factor, skin_met4=conductor.met4_factor,
+                     cs_crossing=crossing_overlap(info, kit_name), profile=voltage_profile(info), halves=halves, skin_met5=conductor.met5_factor, skin_met4=conductor.met4_factor,
                      crowding_met5=conductor.crowding, rsh_met5=conductor.met5_sheet,
                      rsh_met4=conductor.met4_sheet, dw_met5=conductor.met5_dw, dw_met4=conductor.met4_dw)
 

@@ -297,6 +297,12 @@ gap shown on a planted input, found the cases below. None of them is a change of
      - low
      - Fixed in ``model.py`` and ``merge.py``.
      - None needed.
+   * - C13
+     - The closed-form rows compared Y11 with the segmented model, not the lumped one, which missed
+       it by 21% in L and 58% in Q at tt.
+     - high
+     - Fixed. Each capacitance counts at its voltage.
+     - ind rows, ``tests/test_model.py``.
 
 Review of the tank changes
 --------------------------
@@ -351,8 +357,8 @@ A reading of the tank changes, worked by hand, found these cases.
      - medium
      - Fixed. The coil is cut into segments by rm5 links, every capacitance sits at its own
        segment, and the pieces are coupled by the Greenhouse matrix. On the default coil of
-       commit ec0407e, a 1.8 pF tank resonates 5.0% higher on the segmented coil than on the lumped
-       one, and the extraction agrees with the segmented closed form within 0.2%.
+       commit ec0407e, a 1.8 pF tank on the extraction resonates within 0.2% of the segmented
+       closed form.
      - ``tests/test_merge.py`` (energy weighting by hand, both self-resonances by hand, the merged
        extraction against the closed form); the ind rows at every corner.
 
@@ -382,7 +388,8 @@ before any active cell was drawn.
        stays as Magic gives it, and the ind testbench runs the coil alone. The lead's rm5 link
        now sits at the pin, so the port net holds the pin alone and the lead belongs to the first
        segment. The coil's rows still hold (ind_srf 7.81 GHz at least, ind_q_vs_closed_form
-       6.11% at most, spec run of commit 7ea8a57), and both coil faults are still caught.
+       5.74% at most, ind testbench at every corner on the tree of commit 38bf7ed), and both
+       coil faults are still caught.
      - ``tests/test_merge.py`` (outp and outn with 100 fF of wiring on outp and 50 fF on ct, the
        same netlist under either port names, a missing port name, an unknown shared net); the
        vco_core extraction, not built yet.

@@ -50,9 +50,9 @@ Drawing
 Model
 -----
 
-The generator writes one lumped model of the drawn coil. The pi form is simulated, and the
-differential form (Yang, Design Considerations of Differential Inductors in CMOS Technology for
-RFIC, Figure 2) is reduced from it at 2.4 GHz.
+The generator writes one lumped model of the drawn coil. The pi form is the closed form of the ind
+testbench, and the differential form (Yang, Design Considerations of Differential Inductors in CMOS
+Technology for RFIC, Figure 2) is reduced from it at 2.4 GHz.
 
 - Ls is the current-sheet value, split in halves at the centre tap.
 - Rs is the length of each half in squares times the met5 sheet resistance, plus the met4
@@ -72,6 +72,17 @@ RFIC, Figure 2) is reduced from it at 2.4 GHz.
   10 ohm cm, the value that Xue et al. simulate in Layout Design and Optimization of RF Spiral
   Inductors on Silicon Substrate, section 2. The substrate current returns
   to the guard ring, so the path length is the ring distance.
+- Every capacitance counts at the voltage it sees on the coil. The current-sheet Ls belongs to the
+  turns, so the leads stay at their ports' voltage and the voltage falls evenly along the spiral's
+  centre line. A bar at fraction s of the spiral, counted from port p, then sees
+  Vp (1 - s) + Vn s. A half's substrate branch, spread evenly along its length, gives the two ports
+  the currents of its mean (1 - s)^2, s (1 - s) and s^2, which keeps the energy of every part of
+  the winding for any pair of port voltages. The facing edges count the mean square of the
+  difference in s across them, and each crossing the square of that difference at its middle.
+- The pi form thus has a branch to ground at each port and, between the ports, Cs as seen less the
+  substrate branches' mixed term. Y11 is read from it with port n grounded and the centre tap open,
+  as the testbench reads the extraction, and Cf and Rf come from its admittance between the ports
+  driven at +0.5 V and -0.5 V.
 
 Segments
 --------
@@ -103,13 +114,12 @@ capacitance sits at the voltage of its own segment.
   capacitance between facing segments and the overlap of each crossing sit between the two
   segments that hold them.
 
-The closed form of the ind testbench is the Y11 of this model, solved by nodal analysis. The lumped
-pi model gives L = 2.368 nH and Q = 5.43 at tt, and the segmented model 2.136 nH and 6.76, so the
-lumped form no longer describes the drawn coil. We take the segmented one as right, because it
-stores each capacitance's energy at the voltage that capacitance sees. ``tests/test_merge.py``
-checks the energy weighting against a hand calculation (the ground capacitance counts 0.39 of its
-lumped value, the facing edges about a quarter), and checks both self-resonances against hand
-values. The lumped model is kept for Cf and Rf, for the winding_c_ratio row and for comparison.
+The segmented model is what the merge writes into every netlist. Its Y11, solved by nodal analysis,
+is printed by the ind testbench beside the lumped closed form (``l_seg_err_pct`` and
+``q_seg_err_pct``). Its inductance matrix is the merge's own K cards, so against the merged
+extraction it compares only the capacitances. ``tests/test_merge.py`` checks its energy weighting
+against a hand calculation (the ground capacitance counts 0.39 of its value at the ports, the
+facing edges about a quarter), and checks both self-resonances against hand values.
 
 Merging the model into an extraction
 ------------------------------------
@@ -167,9 +177,6 @@ ec0407e, for the coil of N = 2, W = 30 um, S = 2 um and l_in = 210 um.
    * - segmented closed form, L (nH) and Q
      - 2.136, 6.76
      - 2.164, 4.98
-   * - lumped closed form, L (nH) and Q
-     - 2.368, 5.43
-     - 2.403, 4.10
    * - self-resonance, n grounded (GHz)
      - 11.49
      - 11.50
@@ -182,26 +189,22 @@ ec0407e, for the coil of N = 2, W = 30 um, S = 2 um and l_in = 210 um.
    * - 1.8 pF tank, segmented closed form (GHz)
      - 2.622
      - 2.610
-   * - 1.8 pF tank, lumped closed form (GHz)
-     - 2.486
-     - 2.471
-   * - c_ratio
-     - 1.23
-     - 1.23
 
-The lumped model puts the 1.8 pF tank 5.0% below the segmented one, which is the size of the
-correction. ind_srf, ind_l_vs_closed_form (0.46% at most), ind_q_vs_closed_form (1.44% at most)
-and winding_c_ratio are met at every corner of that run. The stretch row ind_q (at least 8) is
-met only at tt_rclo_1v7_m40 (8.94) and is least at tt_rchi_1v9_125 (4.93).
+ind_srf is met at every corner of that run, and the extraction agrees with the segmented closed
+form within 0.46% in L and 1.44% in Q. The stretch row ind_q (at least 8) is met only at
+tt_rclo_1v7_m40 (8.94) and is least at tt_rchi_1v9_125 (4.93). For this coil at tt the lumped
+closed form gives L = 2.134 nH, Q = 6.79, Cf = 73.9 fF and Rf = 3030 ohm, the hand values of
+``tests/test_model.py``.
 
 Figures of the default coil
 ---------------------------
 
 The default coil (N = 2, W = 40 um, S = 2 um, l_in = 269.08 um, met4 shunt, no shield) signs off
-with drc, lvs and pex outright. The figures below come from ``signoff run signoff/vco.toml --only
-spec`` (signoff 1.6c) on the tree of commit 7ea8a57, where the lead's link sits at the pin. The
-parallel resistance is the budget's, from ``make budget`` on the same tree. The coil has no shield, so its ground branch is the substrate
-branch, which the lumped form reduces to Rf.
+with drc, lvs and pex outright. The figures below come from ``signoff sim signoff/vco.toml ind``
+at each of the 25 corners (signoff 1.6c) on the tree of commit 38bf7ed. The parallel resistance
+is the budget's, from ``make budget`` on the tree of commit 7ea8a57, whose coil is the same. The
+coil has no shield, so its ground branch is the substrate branch, which the lumped form reduces
+to Rf.
 
 .. list-table::
    :header-rows: 1
@@ -219,14 +222,20 @@ branch, which the lumped form reduces to Rf.
      - 2.03
      - 2.98
    * - Cf and Rf of the lumped form (fF, ohm)
-     - 459, 520
-     - 459, 520
+     - 120, 1348
+     - 120, 1348
    * - L from Y11 at 2.4 GHz (nH)
      - 2.978
      - 2.989
    * - Q from Y11 at 2.4 GHz
      - 5.30
-     - 4.56
+     - 4.57
+   * - lumped closed form, L (nH) and Q
+     - 2.924, 5.58
+     - 2.936, 4.78
+   * - segmented closed form, L (nH) and Q
+     - 2.933, 5.61
+     - 2.944, 4.81
    * - omega Ls / Rs
      - 18.7
      - 12.7
@@ -243,11 +252,12 @@ branch, which the lumped form reduces to Rf.
      - 394
      - 290
 
-ind_srf (7.81 GHz at least), ind_l_vs_closed_form (1.52% at most), ind_q_vs_closed_form (6.11% at
-most) and winding_c_ratio (1.45) hold at all 25 corners of that run, and crossunder_open and
-met5_spacing_cut are still caught (``signoff run signoff/vco.toml --only drc,lvs,pex,faults`` on
-the same tree). The stretch row ind_q (at least 8) is missed at every corner, from 4.57 at
-tt_rchi_1v9_125 to 5.97 at tt_rclo_1v7_m40. Q read with port n grounded puts the whole
+ind_srf (7.81 GHz at least), ind_l_vs_closed_form (1.81% to 1.83%), ind_q_vs_closed_form (4.44%
+to 5.74%, the most at tt_rclo_1v7_m40) and winding_c_ratio (1.68) hold at all 25 corners of that
+run. winding_c_ratio counts Magic's capacitance of each segment net at the segment's mean voltage
+in differential drive, as the lumped form counts its own, and Magic's capacitance to vss has no
+substrate behind it, so the ratio lies above 1. The stretch row ind_q (at least 8) is missed at
+every corner, from 4.57 at tt_rchi_1v9_125 to 5.97 at tt_rclo_1v7_m40. Q read with port n grounded puts the whole
 port voltage on the substrate branch of p, so it lies far below omega Ls / Rs. In the differential
 tank the substrate branch sits at the segments' voltages, and it costs about 18% of R_d at the
 worst point (290 ohm against 353 ohm for the metal alone, the segmented model without capacitance).

@@ -440,6 +440,12 @@ before any active cell was drawn.
        with the loop's share held at zero, and each gain change shows its phase margin and t_start
        at the cold corners.
      - The same issue (the loop's offset table, gain and phase margin).
+   * - L6
+     - The drawn pair, bank and varactors, extracted, fail f_high at most corners and the amplitude
+       at the low end of tt_rchi_1v9_125.
+     - high
+     - Open. The fixed MIM is not yet trimmed for them.
+     - The f_high and amplitude rows.
    * - D1
      - Magic's extraction writes one card a finger. The varactors as 70 cards take 31 s to 45 s of
        an osc run against about 1 s as two cards of m=35, so the extracted core would cost 4 to 5

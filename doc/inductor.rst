@@ -106,7 +106,8 @@ capacitance sits at the voltage of its own segment.
   segment's node sits at its electrical middle. The pin is one piece, so its node is the port.
 - The pieces' partial self inductances and their mutual inductances come from the Greenhouse
   matrix over the drawn centre lines (``becket_coil/inductor/greenhouse.py``). The sum over the
-  matrix is 1.959 nH for the default coil, against 1.957 nH from the current sheet.
+  matrix is 2.513 nH for the default coil, against 2.500 nH from the current sheet (ind
+  testbench at tt on the tree of commit 38bf7ed).
 - Every piece has its own met5 and met4 resistance (and the via4 arrays where its layer changes),
   from the same squares, skin factor and corner as the lumped model. The pieces add up to the
   lumped Rs.
@@ -386,9 +387,10 @@ Known limits
 
 - Current crowding across the width is estimated by a 2D filament model of the cross-section
   through the middle of two opposite sides (``becket_coil/inductor/crowding.py``). At tt and
-  2.4 GHz it gives 1.28 for the default coil, below the one-sided skin factor of 1.37, and Rs
+  2.4 GHz it gives 1.33 for the default coil, below the one-sided skin factor of 1.37, and Rs
   takes the larger of the two. The onset of Kuhn and Ibrahim (Analysis of current crowding
-  effects in multiturn spiral inductors), 0.38 GHz here, is printed beside it. The filament model
+  effects in multiturn spiral inductors), 0.28 GHz here, is printed beside it (ind testbench at tt
+  on the tree of commit 38bf7ed). The filament model
   ignores the corners, the crossings and the substrate, and no field solver is installed to check
   it.
 - The substrate resistivity and the current's path are assumptions, and the substrate branch

@@ -37,7 +37,8 @@ Ports and states
      - varactor control, 0.2 V to vdd less 0.2 V, the low end gives the lowest frequency
    * - outp, outn
      - output
-     - tank nodes
+     - tank nodes. Every row is measured with outp and outn unloaded, and a load on them lowers
+       both range ends.
 
 .. list-table::
    :header-rows: 1
@@ -1027,9 +1028,14 @@ minutes, which would need the per-run cost cut before the layout lands.
 Open items
 ----------
 
-- Only the cross-coupled pair is laid out so far, so every row above is met on the schematic only
-  and stands in ``signoff/pending`` for the layout. The wake deck names the mirror's diode by its
-  schematic instance and will need a probe that an extraction keeps.
+- The coil, the cross-coupled pair, the bank and the varactors are laid out, while the reference,
+  the mirror, the loop and vco_core itself are not. Every row above is therefore met on the
+  schematic only and stands in ``signoff/pending`` for the layout. The wake deck names the
+  mirror's diode by its schematic instance and will need a probe that an extraction keeps.
+- With the drawn pair, bank and varactors extracted and the coil model merged into the schematic
+  core, f_high fails at tt and at most corners, and at tt_rchi_1v9_125 the range no longer reaches
+  2.4 GHz. The fixed MIM is not yet trimmed for their capacitance. With the drawn cells extracted,
+  the low end of tt_rchi_1v9_125 also fails the amplitude row.
 - The loop is proportional, so its amplitude follows the share it takes, and its detector's offset
   depends on the process corner. A loop with gain ahead of the steering pair would hold the
   amplitude tighter and lower the current at fs_1v9_125.

@@ -148,6 +148,14 @@ def test_segment_voltages_in_differential_drive(default_info):
     assert voltages["ct"][0] == pytest.approx(0.0, abs=1e-12)
 
 
+def test_segment_voltages_refuse_a_segment_without_length(default_info):
+    record = copy.deepcopy(default_info)
+    pin = record["segments"]["p"][0]["bars"][0]
+    pin["points_um"][1] = list(pin["points_um"][0])
+    with pytest.raises(ValueError, match="segment p of half p has no length"):
+        segment_voltages(record)
+
+
 def test_closed_form_against_hand_values(default_info):
     # at 2.4 GHz, omega = 1.50796e10 rad/s, with the branches of test_cf_and_rf_against_hand_values
     #   b_p = 1 / (165.594 - j 272.341) = 1.63000e-3 + j 2.68077e-3 S

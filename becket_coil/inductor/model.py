@@ -392,9 +392,24 @@ def _mean(shape, first, last):
     return (shape(first) + 4 * shape((first + last) / 2) + shape(last)) / 6
 
 
+def _axis(start, end):
+    return 0 if abs(end[0] - start[0]) > 1e-9 else 1
+
+
 def _along(point, start, end, first, last):
-    axis = 0 if start[1] == end[1] else 1
+    axis = _axis(start, end)
     return first + (last - first) * (point - start[axis]) / (end[axis] - start[axis])
+
+
+def facing_span(start_a, end_a, start_b, end_b, pitch):
+    """(axis, low, high) of the stretch where two parallel bars face each other across one gap of
+    centre-line pitch, or None."""
+    axis = _axis(start_a, end_a)
+    if _axis(start_b, end_b) != axis or abs(abs(start_a[1 - axis] - start_b[1 - axis]) - pitch) > 1e-6:
+        return None
+    low = max(min(start_a[axis], end_a[axis]), min(start_b[axis], end_b[axis]))
+    high = min(max(start_a[axis], end_a[axis]), max(start_b[axis], end_b[axis]))
+    return (axis, low, high) if high > low else None
 
 
 def voltage_profile(info):
@@ -413,17 +428,10 @@ def voltage_profile(info):
     weighted = facing = 0.0
     for layer_p, start_p, end_p, _, first_p, last_p in positions["p"]:
         for layer_n, start_n, end_n, _, first_n, last_n in positions["n"]:
-            if layer_p != "met5" or layer_n != "met5" or _bar_length(start_p, end_p) == 0 \
-                    or _bar_length(start_n, end_n) == 0:
+            span = facing_span(start_p, end_p, start_n, end_n, pitch)
+            if layer_p != "met5" or layer_n != "met5" or span is None:
                 continue
-            axis = 0 if start_p[1] == end_p[1] else 1
-            if (0 if start_n[1] == end_n[1] else 1) != axis \
-                    or abs(abs(start_p[1 - axis] - start_n[1 - axis]) - pitch) > 1e-6:
-                continue
-            low = max(min(start_p[axis], end_p[axis]), min(start_n[axis], end_n[axis]))
-            high = min(max(start_p[axis], end_p[axis]), max(start_n[axis], end_n[axis]))
-            if high <= low:
-                continue
+            _, low, high = span
             ends = [_along(x, start_n, end_n, first_n, last_n) - _along(x, start_p, end_p, first_p, last_p)
                     for x in (low, high)]
             weighted += (high - low) * (ends[0] ** 2 + ends[0] * ends[1] + ends[1] ** 2) / 3
@@ -489,7 +497,8 @@ def coil_model(info, corner=Corner(), frequency=2.4e9, kit_name=kit.DEFAULT_KIT)
             oxide_c=oxide, substrate_r=substrate_r, substrate_c=substrate_c)
     return CoilModel(frequency=frequency, ls=coil_inductance(CoilParams(**info["params"])),
                      rs=halves["p"].resistance + halves["n"].resistance, cs=between_halves(info, kit_name),
-                     cs_crossing=crossing_overlap(info, kit_name), profile=voltage_profile(info), halves=halves, skin_met5=conductor.met5_factor, skin_met4=conductor.met4_factor,
+                     cs_crossing=crossing_overlap(info, kit_name), profile=voltage_profile(info), halves=halves,
+                     skin_met5=conductor.met5_factor, skin_met4=conductor.met4_factor,
                      crowding_met5=conductor.crowding, rsh_met5=conductor.met5_sheet,
                      rsh_met4=conductor.met4_sheet, dw_met5=conductor.met5_dw, dw_met4=conductor.met4_dw)
 

@@ -5,8 +5,8 @@ import numpy as np
 
 from becket_coil import kit
 from becket_coil.inductor.greenhouse import Bar, segment_matrix, straight_runs
-from becket_coil.inductor.model import (Conductors, Corner, Run, between_halves, conductors, ground_branch,
-                                        record_bars, resistances, run_of)
+from becket_coil.inductor.model import (Conductors, Corner, Run, between_halves, conductors, facing_span,
+                                        ground_branch, record_bars, resistances, run_of)
 
 HALVES = ("p", "n")
 
@@ -134,14 +134,8 @@ def _vias(bars, arrays, via_cut):
 
 def _facing(a, b, pitch):
     """Length over which two parallel bars of different halves face each other across one gap."""
-    if a.axis != b.axis:
-        return 0.0
-    across = 1 - a.axis
-    if abs(abs(a.start[across] - b.start[across]) - pitch) > 1e-6:
-        return 0.0
-    a0, a1 = a.span()
-    b0, b1 = b.span()
-    return max(0.0, min(a1, b1) - max(a0, b0))
+    span = facing_span(a.start, a.end, b.start, b.end, pitch)
+    return span[2] - span[1] if span else 0.0
 
 
 # MODEL
